@@ -1,0 +1,42 @@
+PYTHON ?= build/venv/bin/python
+CENTRAL = portage_inv_4 portage_tap_1 portage_tiehi_1 portage_tielo_1
+CELLS ?= $(CENTRAL)
+
+.PHONY: all layout verilog site roundtrip check test signoff views clean
+
+all: site layout verilog
+
+site:
+	$(PYTHON) -m portage.build site
+
+layout:
+	$(PYTHON) -m portage.build layout --cells $(CELLS)
+
+verilog:
+	$(PYTHON) -m portage.build verilog --cells $(CELLS)
+
+roundtrip:
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m portage.roundtrip --mag build/mag/$$cell.mag --gds build/gds/$$cell.gds --work build/roundtrip/$$cell || status=1; \
+	  $(PYTHON) -m portage.readback --gds build/roundtrip/$$cell/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/central.toml
+
+check:
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	signoff run signoff/central.toml || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+views: all
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+clean:
+	rm -rf build/mag build/gds build/lef build/verilog build/roundtrip build/signoff build/extracted

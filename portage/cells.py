@@ -1,0 +1,50 @@
+"""Cell registry: generators and schematics under cells/."""
+
+import importlib.util
+from dataclasses import dataclass
+
+from portage import template as template_module
+from portage.cdl import read_cdl
+
+CELLS_DIR = template_module.ROOT / "cells"
+
+CENTRAL = ("portage_inv_4", "portage_tap_1", "portage_tiehi_1", "portage_tielo_1")
+
+
+@dataclass(frozen=True)
+class Schematic:
+    subckt: object
+
+    def device(self, name):
+        for device in self.subckt.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"{self.subckt.name}: no device {name} in the schematic")
+
+    def width(self, name):
+        return self.device(name).width_nm
+
+
+def schematic(name, template=None):
+    template = template or template_module.load()
+    path = CELLS_DIR / f"{name}.cdl"
+    subckts = read_cdl(path, template.device_rules())
+    if name not in subckts:
+        raise KeyError(f"{path}: no subckt {name}")
+    return Schematic(subckts[name])
+
+
+def generator(name):
+    path = CELLS_DIR / f"{name}.py"
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no generator for {name}")
+    spec = importlib.util.spec_from_file_location(f"portage_cell_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if getattr(module, "NAME", None) != name:
+        raise ValueError(f"{path}: NAME is not {name}")
+    return module
+
+
+def build(name, template=None):
+    return generator(name).build(template)

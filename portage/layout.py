@@ -1,0 +1,104 @@
+"""A cell layout in drawn types, with labels, boundary and mask hints."""
+
+from dataclasses import dataclass, field
+
+from portage import units
+from portage.geometry import GeometryError, Rect, Region
+from portage.sky130 import layers
+from portage.sky130.layers import LayerError
+
+
+@dataclass(frozen=True)
+class Label:
+    type: str
+    rect: Rect
+    text: str
+    port: int | None = None
+    direction: str = "inout"
+    use: str = "signal"
+
+
+DIRECTIONS = {"input", "output", "inout", "tristate"}
+USES = {"signal", "power", "ground", "clock"}
+
+
+@dataclass
+class Layout:
+    name: str
+    unit: units.Unit = units.DECLARED
+    boundary: Rect | None = None
+    drawn: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    hints: dict = field(default_factory=dict)
+    properties: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.unit != units.DECLARED:
+            raise units.UnitError(f"{self.name}: layout unit {self.unit.name} is not the declared {units.DECLARED.name}")
+
+    def region(self, type_name):
+        layers.check_type(type_name)
+        return self.drawn.get(type_name, Region())
+
+    def paint(self, type_name, shape, net=None):
+        """Paint a rect or region; a contact replaces its residues, any other overlap on a plane is an error."""
+        item = layers.check_type(type_name)
+        area = shape if isinstance(shape, Region) else Region([shape])
+        if not area:
+            return
+        for other_name, other in self.drawn.items():
+            if other_name == type_name or not other:
+                continue
+            other_type = layers.DRAWN[other_name]
+            shared = set(item.planes) & set(other_type.planes)
+            if not shared:
+                continue
+            overlap = other & area
+            if not overlap:
+                continue
+            if item.is_contact and other_name in item.residues:
+                self.drawn[other_name] = other - area
+            elif other_type.is_contact and type_name in other_type.residues:
+                area = area - other
+            else:
+                where = overlap.bbox()
+                raise LayerError(f"{self.name}: {type_name} overlaps {other_name} at {where}")
+        if not area:
+            return
+        self.drawn[type_name] = self.drawn.get(type_name, Region()) | area
+        if net is not None:
+            for plane in item.planes:
+                key = (plane, net)
+                self.nets[key] = self.nets.get(key, Region()) | area
+
+    def label(self, type_name, rect, text, port=None, direction="inout", use="signal"):
+        layers.check_type(type_name)
+        if direction not in DIRECTIONS:
+            raise ValueError(f"{self.name}: label {text}: direction {direction!r}")
+        if use not in USES:
+            raise ValueError(f"{self.name}: label {text}: use {use!r}")
+        center = rect.center
+        if center is None:
+            raise GeometryError(f"{self.name}: label {text} has its centre off the grid")
+        self.labels.append(Label(type_name, rect, text, port, direction, use))
+
+    def hint(self, name, rect):
+        self.hints[name] = self.hints.get(name, Region()) | Region([rect])
+
+    def net_region(self, plane, net):
+        return self.nets.get((plane, net), Region())
+
+    def ports(self):
+        """Port labels by index: {index: (name, direction, use)}."""
+        found = {}
+        for item in self.labels:
+            if item.port is None:
+                continue
+            entry = (item.text, item.direction, item.use)
+            if found.setdefault(item.port, entry) != entry:
+                raise ValueError(f"{self.name}: port {item.port} is labelled {found[item.port]} and {entry}")
+        return dict(sorted(found.items()))
+
+    def derived(self):
+        return layers.derive(self.drawn, self.boundary, self.hints)

@@ -1,0 +1,91 @@
+"""LEF, site LEF and Verilog views through jinja2."""
+
+from pathlib import Path
+
+import jinja2
+
+from portage import template as template_module
+from portage.geometry import Region
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+LEF_LAYERS = (("locali", "li1"), ("metal1", "met1"))
+LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "tristate": "OUTPUT TRISTATE"}
+
+
+def microns(value):
+    return f"{value / 1000:.3f}"
+
+
+def _rects(region):
+    return [" ".join(microns(v) for v in (r.x0, r.y0, r.x1, r.y1)) for r in region.rects()]
+
+
+def lef_text(layout, cell_class="CORE", template=None):
+    template = template or template_module.load()
+    ports = layout.ports()
+    pins = []
+    covered = {plane: Region() for plane, _ in LEF_LAYERS}
+    for index, (name, direction, use) in ports.items():
+        entry = {"name": name, "direction": LEF_DIRECTIONS[direction], "use": use.upper(), "shape": None, "layers": []}
+        if use in ("power", "ground"):
+            well = [label for label in layout.labels if label.text == name and label.type in ("nwell", "pwell")]
+            if well:
+                well_type = well[0].type
+                entry["layers"].append((well_type, _rects(layout.region(well_type))))
+                pins.append(entry)
+                continue
+            entry["shape"] = "ABUTMENT"
+            planes = (("metal1", "met1"),)
+        else:
+            planes = LEF_LAYERS
+        for plane, lef_layer in planes:
+            region = layout.net_region(plane, name)
+            if region:
+                entry["layers"].append((lef_layer, _rects(region)))
+                covered[plane] = covered[plane] | region
+        if not entry["layers"]:
+            raise ValueError(f"{layout.name}: pin {name} has no metal")
+        pins.append(entry)
+    obstructions = []
+    for plane, lef_layer in LEF_LAYERS:
+        metal = Region()
+        for type_name, region in layout.drawn.items():
+            from portage.sky130.layers import DRAWN
+
+            if plane in DRAWN[type_name].planes:
+                metal = metal | region
+        rest = metal - covered[plane]
+        if rest:
+            obstructions.append((lef_layer, _rects(rest)))
+    bound = layout.boundary
+    return TEMPLATES.get_template("cell.lef.j2").render(
+        name=layout.name,
+        width=microns(bound.x1 - bound.x0),
+        height=microns(bound.y1 - bound.y0),
+        site=template.text("site", "name"),
+        pins=pins,
+        obstructions=obstructions,
+        **{"class": cell_class},
+    )
+
+
+def site_lef_text(template=None):
+    template = template or template_module.load()
+    return TEMPLATES.get_template("site.lef.j2").render(
+        name=template.text("site", "name"),
+        symmetry=template.text("site", "symmetry"),
+        width=microns(template.site_width),
+        height=microns(template.height),
+        **{"class": template.text("site", "class")},
+    )
+
+
+def verilog_text(name, ports, directions, body):
+    """ports in schematic order; directions {port: input|output|inout}; body lines of the model."""
+    declarations = [f"{directions[port]} {port}" for port in ports]
+    return TEMPLATES.get_template("cell.v.j2").render(name=name, ports=ports, declarations=declarations, body=body)

@@ -1,0 +1,2 @@
+* a schematic with nothing in it
+*.PININFO A:I

@@ -1,0 +1,3 @@
+module portage_inv_4 (A, Y);
+  assign Y = ~A;
+endmodule

@@ -1,0 +1,4 @@
+.subckt portage_inv_4 A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.0 l=0.15
+.ends

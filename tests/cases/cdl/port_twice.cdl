@@ -1,0 +1,2 @@
+.subckt portage_one A VGND VNB A
+.ends

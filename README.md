@@ -1,0 +1,57 @@
+# portage-mux
+
+portage-mux is a full-custom standard-cell library for SKY130 (sky130A, 1.8 V devices only) that serves one block: a 16-bit result-bus select that takes one of four sources onto a shared long bus through tri-state drivers. The cells sit on a tall row of 16 tracks (5.44 um) and are sized for the least energy per output transition at the delay of the kit's nearest sky130_fd_sc_hd cell.
+
+Every view is rebuilt from source by Python generators. A cell is drawn in Magic's drawn types by its generator in `cells/`, written as a Magic `.mag` and, through the project's own table of derived layers, as GDS. Its schematic (`cells/CELL.cdl`) is written by hand and never extracted.
+
+## Cells
+
+| cell | function | kit neighbour | state |
+|---|---|---|---|
+| portage_inv_4 | Y = !A, two fingers a side, 1.38 x 5.44 um | sky130_fd_sc_hd__inv_4 | drawn, signed off in drc, abutment, lvs, pex, lef, original |
+| portage_tap_1 | VPWR to n-well, VGND to substrate, one site | sky130_fd_sc_hd__tapvpwrvgnd_1 | drawn, as above |
+| portage_tiehi_1 | HI = 1, cross-coupled pair | sky130_fd_sc_hd__conb_1 | drawn, as above |
+| portage_tielo_1 | LO = 0, cross-coupled pair | sky130_fd_sc_hd__conb_1 | drawn, as above |
+
+The remaining cells, the Liberty files and the routed blocks are listed in `signoff/pending` until they exist.
+
+## Row template
+
+`template/tall16.toml` holds every number of the row once, each with the rule that sets it. The site `portage_tall` is 0.46 um by 5.44 um. Power rails are met1, 0.96 um wide, with an li1 rail and one mcon a site beneath. Pins are li1 shapes that cover a point of the li1 track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k). Logic cells hold no taps; `portage_tap_1` ties both wells and must lie within 15 um of every device.
+
+## Building and testing
+
+On a fresh machine, from the repository's root:
+
+    bash .ci/run          # installs, builds and runs every test and sign-off stage
+
+The two commands that it runs after installing are:
+
+    make                  # builds every cell's mag, GDS, LEF and Verilog into build/
+    make check            # runs pytest, then signoff run signoff/central.toml, and prints signoff/pending
+
+`make layout CELLS="portage_inv_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make views` copies the built LEF and Verilog over the committed ones in `lef/` and `verilog/`.
+
+## Tools
+
+The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD and `signoff`. The sky130A kit is read from `$PDK_ROOT` (default /opt/pdk).
+
+`signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason.
+
+Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
+
+## Round trip
+
+For every cell, Magic loads the generated `.mag` with the kit's magicrc and writes its own GDS. The KLayout XOR of that GDS against the project's GDS must be empty on every layer that either file holds. Labels (layer, datatype, text and position) and pin boxes must be equal too, because an XOR passes a text that moved to another layer. Magic's GDS is then read back through the project's inverse derivation, and every drawn type must equal the painted one. `tests/test_cells_roundtrip.py` runs this for every cell.
+
+## Repository
+
+| path | holds |
+|---|---|
+| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip |
+| cells/ | one generator and one CDL schematic for each cell |
+| template/ | the row template |
+| lef/, verilog/ | committed views, equal to the rebuilt ones |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | pytest, with cases/, fixtures/ and faults/ |
+| doc/ | the design review table and the CI time budget |
