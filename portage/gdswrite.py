@@ -23,9 +23,9 @@ def gds_shapes(layout):
         text_layer, pin_layer = layers.label_layers(label.type)
         x, y = label.rect.center
         texts.append((*text_layer, label.text, x * factor, y * factor))
-        if label.port is not None:
-            box = tuple(value * factor for value in (label.rect.x0, label.rect.y0, label.rect.x1, label.rect.y1))
-            shapes.setdefault(pin_layer, []).append(box)
+        # a port's box goes on the pin layer, a plain label's box beside its text, as Magic writes them
+        box = tuple(value * factor for value in (label.rect.x0, label.rect.y0, label.rect.x1, label.rect.y1))
+        shapes.setdefault(pin_layer if label.port is not None else text_layer, []).append(box)
     return shapes, texts
 
 

@@ -574,13 +574,13 @@ def bloat_or(source: Region, default: int, neighbours: list) -> Region:
 
 
 def bloat_all(source: Region, into: Region) -> Region:
-    """Magic's bloat-all: the pieces of `into` reached from the source by flooding through `into`.
+    """Magic's bloat-all: the source with the pieces of `into` reached from it, flooded through `into`.
 
-    When source and `into` share area they lie on different planes in Magic:
-    the result is every component of `into` that overlaps the source. When
-    they are disjoint they lie on one plane: the source tiles are painted too,
-    with every component of `into` that shares an edge with the source.
-    Components connect through shared edges only, as Magic's flood does.
+    When source and `into` share area they lie on different planes in Magic,
+    and the pieces taken are those that overlap the source; when they are
+    disjoint they share a plane, and the pieces taken are those sharing an
+    edge with the source. Pieces connect through shared edges only, as
+    Magic's flood does. The source itself is always part of the result.
     """
     if not isinstance(source, Region) or not isinstance(into, Region):
         raise GeometryError("bloat-all takes two Regions")
@@ -592,7 +592,7 @@ def bloat_all(source: Region, into: Region) -> Region:
     labels, _ = _labels(material)
     if (trigger & material).any():
         seeds = np.unique(labels[trigger & material])
-        return Region._of_mask(window, np.isin(labels, seeds) & material)
+        return Region._of_mask(window, trigger | (np.isin(labels, seeds) & material))
     beside = np.zeros_like(trigger)
     beside[1:, :] |= trigger[:-1, :]
     beside[:-1, :] |= trigger[1:, :]

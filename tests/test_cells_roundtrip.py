@@ -1,0 +1,73 @@
+import gdstk
+import pytest
+
+from portage import cells, readback, roundtrip
+from portage.gdswrite import write_gds
+from portage.geometry import Rect
+from portage.layout import Layout
+from portage.magwrite import write_mag
+from portage.sky130 import layers
+
+
+def magic_and_ours(layout, folder):
+    mag = write_mag(layout, folder / "mag")
+    ours = write_gds(layout, folder / "gds")
+    theirs = roundtrip.magic_write_gds(mag, folder / "magic")
+    return ours, theirs
+
+
+@pytest.mark.parametrize("name", cells.CENTRAL)
+def test_cell_round_trip(name, tmp_path):
+    layout = cells.build(name)
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    comparison = roundtrip.compare(ours, theirs)
+    assert comparison.ok, comparison.report()
+    read = layers.read_back(readback.gds_regions(theirs))
+    painted = {key: value for key, value in layout.drawn.items() if value}
+    assert readback.compare(painted, read) == {}
+
+
+def test_tap_has_no_transistor_and_keeps_its_marker(tmp_path):
+    layout = cells.build("portage_tap_1")
+    assert not layout.region("scnfet") and not layout.region("scpfet")
+    _, theirs = magic_and_ours(layout, tmp_path)
+    marker = readback.gds_regions(theirs)[(81, 4)]
+    assert marker.rects() == [layout.boundary]
+
+
+def test_gate_label_lands_on_poly_in_both(tmp_path):
+    layout = Layout("gatelabel", boundary=Rect(0, -200, 460, 650))
+    layout.paint("ndiff", Rect(0, 0, 150, 420))
+    layout.paint("scnfet", Rect(150, 0, 300, 420))
+    layout.paint("ndiff", Rect(300, 0, 450, 420))
+    layout.paint("poly", Rect(150, -130, 300, 0))
+    layout.paint("poly", Rect(150, 420, 300, 550))
+    layout.label("scnfet", Rect(150, 150, 300, 270), "G")
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    comparison = roundtrip.compare(ours, theirs)
+    assert comparison.ok, comparison.report()
+    assert (66, 5, "G", 225, 210) in roundtrip.labels(theirs)
+
+
+def test_only_a_moved_text_fails_the_round_trip(tmp_path):
+    layout = cells.build("portage_inv_4")
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    library = gdstk.read_gds(str(ours))
+    for label in library.top_level()[0].labels:
+        if label.text == "Y":
+            label.layer = 66
+    moved = tmp_path / "moved.gds"
+    library.write_gds(str(moved))
+    comparison = roundtrip.compare(moved, theirs)
+    assert comparison.xor == {}
+    assert not comparison.ok
+    assert any(text == "Y" and layer == 66 for layer, _, text, _, _ in comparison.only_first_labels)
+
+
+def test_read_back_difference_is_reported(tmp_path):
+    layout = cells.build("portage_inv_4")
+    _, theirs = magic_and_ours(layout, tmp_path)
+    read = layers.read_back(readback.gds_regions(theirs))
+    painted = {key: value for key, value in layout.drawn.items() if value}
+    painted["li"] = painted["li"].translated(5, 0)
+    assert set(readback.compare(painted, read)) == {"li"}
