@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from portage import cells, template as template_module, views
-from portage.gdswrite import write_gds
+from portage.gdswrite import gds_shapes, write_gds
 from portage.magwrite import write_mag
 
 BUILD = template_module.ROOT / "build"
@@ -14,11 +14,15 @@ BUILD = template_module.ROOT / "build"
 def build_layout(name, template):
     module = cells.generator(name)
     layout = module.build(template)
+
+    # every view is made before any is written, so a failure leaves no partial set
+    lef_text = views.lef_text(layout, getattr(module, "LEF_CLASS", "CORE"), template)
+    gds_shapes(layout)
     write_mag(layout, BUILD / "mag")
     write_gds(layout, BUILD / "gds")
     lef = BUILD / "lef" / f"{name}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_text(views.lef_text(layout, getattr(module, "LEF_CLASS", "CORE"), template))
+    lef.write_text(lef_text)
     return layout
 
 
@@ -35,17 +39,25 @@ def main(argv=None):
     parser.add_argument("view", choices=("layout", "verilog", "site"))
     parser.add_argument("--cells", nargs="*", default=list(cells.CENTRAL))
     args = parser.parse_args(argv)
-    template = template_module.load()
+    try:
+        template = template_module.load()
+    except ValueError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
     if args.view == "site":
         path = BUILD / "lef" / f"{template.text('site', 'name')}.lef"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(views.site_lef_text(template))
         return 0
     for name in args.cells:
-        if args.view == "layout":
-            build_layout(name, template)
-        else:
-            build_verilog(name, template)
+        try:
+            if args.view == "layout":
+                build_layout(name, template)
+            else:
+                build_verilog(name, template)
+        except (ValueError, KeyError, FileNotFoundError) as error:
+            print(f"build {args.view} {name}: {error}", file=sys.stderr)
+            return 1
         print(f"{args.view} {name}")
     return 0
 
