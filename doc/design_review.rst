@@ -84,7 +84,7 @@ Second review
      - fix
      - covered by
    * - S1
-     - Logic cells hold no taps. With gaps left unfilled in the central block, a two-site gap puts two n-well edges 0.92 um apart (nwell spacing is 1.27 um), and a wider gap can leave cells on an n-well island with no tap.
+     - Logic cells hold no taps. With gaps left unfilled in the central block, a two-site gap puts two n-well edges 0.92 um apart (nwell spacing is 1.27 um), and a wider gap can leave cells on an n-well island with no tap. The case holds: Magic's full DRC of two portage_inv_4 with a gap of one, two or three sites between them reports nwell.2a each time, because the wells overhang each side by 0.19 um.
      - serious
      - The template's n-well overhangs each side by 0.19 um, so a one-site gap would leave two wells 0.08 um apart and no gap may stay open. Every gap of the central block is to be filled with portage_tap_1, which is one site wide and is a central cell, so no core cell is needed.
      - Not built yet: the central block; the rule stands in ``signoff/pending`` and in the template's tap policy.

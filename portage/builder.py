@@ -13,6 +13,7 @@ LI_END_ENCLOSURE = 80
 POLY_ENDCAP = 130
 POLY_CONTACT_ENCLOSURE = 50
 POLY_CONTACT_END_ENCLOSURE = 80
+KINDS = ("logic", "tap")
 
 
 class PinError(ValueError):
@@ -33,6 +34,10 @@ def contact_span(low, high, enclosure=DIFF_ENCLOSURE):
 
 class RowCell:
     def __init__(self, name, sites, kind="logic", template=None):
+        if type(sites) is not int or sites < 1:
+            raise ValueError(f"{name}: {sites!r} sites is not a whole number above zero")
+        if kind not in KINDS:
+            raise ValueError(f"{name}: kind {kind!r} is not one of {', '.join(KINDS)}")
         self.template = template or template_module.load()
         t = self.template
         self.width = sites * t.site_width

@@ -209,6 +209,23 @@ def _labels(mask):
     return labels, len(numbers)
 
 
+def _label_boxes(labels, count):
+    """Cell bounding box (x0, y0, x1, y1) of each label 1..count."""
+    rows, columns = np.nonzero(labels)
+    numbers = labels[rows, columns]
+    low_x = np.full(count + 1, labels.shape[1])
+    low_y = np.full(count + 1, labels.shape[0])
+    high_x = np.zeros(count + 1, dtype=int)
+    high_y = np.zeros(count + 1, dtype=int)
+    np.minimum.at(low_x, numbers, columns)
+    np.minimum.at(low_y, numbers, rows)
+    np.maximum.at(high_x, numbers, columns + 1)
+    np.maximum.at(high_y, numbers, rows + 1)
+    return [
+        (int(low_x[n]), int(low_y[n]), int(high_x[n]), int(high_y[n])) for n in range(1, count + 1)
+    ]
+
+
 def _window_sum(mask, reach, axis):
     size = mask.shape[axis]
     totals = np.cumsum(mask, axis=axis, dtype=np.int32)
@@ -393,8 +410,10 @@ class Region:
             return []
         window = _Window.around([self._strips])
         labels, count = _labels(window.mask(self._strips))
-        parts = [Region._of_mask(window, labels == number) for number in range(1, count + 1)]
-        return sorted(parts, key=lambda part: (part._strips[0][1], part._strips[0][0]))
+        parts = [[] for _ in range(count)]
+        for strip in self._strips:
+            parts[labels[window.cell_y(strip[1]), window.cell_x(strip[0])] - 1].append(strip)
+        return sorted((Region._of(part) for part in parts), key=lambda part: (part._strips[0][1], part._strips[0][0]))
 
 
 # magic's plane of one cif layer: tiles of solid and of space, each a maximal
@@ -581,6 +600,8 @@ def bloat_all(source: Region, into: Region) -> Region:
     disjoint they share a plane, and the pieces taken are those sharing an
     edge with the source. Pieces connect through shared edges only, as
     Magic's flood does. The source itself is always part of the result.
+    Where one source tile overlaps several separate pieces, Magic 8.3 floods
+    only the first piece its area search meets; this function takes them all.
     """
     if not isinstance(source, Region) or not isinstance(into, Region):
         raise GeometryError("bloat-all takes two Regions")
@@ -689,21 +710,19 @@ def squares_grid(region: Region, border: int, size: int, separation: int, grid_x
 
     # then each remaining piece by its bounding box
     labels, count = _labels(remaining)
-    for number in range(1, count + 1):
-        piece = labels == number
-        ys, xs = np.nonzero(piece)
-        box = [window.nm_x(xs.min()), window.nm_y(ys.min()), window.nm_x(xs.max() + 1), window.nm_y(ys.max() + 1)]
+    for number, box in enumerate(_label_boxes(labels, count), 1):
+        box = [window.nm_x(box[0]), window.nm_y(box[1]), window.nm_x(box[2]), window.nm_y(box[3])]
         for _ in range(3):
             rows, columns, corner = place(*box)
             kept = []
             for x0, y0, x1, y1 in array(rows, columns, corner):
-                cells = piece[
+                cells = labels[
                     window.cell_y(y0 - border):window.cell_y(y1 + border),
                     window.cell_x(x0 - border):window.cell_x(x1 + border),
                 ]
                 inside = window.x0 <= x0 - border and window.y0 <= y0 - border
                 inside = inside and x1 + border <= window.nm_x(window.nx) and y1 + border <= window.nm_y(window.ny)
-                if inside and cells.all():
+                if inside and (cells == number).all():
                     kept.append((x0, y0, x1, y1))
             if kept:
                 cuts += kept

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from portage import units
-from portage.geometry import GeometryError, Rect, Region
+from portage.geometry import Rect, Region
 from portage.sky130 import layers
 from portage.sky130.layers import LayerError
 
@@ -20,6 +20,7 @@ class Label:
 
 DIRECTIONS = {"input", "output", "inout", "tristate"}
 USES = {"signal", "power", "ground", "clock"}
+HINTS = {step.split()[1] for entry in layers.DERIVED for step in entry.steps if step.startswith("mask-hints ")}
 
 
 @dataclass
@@ -47,6 +48,9 @@ class Layout:
         area = shape if isinstance(shape, Region) else Region([shape])
         if not area:
             return
+
+        # residues are cut only once the whole paint is known to be legal
+        trimmed = {}
         for other_name, other in self.drawn.items():
             if other_name == type_name or not other:
                 continue
@@ -58,12 +62,13 @@ class Layout:
             if not overlap:
                 continue
             if item.is_contact and other_name in item.residues:
-                self.drawn[other_name] = other - area
+                trimmed[other_name] = other - area
             elif other_type.is_contact and type_name in other_type.residues:
                 area = area - other
             else:
                 where = overlap.bbox()
                 raise LayerError(f"{self.name}: {type_name} overlaps {other_name} at {where}")
+        self.drawn.update(trimmed)
         if not area:
             return
         self.drawn[type_name] = self.drawn.get(type_name, Region()) | area
@@ -78,12 +83,15 @@ class Layout:
             raise ValueError(f"{self.name}: label {text}: direction {direction!r}")
         if use not in USES:
             raise ValueError(f"{self.name}: label {text}: use {use!r}")
-        center = rect.center
-        if center is None:
-            raise GeometryError(f"{self.name}: label {text} has its centre off the grid")
+        try:
+            rect.center
+        except units.OffGridError as error:
+            raise units.OffGridError(f"{self.name}: label {text}: {error}") from None
         self.labels.append(Label(type_name, rect, text, port, direction, use))
 
     def hint(self, name, rect):
+        if name not in HINTS:
+            raise LayerError(f"{self.name}: {name!r} is not a mask hint of the layer table")
         self.hints[name] = self.hints.get(name, Region()) | Region([rect])
 
     def net_region(self, plane, net):
@@ -92,12 +100,15 @@ class Layout:
     def ports(self):
         """Port labels by index: {index: (name, direction, use)}."""
         found = {}
+        indices = {}
         for item in self.labels:
             if item.port is None:
                 continue
             entry = (item.text, item.direction, item.use)
             if found.setdefault(item.port, entry) != entry:
                 raise ValueError(f"{self.name}: port {item.port} is labelled {found[item.port]} and {entry}")
+            if indices.setdefault(item.text, item.port) != item.port:
+                raise ValueError(f"{self.name}: {item.text} is port {indices[item.text]} and port {item.port}")
         return dict(sorted(found.items()))
 
     def derived(self):

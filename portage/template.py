@@ -19,29 +19,33 @@ class Template:
     data: dict
     path: str
 
-    def length(self, section, key):
+    def value(self, section, key):
         try:
-            value = self.data[section][key]
-        except KeyError:
+            return self.data[section][key]
+        except (KeyError, TypeError):
             raise TemplateError(f"{self.path}: [{section}] {key} is missing") from None
-        return units.coord(value, f"{self.path} [{section}] {key}")
+
+    def length(self, section, key):
+        return units.coord(self.value(section, key), f"{self.path} [{section}] {key}")
+
+    def count(self, section, key):
+        value = self.value(section, key)
+        if type(value) is not int or value < 1:
+            raise TemplateError(f"{self.path}: [{section}] {key} must be a whole number above zero")
+        return value
 
     def text(self, section, key):
-        try:
-            value = self.data[section][key]
-        except KeyError:
-            raise TemplateError(f"{self.path}: [{section}] {key} is missing") from None
+        value = self.value(section, key)
         if not isinstance(value, str):
             raise TemplateError(f"{self.path}: [{section}] {key} must be a string")
         return value
 
     def span(self, section, key):
-        try:
-            low, high = self.data[section][key]
-        except (KeyError, TypeError, ValueError):
-            raise TemplateError(f"{self.path}: [{section}] {key} must be a pair") from None
+        value = self.value(section, key)
+        if not isinstance(value, list) or len(value) != 2:
+            raise TemplateError(f"{self.path}: [{section}] {key} must be a pair")
         what = f"{self.path} [{section}] {key}"
-        return units.coord(low, what), units.coord(high, what)
+        return units.coord(value[0], what), units.coord(value[1], what)
 
     @property
     def height(self):
@@ -70,17 +74,56 @@ class Template:
         return {self.text("devices", kind): DeviceRule(self.text("devices", kind), width, length) for kind in ("nfet", "pfet")}
 
 
+# entries that are not single lengths
+COUNTS = {("row", "tracks")}
+SPANS = {("implants", key) for key in ("nsdm", "psdm", "tap_nsdm", "tap_psdm")}
+
+# lengths that step a grid or a loop
+POSITIVE = (
+    ("row", "track_pitch"),
+    ("site", "width"),
+    ("tracks", "x_pitch"),
+    ("tracks", "y_pitch"),
+    ("rails", "contact_pitch"),
+)
+
+
 def load(path=TEMPLATE):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise TemplateError(f"{path}: no such template") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{path}: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {error}") from None
-    template = Template(data, str(path))
+
     if data.get("unit") != units.DECLARED.symbol:
         raise units.UnitError(f"{path}: unit {data.get('unit')!r} is not the declared {units.DECLARED.symbol}")
-    if template.length("row", "height") != data["row"]["tracks"] * template.length("row", "track_pitch"):
+    grid = data.get("grid")
+    if type(grid) is not int or grid != units.GRID:
+        raise units.UnitError(f"{path}: grid {grid!r} is not the {units.GRID} {units.DECLARED.symbol} grid")
+
+    template = Template(data, str(path))
+    for section, key in sorted(SPANS):
+        template.span(section, key)
+
+    # every other number is a length
+    for section, table in data.items():
+        if not isinstance(table, dict):
+            continue
+        for key, value in table.items():
+            if (section, key) in SPANS or (section, key) in COUNTS or isinstance(value, str):
+                continue
+            if isinstance(value, list):
+                template.span(section, key)
+            else:
+                template.length(section, key)
+
+    for section, key in POSITIVE:
+        if template.length(section, key) <= 0:
+            raise TemplateError(f"{path}: [{section}] {key} must be greater than zero")
+    if template.height != template.count("row", "tracks") * template.length("row", "track_pitch"):
         raise TemplateError(f"{path}: row height is not tracks times track pitch")
     return template

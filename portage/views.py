@@ -14,6 +14,7 @@ TEMPLATES = jinja2.Environment(
 )
 
 LEF_LAYERS = (("locali", "li1"), ("metal1", "met1"))
+VERILOG_DIRECTIONS = ("input", "output", "inout")
 LEF_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT", "tristate": "OUTPUT TRISTATE"}
 
 
@@ -27,6 +28,12 @@ def _rects(region):
 
 def lef_text(layout, cell_class="CORE", template=None):
     template = template or template_module.load()
+    bound = layout.boundary
+    if bound is None:
+        raise ValueError(f"{layout.name}: no boundary to size the macro")
+    if (bound.x0, bound.y0) != (0, 0):
+        raise ValueError(f"{layout.name}: boundary starts at ({bound.x0}, {bound.y0}), not at the macro origin")
+
     ports = layout.ports()
     pins = []
     covered = {plane: Region() for plane, _ in LEF_LAYERS}
@@ -62,7 +69,6 @@ def lef_text(layout, cell_class="CORE", template=None):
         rest = metal - covered[plane]
         if rest:
             obstructions.append((lef_layer, _rects(rest)))
-    bound = layout.boundary
     return TEMPLATES.get_template("cell.lef.j2").render(
         name=layout.name,
         width=microns(bound.x1 - bound.x0),
@@ -87,5 +93,10 @@ def site_lef_text(template=None):
 
 def verilog_text(name, ports, directions, body):
     """ports in schematic order; directions {port: input|output|inout}; body lines of the model."""
-    declarations = [f"{directions[port]} {port}" for port in ports]
+    declarations = []
+    for port in ports:
+        direction = directions.get(port)
+        if direction not in VERILOG_DIRECTIONS:
+            raise ValueError(f"{name}: port {port} has direction {direction!r}")
+        declarations.append(f"{direction} {port}")
     return TEMPLATES.get_template("cell.v.j2").render(name=name, ports=ports, declarations=declarations, body=body)

@@ -356,13 +356,14 @@ def test_bloat_all_ignores_corner_contact():
     assert bloat_all(gate, region((200, 200, 300, 300))) == gate
 
 
-def test_bloat_all_across_planes_takes_overlapped_pieces_only():
-    diffusion = region((100, 100, 200, 200))
+def test_bloat_all_across_planes_takes_overlapped_pieces_and_the_source():
     wells = region((0, 0, 500, 500), (600, 0, 900, 500), (500, 0, 505, 5))
-    assert boxes(bloat_all(diffusion, wells)) == [(0, 0, 505, 5), (0, 5, 500, 500)]
+    assert boxes(bloat_all(region((100, 100, 200, 200)), wells)) == [(0, 0, 505, 5), (0, 5, 500, 500)]
+    overhang = region((400, 100, 550, 200))
+    assert boxes(bloat_all(overhang, wells)) == [(0, 0, 505, 5), (0, 5, 500, 100), (0, 100, 550, 200), (0, 200, 500, 500)]
     assert bloat_all(Region(), wells).is_empty()
     with pytest.raises(GeometryError):
-        bloat_all(diffusion, [Rect(0, 0, 5, 5)])
+        bloat_all(overhang, [Rect(0, 0, 5, 5)])
 
 
 # squares-grid
