@@ -1,4 +1,6 @@
-PYTHON ?= build/venv/bin/python
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 CENTRAL = portage_inv_4 portage_tap_1 portage_tiehi_1 portage_tielo_1
 CELLS ?= $(CENTRAL)
 
@@ -6,28 +8,33 @@ CELLS ?= $(CENTRAL)
 
 all: site layout verilog
 
-site:
+$(INSTALLED): requirements.txt
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+site: | $(INSTALLED)
 	$(PYTHON) -m portage.build site
 
-layout:
+layout: | $(INSTALLED)
 	$(PYTHON) -m portage.build layout --cells $(CELLS)
 
-verilog:
+verilog: | $(INSTALLED)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
-roundtrip:
+roundtrip: | $(INSTALLED)
 	@status=0; for cell in $(CELLS); do \
 	  $(PYTHON) -m portage.roundtrip --mag build/mag/$$cell.mag --gds build/gds/$$cell.gds --work build/roundtrip/$$cell || status=1; \
 	  $(PYTHON) -m portage.readback --gds build/roundtrip/$$cell/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
-test:
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/central.toml
 
-check:
+check: | $(INSTALLED)
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run signoff/central.toml || status=1; \

@@ -23,12 +23,10 @@ The remaining cells, the Liberty files and the routed blocks are listed in `sign
 
 On a fresh machine, from the repository's root:
 
-    bash .ci/run          # installs, builds and runs every test and sign-off stage
-
-The two commands that it runs after installing are:
-
-    make                  # builds every cell's mag, GDS, LEF and Verilog into build/
+    make                  # makes build/venv, then builds every cell's mag, GDS, LEF and Verilog into build/
     make check            # runs pytest, then signoff run signoff/central.toml, and prints signoff/pending
+
+`bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
 `make layout CELLS="portage_inv_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make views` copies the built LEF and Verilog over the committed ones in `lef/` and `verilog/`.
 
