@@ -79,6 +79,8 @@ class Layout:
 
     def label(self, type_name, rect, text, port=None, direction="inout", use="signal"):
         layers.check_type(type_name)
+        if not text or any(character.isspace() for character in text):
+            raise ValueError(f"{self.name}: label {text!r} must be one word")
         if direction not in DIRECTIONS:
             raise ValueError(f"{self.name}: label {text}: direction {direction!r}")
         if use not in USES:

@@ -242,3 +242,10 @@ def test_derived_layers_of_a_painted_layout():
     derived = cell.derived()
     assert derived["DIFF"] == Region([Rect(135, 135, 325, 555)])
     assert derived["BOUND"] == Region([Rect(0, 0, 920, 1360)])
+
+
+@pytest.mark.parametrize("text", ["", "A B", "A\tB"])
+def test_label_text_must_be_one_word(text):
+    layout = Layout("words")
+    with pytest.raises(ValueError, match="one word"):
+        layout.label("li", Rect(0, 0, 170, 170), text)
