@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below came with a failing case, and the plan was changed for every one. A second set of cases was later found by reading the plan and the specification; those are listed after the first, with what was done about each. No limit of the specification was eased.
+Before any design work, the plan was taken apart by working concrete cases through it at the worst corner, with real loads and parasitics. Each finding below came with a failing case, and the plan was changed for every one. A second set of cases was later found by reading the plan and the specification. Those are listed after the first, with what was done about each. No limit of the specification was eased.
 
 First review
 ------------

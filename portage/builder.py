@@ -134,7 +134,8 @@ class RowCell:
         for name in layers.expand("allnactivetap,allpactivetap"):
             tap = tap | drawn.get(name, Region())
         nwell = drawn.get("nwell", Region())
-        pwell = layers.pwell_rule(diff, tap, nwell, self.substrate_labels) - nwell
+        # painted as Magic reads it back; a pwell that reaches the n-well is refused by paint
+        pwell = layers.pwell_rule(diff, tap, nwell, self.substrate_labels)
         if pwell:
             self.layout.paint("pwell", pwell)
         pending = getattr(self, "pending_vnb", None)

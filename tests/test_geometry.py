@@ -346,7 +346,9 @@ def test_bloat_or_refuses_overlaps_and_garbled_neighbours():
 
 def test_bloat_all_on_one_plane_takes_source_and_pieces_sharing_an_edge():
     gate = region((100, 0, 200, 100))
-    diffusion = region((0, 0, 100, 100), (200, 0, 300, 100), (300, 0, 400, 100), (0, 300, 100, 400), (200, 100, 300, 200))
+    diffusion = region(
+        (0, 0, 100, 100), (200, 0, 300, 100), (300, 0, 400, 100), (0, 300, 100, 400), (200, 100, 300, 200)
+    )
     result = bloat_all(gate, diffusion)
     assert boxes(result) == [(0, 0, 400, 100), (200, 100, 300, 200)]
 
@@ -360,7 +362,9 @@ def test_bloat_all_across_planes_takes_overlapped_pieces_and_the_source():
     wells = region((0, 0, 500, 500), (600, 0, 900, 500), (500, 0, 505, 5))
     assert boxes(bloat_all(region((100, 100, 200, 200)), wells)) == [(0, 0, 505, 5), (0, 5, 500, 500)]
     overhang = region((400, 100, 550, 200))
-    assert boxes(bloat_all(overhang, wells)) == [(0, 0, 505, 5), (0, 5, 500, 100), (0, 100, 550, 200), (0, 200, 500, 500)]
+    assert boxes(bloat_all(overhang, wells)) == [
+        (0, 0, 505, 5), (0, 5, 500, 100), (0, 100, 550, 200), (0, 200, 500, 500)
+    ]
     assert bloat_all(Region(), wells).is_empty()
     with pytest.raises(GeometryError):
         bloat_all(overhang, [Rect(0, 0, 5, 5)])
@@ -472,7 +476,9 @@ def test_close_fills_a_hole_touching_outside_only_at_a_corner():
     assert boxes(close(shape, 1000)) == [(0, 0, 30, 20), (0, 20, 20, 30)]
 
 
-@pytest.mark.parametrize("area, error", [(0, GeometryError), (-25, GeometryError), (265000.0, UnitError), (True, UnitError)])
+@pytest.mark.parametrize(
+    "area, error", [(0, GeometryError), (-25, GeometryError), (265000.0, UnitError), (True, UnitError)]
+)
 def test_close_refuses_bad_area(area, error):
     with pytest.raises(error):
         close(ring(0, 0, 100, 100), area)

@@ -154,7 +154,10 @@ def run_magic(folder, rcfile, tech, cell, paint, fixed_bbox=None):
     )
     gds = folder / f"{cell}.gds"
     if result.returncode != 0 or not gds.exists():
-        pytest.fail(f"magic did not write {gds.name} (exit {result.returncode}):\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+        pytest.fail(
+            f"magic did not write {gds.name} (exit {result.returncode}):\n"
+            f"{result.stdout[-3000:]}\n{result.stderr[-3000:]}"
+        )
     layout = kdb.Layout()
     layout.read(str(gds))
     return layout
@@ -192,7 +195,10 @@ def assert_same(ours, magic, what):
 CONTACT_TILES = [
     (235, 650, 405, 820),
     (500, 1000, 840, 1340),
-    *[(3000 + 1000 * index, 0, 3000 + 1000 * index + side, side) for index, side in enumerate((170, 335, 340, 505, 510, 515))],
+    *[
+        (3000 + 1000 * index, 0, 3000 + 1000 * index + side, side)
+        for index, side in enumerate((170, 335, 340, 505, 510, 515))
+    ],
     (10000, 0, 10510, 170),
     (11000, 0, 11170, 1190),
 ]
@@ -276,7 +282,8 @@ def operator_run(tmp_path_factory):
             paint.setdefault(kind, []).extend((x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in boxes)
     # far markers keep every result inside the area magic generates around the cell
     span = PITCH * (len(layouts) // 6 + 2)
-    paint.setdefault("other", []).extend([(-PITCH, -PITCH, -PITCH + 100, -PITCH + 100), (span, span, span + 100, span + 100)])
+    markers = [(-PITCH, -PITCH, -PITCH + 100, -PITCH + 100), (span, span, span + 100, span + 100)]
+    paint.setdefault("other", []).extend(markers)
     layout = run_magic(folder, rcfile, "portage_ops", "operators", paint)
     return layouts, layout
 

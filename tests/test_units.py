@@ -113,5 +113,3 @@ def test_length_normalises_numpy_value():
 def test_length_is_frozen():
     with pytest.raises(AttributeError):
         nm(5).value = 10
-
-

@@ -310,10 +310,12 @@ def read_back(gds):
     via1, met2 = get("VIA1"), get("MET2")
     sub_labels = get("SUBPIN")
 
+    # paint order of cifinput: nwell, then pwell over it, then nwell again around every pfet
     pfet_area = (diff & poly) - nsdm
-    nwell = nwell_mask | pfet_area.grow(180)
     pwell = pwell_rule(diff, tap, nwell_mask, sub_labels)
-    pwell = pwell - nwell
+    pfet_well = pfet_area.grow(180)
+    nwell = (nwell_mask - pwell) | pfet_well
+    pwell = pwell - pfet_well
 
     ndiff = diff - poly - nwell_mask - psdm
     ndiff = ndiff & nsdm
