@@ -71,3 +71,14 @@ def test_read_back_difference_is_reported(tmp_path):
     painted = {key: value for key, value in layout.drawn.items() if value}
     painted["li"] = painted["li"].translated(5, 0)
     assert set(readback.compare(painted, read)) == {"li"}
+
+
+# listed in signoff/pending as roundtrip:close_hole
+@pytest.mark.xfail(strict=True, reason="Magic 8.3.629 leaves implant holes under cifoutput's close area open")
+def test_small_implant_hole_round_trip(tmp_path):
+    layout = Layout("implanthole", boundary=Rect(0, 0, 1300, 1300))
+    for rect in (Rect(0, 0, 1300, 300), Rect(0, 1000, 1300, 1300), Rect(0, 300, 300, 1000), Rect(1000, 300, 1300, 1000)):
+        layout.paint("ndiff", rect)
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    comparison = roundtrip.compare(ours, theirs)
+    assert comparison.ok, comparison.report()
