@@ -14,7 +14,7 @@ CI must end within 60 minutes on 2 cores. The table compares each step of the pl
    * - install (apt packages, virtual environment, pinned packages)
      - 3 min
      - 18 s
-     - apt-get found its packages present and pip took them from its cache; a new machine downloads them
+     - apt-get found its packages already installed; pip fetched the pinned packages from PyPI into the empty HOME
    * - layouts, Magic round trip, extraction of all cells and kit neighbours
      - 4 min
      - 5 s
