@@ -6,6 +6,8 @@ from portage.geometry import Rect
 
 NAME = "portage_inv_4"
 SITES = 3
+DIRECTIONS = {"A": "input", "Y": "output", "VPWR": "inout", "VGND": "inout", "VPB": "inout", "VNB": "inout"}
+MODEL = ["assign Y = ~A;"]
 
 
 def build(template=None):
@@ -45,10 +47,10 @@ def build(template=None):
     # sources to the rails, shared drain to Y
     rail = t.length("rails", "local_width") // 2
     for x in (260, 1120):
-        cell.contact_strip("ndc", x, n_low, n_high, "VGND", enclosure=60, li_low=-rail)
-        cell.contact_strip("pdc", x, p_low, p_high, "VPWR", enclosure=60, li_high=h + rail)
-    n_start, _ = cell.contact_strip("ndc", 690, n_low, n_high, "Y", enclosure=60)
-    _, p_end = cell.contact_strip("pdc", 690, p_low, p_high, "Y", enclosure=60)
+        cell.contact_strip("ndc", x, n_low, n_high, "VGND", li_low=-rail)
+        cell.contact_strip("pdc", x, p_low, p_high, "VPWR", li_high=h + rail)
+    n_start, _ = cell.contact_strip("ndc", 690, n_low, n_high, "Y")
+    _, p_end = cell.contact_strip("pdc", 690, p_low, p_high, "Y")
     cell.paint("li", Rect(605, n_start - 80, 775, p_end + 80), "Y")
 
     # pins
@@ -57,7 +59,3 @@ def build(template=None):
     cell.rail_labels(vgnd_port=2, vpwr_port=5)
     cell.body_labels(vnb_port=3, vpb_port=4)
     return cell.finish()
-
-
-DIRECTIONS = {"A": "input", "Y": "output", "VPWR": "inout", "VGND": "inout", "VPB": "inout", "VNB": "inout"}
-MODEL = ["assign Y = ~A;"]

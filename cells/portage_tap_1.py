@@ -1,10 +1,15 @@
 """portage_tap_1 layout: one n-tap under VPWR, one p-tap over VGND."""
 
 from portage.builder import RowCell
+from portage.geometry import Rect
 
 NAME = "portage_tap_1"
 SITES = 1
 LEF_CLASS = "CORE WELLTAP"
+DIRECTIONS = {"VPWR": "inout", "VGND": "inout"}
+MODEL = []
+
+# licon.7: tap encloses a contact by 0.12 at its ends
 TAP_ENCLOSURE = 120
 
 
@@ -18,21 +23,11 @@ def build(template=None):
 
     # p-tap to VGND, n-tap to VPWR
     low, high = 340, 1250
-    cell.paint("psd", _rect(x - half, low, x + half, high))
+    cell.paint("psd", Rect(x - half, low, x + half, high))
     cell.contact_strip("psc", x, low, high, "VGND", enclosure=TAP_ENCLOSURE, li_low=-rail)
     low, high = h - 1340, h - 430
-    cell.paint("nsd", _rect(x - half, low, x + half, high))
+    cell.paint("nsd", Rect(x - half, low, x + half, high))
     cell.contact_strip("nsc", x, low, high, "VPWR", enclosure=TAP_ENCLOSURE, li_high=h + rail)
 
     cell.rail_labels(vgnd_port=1, vpwr_port=2)
     return cell.finish()
-
-
-def _rect(x0, y0, x1, y1):
-    from portage.geometry import Rect
-
-    return Rect(x0, y0, x1, y1)
-
-
-DIRECTIONS = {"VPWR": "inout", "VGND": "inout"}
-MODEL = []

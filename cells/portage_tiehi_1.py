@@ -8,4 +8,4 @@ MODEL = ["assign HI = 1'b1;"]
 
 
 def build(template=None):
-    return tiecell.draw(NAME, nfet_drain="LOW", pfet_drain="HI", pin={"name": "HI", "port": 0, "at": (0, 8)}, template=template)
+    return tiecell.draw(NAME, nfet_drain="LOW", pfet_drain="HI", output="HI", track=(0, 8), template=template)

@@ -8,4 +8,4 @@ MODEL = ["assign LO = 1'b0;"]
 
 
 def build(template=None):
-    return tiecell.draw(NAME, nfet_drain="LO", pfet_drain="HIGH", pin={"name": "LO", "port": 0, "at": (1, 6)}, template=template)
+    return tiecell.draw(NAME, nfet_drain="LO", pfet_drain="HIGH", output="LO", track=(1, 6), template=template)

@@ -1,15 +1,17 @@
 """Tie-cell drawing shared by portage_tiehi_1 and portage_tielo_1."""
 
 from portage.builder import RowCell
+from portage.cells import schematic
 from portage.geometry import Rect
 
 SITES = 3
 
 
-def draw(name, nfet_drain, pfet_drain, pin, template=None):
-    """A cross-coupled pair: the nfet drain drives the pfet gate and the pfet drain the nfet gate."""
-    from portage.cells import schematic
+def draw(name, nfet_drain, pfet_drain, output, track, template=None):
+    """A cross-coupled pair: the nfet drain drives the pfet gate and the pfet drain the nfet gate.
 
+    output is the drain net that is the cell's pin, placed on the li1 track point track = (column, row).
+    """
     cell = RowCell(name, SITES, template=template)
     t = cell.template
     h = cell.height
@@ -22,11 +24,12 @@ def draw(name, nfet_drain, pfet_drain, pin, template=None):
     # nfet on the left, pfet on the right, drains sharing x = 690
     n_high = t.length("bands", "ndiff_top")
     n_low = n_high - nfet_width
+    # the pfet sits high enough for the nfet gate's poly contact to pass below it (licon.9 with psdm.5a)
     p_low = 3250
     p_high = p_low + pfet_width
     nfet_gate, pfet_gate = (400, 550), (830, 980)
     cell.paint("ndiff", Rect(left, n_low, nfet_gate[0], n_high))
-    cell.paint("scnfet", Rect(*nfet_gate[:1], n_low, nfet_gate[1], n_high), pfet_drain)
+    cell.paint("scnfet", Rect(nfet_gate[0], n_low, nfet_gate[1], n_high), pfet_drain)
     cell.paint("ndiff", Rect(nfet_gate[1], n_low, 815, n_high))
     cell.paint("pdiff", Rect(565, p_low, pfet_gate[0], p_high))
     cell.paint("scpfet", Rect(pfet_gate[0], p_low, pfet_gate[1], p_high), nfet_drain)
@@ -56,10 +59,9 @@ def draw(name, nfet_drain, pfet_drain, pin, template=None):
     cell.paint("li", Rect(605, y_high - 85, 775, end + 80), pfet_drain)
     cell.paint("li", Rect(145, y_high - 85, 605, y_high + 85), pfet_drain)
 
-    output = pin["name"]
-    x, y = pin["at"]
-    cell.pin(output, pin["port"], t.track_x(x), t.track_y(y), "output")
-    ports = {"VGND": 1, "VNB": 2, "VPB": 3, "VPWR": 4}
-    cell.rail_labels(vgnd_port=ports["VGND"], vpwr_port=ports["VPWR"])
-    cell.body_labels(vnb_port=ports["VNB"], vpb_port=ports["VPB"])
+    # ports in schematic order
+    column, row = track
+    cell.pin(output, 1, t.track_x(column), t.track_y(row), "output")
+    cell.rail_labels(vgnd_port=2, vpwr_port=5)
+    cell.body_labels(vnb_port=3, vpb_port=4)
     return cell.finish()

@@ -63,11 +63,10 @@ ALIASES = {
     "allm2": "*m2",
 }
 
-# types that the tech file names but this table leaves out; they yield nothing in the kit's own derivation here
+# types that the tech file's statements name but no generator may paint; they add nothing
 ABSENT = {
-    "obswell", "pnp", "rpw", "dnwell", "isosub", "allactiveres", "pdiffres", "mvpdiffres", "ndiffres",
-    "mvndiffres", "xhrpoly", "uhrpoly", "xpc", "scpfethvt", "coreli", "rli", "rm1", "rm2",
-    "mvpdc", "mvndc", "mvpsc", "mvnsc",
+    "obswell", "pnp", "rpw", "dnwell", "isosub", "allactiveres", "pdiffres", "ndiffres",
+    "xhrpoly", "uhrpoly", "xpc", "scpfethvt", "coreli", "rli", "rm1", "rm2",
 }
 
 
