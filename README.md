@@ -8,12 +8,14 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 
 | cell | function | kit neighbour | state |
 |---|---|---|---|
-| portage_inv_4 | Y = !A, two fingers a side, 1.38 x 5.44 um | sky130_fd_sc_hd__inv_4 | drawn, signed off in drc, abutment, lvs, pex, lef, original |
-| portage_tap_1 | VPWR to n-well, VGND to substrate, one site | sky130_fd_sc_hd__tapvpwrvgnd_1 | drawn, as above |
-| portage_tiehi_1 | HI = 1, cross-coupled pair | sky130_fd_sc_hd__conb_1 | drawn, as above |
-| portage_tielo_1 | LO = 0, cross-coupled pair | sky130_fd_sc_hd__conb_1 | drawn, as above |
+| portage_inv_4 | Y = !A, two fingers a side, 1.38 x 5.44 um | sky130_fd_sc_hd__inv_4 | drawn |
+| portage_tap_1 | VPWR to n-well, VGND to substrate, 0.46 x 5.44 um | sky130_fd_sc_hd__tapvpwrvgnd_1 | drawn |
+| portage_tiehi_1 | HI = 1, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
+| portage_tielo_1 | LO = 0, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
 
-The remaining cells, the Liberty files and the routed blocks are listed in `signoff/pending` until they exist.
+The drawn cells pass the central stage's drc, abutment, lvs, pex, lef, original and logic checks. The stage ends in SIGNOFF OPEN, because the Liberty files and the routed central block do not exist yet. Those, and the remaining cells, are listed in `signoff/pending` until they exist.
+
+portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.0 um of pfet) in two fingers a side that share their drain, on the tall diffusion bands. Its pfets are sky130_fd_pr__pfet_01v8, where the kit cell uses the high-threshold pfet_01v8_hvt.
 
 ## Row template
 
