@@ -29,6 +29,8 @@ def gds_regions(path):
         rects = []
         for polygon in region.merged().each():
             for piece in polygon.decompose_trapezoids():
+                if not piece.is_box():
+                    raise RoundTripError(f"{path}: layer {info.layer}/{info.datatype} has a non-Manhattan shape near {piece.bbox()}")
                 box = piece.bbox()
                 rects.append(Rect(box.left, box.bottom, box.right, box.top))
         result[(info.layer, info.datatype)] = Region(rects)

@@ -6,6 +6,7 @@ import jinja2
 
 from portage import template as template_module
 from portage.geometry import Region
+from portage.sky130.layers import DRAWN
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
@@ -62,8 +63,6 @@ def lef_text(layout, cell_class="CORE", template=None):
     for plane, lef_layer in LEF_LAYERS:
         metal = Region()
         for type_name, region in layout.drawn.items():
-            from portage.sky130.layers import DRAWN
-
             if plane in DRAWN[type_name].planes:
                 metal = metal | region
         rest = metal - covered[plane]

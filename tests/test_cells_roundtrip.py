@@ -82,3 +82,13 @@ def test_small_implant_hole_round_trip(tmp_path):
     ours, theirs = magic_and_ours(layout, tmp_path)
     comparison = roundtrip.compare(ours, theirs)
     assert comparison.ok, comparison.report()
+
+
+def test_read_back_refuses_a_slanted_shape(tmp_path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("slanted")
+    cell.add(gdstk.Polygon([(0, 0), (1, 0), (0.5, 1)], layer=67, datatype=20))
+    path = tmp_path / "slanted.gds"
+    library.write_gds(str(path))
+    with pytest.raises(roundtrip.RoundTripError, match="non-Manhattan"):
+        readback.gds_regions(path)
