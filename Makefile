@@ -1,7 +1,7 @@
 VENV = build/venv
 PYTHON ?= $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
-CENTRAL = portage_inv_4 portage_tap_1 portage_tiehi_1 portage_tielo_1
+CENTRAL = portage_ebufn_8 portage_inv_4 portage_mux2_4 portage_tap_1 portage_tiehi_1 portage_tielo_1
 CELLS ?= $(CENTRAL)
 
 .PHONY: all layout verilog site roundtrip check test signoff views clean

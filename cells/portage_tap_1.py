@@ -11,6 +11,8 @@ MODEL = []
 
 # licon.7: tap encloses a contact by 0.12 at its ends
 TAP_ENCLOSURE = 120
+# nsdm and psdm enclose a tap by 0.125
+IMPLANT_ENCLOSURE = 125
 
 
 def build(template=None):
@@ -21,11 +23,11 @@ def build(template=None):
     x = t.track_x(0)
     half = 85
 
-    # p-tap to VGND, n-tap to VPWR
-    low, high = 340, 1250
+    # p-tap to VGND, n-tap to VPWR, each inside its own implant
+    low, high = t.span("implants", "tap_psdm")[0] + IMPLANT_ENCLOSURE, 1265
     cell.paint("psd", Rect(x - half, low, x + half, high))
     cell.contact_strip("psc", x, low, high, "VGND", enclosure=TAP_ENCLOSURE, li_low=-rail)
-    low, high = h - 1340, h - 430
+    low, high = h - 1340, t.span("implants", "tap_nsdm")[1] - IMPLANT_ENCLOSURE
     cell.paint("nsd", Rect(x - half, low, x + half, high))
     cell.contact_strip("nsc", x, low, high, "VPWR", enclosure=TAP_ENCLOSURE, li_high=h + rail)
 

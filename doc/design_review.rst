@@ -93,3 +93,48 @@ Second review
      - serious
      - The contention bench also runs one enabled driver and a clean handover; if either is flagged, all three flagged figures are reported as 0.
      - Not built yet: the contention bench; the rule stands in ``signoff/pending``.
+
+Central cells
+-------------
+
+These cases came up while portage_mux2_4 and portage_ebufn_8 were drawn and the central stage was first run with all six cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The tap cell inset both of its implants from the rails. With a tap beside a logic cell and the mirrored row above holding a logic cell over the tap, two logic cells' NSDM met only at the corner on the shared VGND rail. The abutment check of the six central cells reported nsdm.1, nsdm.2, psdm.1 and psdm.2 there, between portage_ebufn_8 and portage_tap_1 and between portage_inv_4 and portage_tap_1. The four-cell library had passed because the check samples the cells that meet above and below.
+     - blocking
+     - portage_tap_1 carries NSDM 0.38 um high along VGND and PSDM 0.38 um high along VPWR, so every cell meets each rail with the same implant. The p-tap and n-tap moved inward to keep 0.125 um of their own implant.
+     - abutment in the central stage; ``tests/test_builder.py`` (every cell kind meets each rail with the logic implant).
+   * - C2
+     - A three-state driver whose pull-down is not gated by the enable (``tests/cases/offstate/leaky_ebufn_8.spice``) sinks 1.5 mA from Z at 1.8 V with TE_B high.
+     - serious
+     - In portage_ebufn_8 a NAND and a NOR hold the output gates at the rails while TE_B is high, and Z meets only the output drains. ``portage.offstate`` sweeps Z across the supply at both corners on the extracted netlist, with a limit of 10 nA.
+     - ``tests/test_offstate.py``, with the hand-calculated resistor case and the ungated case, which must fail.
+   * - C3
+     - Single standard-Vt output devices leak more than the kit cell's stacked high-Vt ones. The worst off-state current of portage_ebufn_8 is 0.641 nA at tt and 3.618 nA at ss, against 0.038 nA and 0.050 nA for sky130_fd_sc_hd__ebufn_8.
+     - moderate
+     - None in this release, because the stack would double the gate charged on every transition. The high-Vt variant of the next release is meant for sleep leakage.
+     - Not built yet: the off-leakage row of the energy bench, listed in ``signoff/pending`` as expected to stay unmet.
+   * - C4
+     - With the restoring nfet of portage_mux2_4 at 0.42 um, the select path's rising delay was within 2 % of the kit cell's on the schematic, so the parasitics of the layout could have made it slower.
+     - moderate
+     - The restoring nfet is 0.55 um. After extraction the select path rises 5 % faster than the kit cell's at 0.05 pF.
+     - ``cells/sizing/mux2_4_extracted.sp``; later the delay row of the energy bench.
+   * - C5
+     - The data pin of portage_mux2_4 charges the MUX node through the transmission gate only while it is selected, so its capacitance and the energy it draws from its driver depend on S.
+     - moderate
+     - Characterisation must take the slowest side state for each arc and the selected state for pin capacitance.
+     - Not built yet: the characteriser and the arcs check.
+   * - C6
+     - With A0 and A1 swapped in the mux2 generator, the .mag and the GDS carry the same swap, so the round trip stays equal and cannot catch the fault.
+     - serious
+     - The fault entries name lvs and logic, which compare the layout with the untouched schematic and the Verilog model.
+     - The faults check of the central stage (mux2_inputs_swapped, mux2_inputs_swapped_logic).

@@ -64,11 +64,13 @@ class RowCell:
         side = t.length("nwell", "side_overhang")
         layout.paint("nwell", Rect(-side, bottom, w + side, h + t.length("nwell", "top_overhang")))
         if self.kind == "tap":
-            nsdm, psdm = t.span("implants", "tap_nsdm"), t.span("implants", "tap_psdm")
+            keys = {"NSDM": ("tap_nsdm", "tap_edge_nsdm"), "PSDM": ("tap_psdm", "tap_edge_psdm")}
         else:
-            nsdm, psdm = t.span("implants", "nsdm"), t.span("implants", "psdm")
-        layout.hint("NSDM", Rect(0, nsdm[0], w, nsdm[1]))
-        layout.hint("PSDM", Rect(0, psdm[0], w, psdm[1]))
+            keys = {"NSDM": ("nsdm",), "PSDM": ("psdm",)}
+        for hint, names in keys.items():
+            for name in names:
+                low, high = t.span("implants", name)
+                layout.hint(hint, Rect(0, low, w, high))
         layout.hint("STDCELL", Rect(0, 0, w, h))
 
     def rail_labels(self, vgnd_port, vpwr_port):

@@ -8,7 +8,7 @@ from portage.cdl import read_cdl
 
 CELLS_DIR = template_module.ROOT / "cells"
 
-CENTRAL = ("portage_inv_4", "portage_tap_1", "portage_tiehi_1", "portage_tielo_1")
+CENTRAL = ("portage_ebufn_8", "portage_inv_4", "portage_mux2_4", "portage_tap_1", "portage_tiehi_1", "portage_tielo_1")
 
 
 @dataclass(frozen=True)

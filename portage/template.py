@@ -76,7 +76,7 @@ class Template:
 
 # entries that are not single lengths
 COUNTS = {("row", "tracks")}
-SPANS = {("implants", key) for key in ("nsdm", "psdm", "tap_nsdm", "tap_psdm")}
+SPANS = {("implants", key) for key in ("nsdm", "psdm", "tap_nsdm", "tap_psdm", "tap_edge_nsdm", "tap_edge_psdm")}
 
 # lengths that step a grid or a loop
 POSITIVE = (

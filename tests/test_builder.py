@@ -95,12 +95,22 @@ def test_logic_implant_hints():
 
 def test_tap_implant_hints_come_from_the_template():
     loaded = template.load()
-    nsdm = loaded.span("implants", "tap_nsdm")
-    psdm = loaded.span("implants", "tap_psdm")
+    nsdm = [loaded.span("implants", key) for key in ("tap_edge_nsdm", "tap_nsdm")]
+    psdm = [loaded.span("implants", key) for key in ("tap_psdm", "tap_edge_psdm")]
     hints = RowCell("tap", 1, kind="tap").layout.hints
-    assert hints["NSDM"] == Region([Rect(0, nsdm[0], 460, nsdm[1])])
-    assert hints["PSDM"] == Region([Rect(0, psdm[0], 460, psdm[1])])
-    assert (nsdm, psdm) == ((2690, 5250), (190, 1930))
+    assert hints["NSDM"] == Region([Rect(0, low, 460, high) for low, high in nsdm])
+    assert hints["PSDM"] == Region([Rect(0, low, 460, high) for low, high in psdm])
+    assert (nsdm, psdm) == ([(0, 380), (2690, 5060)], [(380, 1930), (5060, 5440)])
+
+
+def test_every_cell_meets_each_rail_with_the_logic_implant():
+    # a tap beside a logic cell in the mirrored row must not leave one implant touching itself at a corner
+    for kind in ("logic", "tap"):
+        hints = RowCell("frame", 1, kind=kind).layout.hints
+        assert not (Region([Rect(0, 0, 460, 5)]) - hints["NSDM"])
+        assert not (Region([Rect(0, 5435, 460, 5440)]) - hints["PSDM"])
+        assert not (Region([Rect(0, 0, 460, 5)]) & hints["PSDM"])
+        assert not (Region([Rect(0, 5435, 460, 5440)]) & hints["NSDM"])
 
 
 def test_kind_outside_the_set():

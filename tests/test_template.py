@@ -24,7 +24,7 @@ def test_real_template_loads():
     assert loaded.height == 16 * 340 == 5440
     assert loaded.site_width == 460
     assert loaded.text("site", "name") == "portage_tall"
-    assert loaded.span("implants", "tap_nsdm") == (2690, 5250)
+    assert loaded.span("implants", "tap_nsdm") == (2690, 5060)
 
 
 def test_track_points():
@@ -186,4 +186,4 @@ def test_span_that_is_not_a_pair(tmp_path, value):
 
 def test_missing_span(tmp_path):
     with pytest.raises(TemplateError, match=r"\[implants\] tap_nsdm is missing"):
-        load_changed(tmp_path, "tap_nsdm = [2690, 5250]\n", "")
+        load_changed(tmp_path, "tap_nsdm = [2690, 5060]\n", "")

@@ -1,0 +1,197 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from portage import offstate
+from portage.offstate import EBUFN_8, LIMIT_AMPS, Corner, OffStateError, Point
+
+CASES = Path(__file__).parent / "cases" / "offstate"
+ROOT = Path(__file__).parent.parent
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def point(amps, volts=0.5, level=0.0):
+    return Point("tt_025C_1v80", level, volts, amps)
+
+
+# corners
+
+def test_corners_of_the_central_limits():
+    names = [(corner.name, corner.process, corner.vdd, corner.temp) for corner in offstate.corners()]
+    assert names == [("tt_025C_1v80", "tt", 1.8, 25.0), ("ss_100C_1v60", "ss", 1.6, 100.0)]
+
+
+def test_corners_missing_file(tmp_path):
+    with pytest.raises(OffStateError, match="limits.toml"):
+        offstate.corners(tmp_path / "limits.toml")
+
+
+def test_corners_garbled(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(OffStateError, match="limits.toml"):
+        offstate.corners(path)
+
+
+def test_corners_none(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(OffStateError, match="no \\[\\[corner\\]\\]"):
+        offstate.corners(path)
+
+
+def test_corner_without_a_supply(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(OffStateError, match="vdd"):
+        offstate.corners(path)
+
+
+# sweep points
+
+def test_points_of_each_corner():
+    assert offstate.steps(1.8) == 181
+    assert offstate.steps(1.6) == 161
+
+
+def test_supply_off_the_step():
+    with pytest.raises(OffStateError, match="1.805"):
+        offstate.steps(1.805)
+
+
+# limit
+
+def test_current_at_the_limit_passes():
+    assert offstate.judge([point(LIMIT_AMPS)])[0]
+
+
+def test_current_just_past_the_limit_fails():
+    assert not offstate.judge([point(LIMIT_AMPS * 1.001)])[0]
+
+
+def test_sunk_current_just_past_the_limit_fails():
+    assert not offstate.judge([point(-LIMIT_AMPS * 1.001)])[0]
+
+
+def test_worst_in_either_order():
+    small, large = point(2e-9, volts=0.1), point(-7e-9, volts=1.7)
+    assert offstate.worst([small, large]) is large
+    assert offstate.worst([large, small]) is large
+
+
+def test_nothing_to_judge():
+    with pytest.raises(OffStateError, match="no point"):
+        offstate.judge([])
+
+
+# wrdata tables
+
+def write(tmp_path, text):
+    path = tmp_path / "data0.txt"
+    path.write_text(text)
+    return path
+
+
+def test_table_is_read(tmp_path):
+    path = write(tmp_path, " 0.0e+00  1.5e-10 \n 9.0e-01 -2.0e-10 \n 1.8e+00  3.0e-11 \n")
+    points = offstate.read_sweep(path, "tt", 0.0, 3)
+    assert [(p.output_volts, p.amps) for p in points] == [(0.0, 1.5e-10), (0.9, -2.0e-10), (1.8, 3.0e-11)]
+
+
+def test_table_short_of_points(tmp_path):
+    path = write(tmp_path, " 0.0e+00  1.5e-10 \n")
+    with pytest.raises(OffStateError, match="1 points, 3 expected"):
+        offstate.read_sweep(path, "tt", 0.0, 3)
+
+
+def test_table_with_a_garbled_line(tmp_path):
+    path = write(tmp_path, " 0.0e+00  1.5e-10 \n 9.0e-01 oops \n")
+    with pytest.raises(OffStateError, match=":2: cannot read"):
+        offstate.read_sweep(path, "tt", 0.0, 2)
+
+
+def test_table_with_a_third_column(tmp_path):
+    path = write(tmp_path, " 0.0e+00  1.5e-10 4.0\n")
+    with pytest.raises(OffStateError, match=":1: cannot read"):
+        offstate.read_sweep(path, "tt", 0.0, 1)
+
+
+def test_table_with_nan(tmp_path):
+    path = write(tmp_path, " 0.0e+00  nan \n")
+    with pytest.raises(OffStateError, match="not a finite number"):
+        offstate.read_sweep(path, "tt", 0.0, 1)
+
+
+def test_table_missing(tmp_path):
+    with pytest.raises(OffStateError, match="data0.txt"):
+        offstate.read_sweep(tmp_path / "data0.txt", "tt", 0.0, 1)
+
+
+# deck
+
+def test_port_without_a_bias(tmp_path):
+    with pytest.raises(OffStateError, match="port EXTRA has no bias"):
+        offstate.deck(EBUFN_8, tmp_path / "cell.spice", TT, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z", "EXTRA"], tmp_path)
+
+
+def test_netlist_without_the_output(tmp_path):
+    with pytest.raises(OffStateError, match="no port Z"):
+        offstate.deck(EBUFN_8, tmp_path / "cell.spice", TT, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR"], tmp_path)
+
+
+def test_netlist_without_the_subckt():
+    with pytest.raises(OffStateError, match="no .subckt portage_ebufn_8"):
+        offstate.subckt_ports(ROOT / "cells" / "portage_inv_4.cdl", "portage_ebufn_8")
+
+
+# ngspice runs
+
+def test_resistor_gives_the_hand_current(tmp_path):
+    # 1 Mohm from Z to ground sinks 1.8 uA at Z = 1.8 V, so the pin's current is -1.8 uA
+    points = offstate.simulate(EBUFN_8, CASES / "resistor_ebufn_8.spice", TT, tmp_path)
+    passed, worst = offstate.judge(points)
+    assert not passed
+    assert worst.output_volts == pytest.approx(1.8)
+    assert worst.amps == pytest.approx(-1.8e-6, rel=1e-6)
+    middle = next(p for p in points if p.data_level == 0.0 and p.output_volts == pytest.approx(0.9))
+    assert middle.amps == pytest.approx(-0.9e-6, rel=1e-6)
+
+
+def test_ungated_pull_down_fails(tmp_path):
+    passed, worst = offstate.judge(offstate.simulate(EBUFN_8, CASES / "leaky_ebufn_8.spice", TT, tmp_path))
+    assert not passed
+    assert (worst.data_level, worst.output_volts) == (0.0, pytest.approx(1.8))
+    assert worst.amps < -1e-4
+
+
+@pytest.mark.parametrize("corner", offstate.corners(), ids=lambda corner: corner.name)
+def test_schematic_is_off(tmp_path, corner):
+    passed, worst = offstate.judge(offstate.simulate(EBUFN_8, CASES / "portage_ebufn_8.spice", corner, tmp_path))
+    assert passed, worst
+
+
+def test_missing_simulator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(OffStateError, match="ngspice"):
+        offstate.simulate(EBUFN_8, CASES / "resistor_ebufn_8.spice", TT, tmp_path)
+
+
+def test_simulator_error_fails(tmp_path):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(".subckt portage_ebufn_8 A TE_B VGND VNB VPB VPWR Z\nXN Z A VGND VNB no_such_model w=1 l=0.15\n.ends\n")
+    with pytest.raises(OffStateError):
+        offstate.simulate(EBUFN_8, netlist, TT, tmp_path / "run")
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    result = subprocess.run(["signoff", "extract", "signoff/central.toml", EBUFN_8.cell], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "extracted" / f"{EBUFN_8.cell}.spice"
+
+
+@pytest.mark.parametrize("corner", offstate.corners(), ids=lambda corner: corner.name)
+def test_extracted_cell_is_off(tmp_path, extracted, corner):
+    passed, worst = offstate.judge(offstate.simulate(EBUFN_8, extracted, corner, tmp_path))
+    assert passed, worst

@@ -8,6 +8,8 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 
 | cell | function | kit neighbour | state |
 |---|---|---|---|
+| portage_mux2_4 | X = S ? A1 : A0, transmission-gate core, 4.14 x 5.44 um | sky130_fd_sc_hd__mux2_4 | drawn |
+| portage_ebufn_8 | Z = A while TE_B is low, else high impedance, 4.60 x 5.44 um | sky130_fd_sc_hd__ebufn_8 | drawn |
 | portage_inv_4 | Y = !A, two fingers a side, 1.38 x 5.44 um | sky130_fd_sc_hd__inv_4 | drawn |
 | portage_tap_1 | VPWR to n-well, VGND to substrate, 0.46 x 5.44 um | sky130_fd_sc_hd__tapvpwrvgnd_1 | drawn |
 | portage_tiehi_1 | HI = 1, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
@@ -15,11 +17,13 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 
 The drawn cells pass the central stage's drc, abutment, lvs, pex, lef, original and logic checks. The stage ends in SIGNOFF OPEN, because the Liberty files and the routed central block do not exist yet. Those, and the remaining cells, are listed in `signoff/pending` until they exist.
 
+portage_mux2_4 and portage_ebufn_8 have their circuit, sizing and figures against the kit neighbour in `doc/cells/CELL_circuit.rst`, from the testbenches in `cells/sizing/`. With TE_B high, portage_ebufn_8 must hold Z off for any Z between the rails. `python -m portage.offstate` sweeps Z across the supply at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist and fails above 10 nA, and `tests/test_offstate.py` runs it.
+
 portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.0 um of pfet) in two fingers a side that share their drain, on the tall diffusion bands. Its pfets are sky130_fd_pr__pfet_01v8, where the kit cell uses the high-threshold pfet_01v8_hvt.
 
 ## Row template
 
-`template/tall16.toml` holds every number of the row once, each with the rule that sets it. The site `portage_tall` is 0.46 um by 5.44 um. Power rails are met1, 0.96 um wide, with an li1 rail and one mcon a site beneath. Pins are li1 shapes that cover a point of the li1 track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k). Logic cells hold no taps; `portage_tap_1` ties both wells and must lie within 15 um of every device.
+`template/tall16.toml` holds every number of the row once, each with the rule that sets it. The site `portage_tall` is 0.46 um by 5.44 um. Power rails are met1, 0.96 um wide, with an li1 rail and one mcon a site beneath. Pins are li1 shapes that cover a point of the li1 track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k). Logic cells hold no taps. `portage_tap_1` ties both wells and must lie within 15 um of every device. Every cell meets the VGND rail with NSDM and the VPWR rail with PSDM, the tap cell included, so that cells in mirrored rows never leave an implant touching itself at a corner.
 
 ## Building and testing
 
@@ -30,7 +34,7 @@ On a fresh machine, from the repository's root:
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-`make layout CELLS="portage_inv_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make views` copies the built LEF and Verilog over the committed ones in `lef/` and `verilog/`.
+`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make views` copies the built LEF and Verilog over the committed ones in `lef/` and `verilog/`.
 
 ## Tools
 
@@ -49,9 +53,9 @@ For every cell, Magic loads the generated `.mag` with the kit's magicrc and writ
 | path | holds |
 |---|---|
 | portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip |
-| cells/ | one generator and one CDL schematic for each cell |
+| cells/ | one generator and one CDL schematic for each cell; sizing testbenches in cells/sizing/ |
 | template/ | the row template |
 | lef/, verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | the design review table and the CI time budget |
+| doc/ | the design review table, the CI time budget and the circuit notes in doc/cells/ |
