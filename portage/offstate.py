@@ -96,24 +96,13 @@ def steps(vdd, step=STEP_VOLTS):
 
 def deck(driver, netlist, corner, ports, folder):
     levels = {"vdd": f"{corner.vdd}", "0": "0"}
-    nodes = []
-    sources = []
+    sources = {port: (f"v{port.lower()}", levels[level]) for port, level in {**driver.supplies, **driver.disable}.items()}
+    sources[driver.data] = ("vdata", "0")
+    sources[driver.output] = ("vout", "0")
     for port in ports:
-        if port in driver.supplies:
-            nodes.append(port)
-            sources.append(f"v{port.lower()} {port} 0 {levels[driver.supplies[port]]}")
-        elif port in driver.disable:
-            nodes.append(port)
-            sources.append(f"v{port.lower()} {port} 0 {levels[driver.disable[port]]}")
-        elif port == driver.data:
-            nodes.append(port)
-            sources.append(f"vdata {port} 0 0")
-        elif port == driver.output:
-            nodes.append(port)
-            sources.append(f"vout {port} 0 0")
-        else:
+        if port not in sources:
             raise OffStateError(f"{driver.cell}: port {port} has no bias")
-    missing = {driver.output, driver.data, *driver.disable, *driver.supplies} - set(ports)
+    missing = set(sources) - set(ports)
     if missing:
         raise OffStateError(f"{driver.cell}: the netlist has no port {', '.join(sorted(missing))}")
 
@@ -129,8 +118,8 @@ def deck(driver, netlist, corner, ports, folder):
         f".lib {MODELS} {corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
-        f"xdut {' '.join(nodes)} {driver.cell}",
-        *sources,
+        f"xdut {' '.join(ports)} {driver.cell}",
+        *(f"{name} {port} 0 {level}" for port, (name, level) in sources.items()),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -142,8 +131,9 @@ def deck(driver, netlist, corner, ports, folder):
     ])
 
 
-def read_sweep(path, corner, data_level, expected):
-    """The rows of one wrdata file as points; a short, long or garbled table is an error."""
+def read_sweep(path, corner, data_level, vdd, step=STEP_VOLTS):
+    """The rows of one wrdata file as points; a short, long or garbled table, or one off the 0 to vdd sweep, is an error."""
+    expected = steps(vdd, step)
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -159,6 +149,9 @@ def read_sweep(path, corner, data_level, expected):
             raise OffStateError(f"{path}:{number}: cannot read {line.strip()!r}") from None
         if not (math.isfinite(volts) and math.isfinite(amps)):
             raise OffStateError(f"{path}:{number}: {line.strip()!r} is not a finite number")
+        sweep = len(points) * step
+        if not math.isclose(volts, sweep, abs_tol=1e-6):
+            raise OffStateError(f"{path}:{number}: output at {volts} V where the sweep is at {sweep:.3f} V")
         # ngspice gives the current into the source's positive node, which is the current out of the pin
         points.append(Point(corner, data_level, volts, amps))
     if len(points) != expected:
@@ -199,10 +192,9 @@ def simulate(driver, netlist, corner, folder):
         lowered = line.lower()
         if "error" in lowered or "failed" in lowered:
             raise OffStateError(f"ngspice: {line.strip()} (see {log})")
-    expected = steps(corner.vdd)
     points = []
     for index, level in enumerate((0.0, corner.vdd)):
-        points += read_sweep(folder / f"data{index}.txt", corner.name, level, expected)
+        points += read_sweep(folder / f"data{index}.txt", corner.name, level, corner.vdd)
     return points
 
 

@@ -95,37 +95,26 @@ def write(tmp_path, text):
 
 def test_table_is_read(tmp_path):
     path = write(tmp_path, " 0.0e+00  1.5e-10 \n 9.0e-01 -2.0e-10 \n 1.8e+00  3.0e-11 \n")
-    points = offstate.read_sweep(path, "tt", 0.0, 3)
+    points = offstate.read_sweep(path, "tt", 0.0, 1.8, step=0.9)
     assert [(p.output_volts, p.amps) for p in points] == [(0.0, 1.5e-10), (0.9, -2.0e-10), (1.8, 3.0e-11)]
 
 
-def test_table_short_of_points(tmp_path):
-    path = write(tmp_path, " 0.0e+00  1.5e-10 \n")
-    with pytest.raises(OffStateError, match="1 points, 3 expected"):
-        offstate.read_sweep(path, "tt", 0.0, 3)
-
-
-def test_table_with_a_garbled_line(tmp_path):
-    path = write(tmp_path, " 0.0e+00  1.5e-10 \n 9.0e-01 oops \n")
-    with pytest.raises(OffStateError, match=":2: cannot read"):
-        offstate.read_sweep(path, "tt", 0.0, 2)
-
-
-def test_table_with_a_third_column(tmp_path):
-    path = write(tmp_path, " 0.0e+00  1.5e-10 4.0\n")
-    with pytest.raises(OffStateError, match=":1: cannot read"):
-        offstate.read_sweep(path, "tt", 0.0, 1)
-
-
-def test_table_with_nan(tmp_path):
-    path = write(tmp_path, " 0.0e+00  nan \n")
-    with pytest.raises(OffStateError, match="not a finite number"):
-        offstate.read_sweep(path, "tt", 0.0, 1)
+@pytest.mark.parametrize("text, message", [
+    (" 0.0e+00  1.5e-10 \n 9.0e-01 -2.0e-10 \n", "2 points, 3 expected"),
+    (" 0.0e+00  1.5e-10 \n 9.0e-01 oops \n 1.8e+00  3.0e-11 \n", ":2: cannot read"),
+    (" 0.0e+00  1.5e-10 4.0\n", ":1: cannot read"),
+    (" 0.0e+00  nan \n", "not a finite number"),
+    (" 0.0e+00  1.5e-10 \n 9.0e-01 -2.0e-10 \n 1.8e+00  3.0e-11 \n 2.7e+00  3.0e-11 \n", "4 points, 3 expected"),
+    (" 0.0e+00  1.5e-10 \n 9.0e-01 -2.0e-10 \n 1.6e+00  3.0e-11 \n", ":3: output at 1.6 V where the sweep is at 1.800 V"),
+], ids=["short", "garbled", "third_column", "nan", "long", "off_the_sweep"])
+def test_bad_table(tmp_path, text, message):
+    with pytest.raises(OffStateError, match=message):
+        offstate.read_sweep(write(tmp_path, text), "tt", 0.0, 1.8, step=0.9)
 
 
 def test_table_missing(tmp_path):
     with pytest.raises(OffStateError, match="data0.txt"):
-        offstate.read_sweep(tmp_path / "data0.txt", "tt", 0.0, 1)
+        offstate.read_sweep(tmp_path / "data0.txt", "tt", 0.0, 1.8)
 
 
 # deck
