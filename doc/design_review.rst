@@ -54,7 +54,7 @@ First review
      - A point whose crossing falls outside its window prints "failed", keeps the previous value, and ngspice exits 0; the far corner of the ss table misses a window sized at tt.
      - serious
      - Results start as NaN, any "failed" or "Error" line fails the arc, stop time per point, no Liberty with a NaN.
-     - Not built yet: the characteriser and its test with a window one step too short.
+     - ``tests/test_char_runs.py`` (a window that ends one time step before the 80 % crossing, a window that ends before the output settles, an output that never moves); ``tests/test_char_units.py`` (log reader).
    * - R9
      - Three fault patches change shared code, so a whole-library build inside each fault would take about 21 minutes each.
      - blocking
@@ -64,7 +64,7 @@ First review
      - Searching every side state makes characterisation about 21 minutes, not 12.
      - serious
      - Every side state is searched at three table points and only the slowest is swept.
-     - Not built yet: the characteriser.
+     - The arcs check of the central stage; ``tests/test_char_units.py`` (unequal delays in both orders); the characterisation time in ``doc/budget.rst``.
    * - R11
      - The staged sign-off adds a second block and a second ``signoff run`` that the first budget left out.
      - serious
@@ -131,10 +131,50 @@ These cases came up while portage_mux2_4 and portage_ebufn_8 were drawn and the 
    * - C5
      - The data pin of portage_mux2_4 charges the MUX node through the transmission gate only while it is selected, so its capacitance and the energy it draws from its driver depend on S.
      - moderate
-     - Characterisation must take the slowest side state for each arc and the selected state for pin capacitance.
-     - Not built yet: the characteriser and the arcs check.
+     - Characterisation takes the slowest side state for each arc, and each data pin's capacitance in the sweep of its own arc, where it is selected.
+     - The arcs check of the central stage (capacitance of A0 and A1 at both corners).
    * - C6
      - With A0 and A1 swapped in the mux2 generator, the .mag and the GDS carry the same swap, so the round trip stays equal and cannot catch the fault.
      - serious
      - The fault entries name lvs and logic, which compare the layout with the untouched schematic and the Verilog model.
      - The faults check of the central stage (mux2_inputs_swapped, mux2_inputs_swapped_logic).
+
+Characterisation
+----------------
+
+These cases came up while the characteriser was written and its Liberty files were first put through the central stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - In one transient per point the data input of portage_ebufn_8 changed 0.35 ns before the driver was enabled. The NAND's stack node charges through a source follower and had not settled, so the enabled output rose faster than from rest. At ss, slew 0.282 ns and 2 fF, the table gave a 20 % to 80 % time of 33.4 ps against 36.9 ps from rest, and the arcs check failed.
+     - serious
+     - Each enable edge starts from rest, with the data input at its level and the output held at the other rail by a pull that is released 80 ps before the edge.
+     - The arcs check of the central stage at both corners.
+   * - K2
+     - ngspice keeps a vector of one value as a scalar, and indexing it fails. A deck with a single run measured nothing and printed only errors.
+     - moderate
+     - A deck with one run, or one leakage state, reads its vectors without an index.
+     - ``tests/test_char_units.py`` (one-run and one-state decks).
+   * - K3
+     - A measurement at a run's stop time was out of the simulated interval by rounding, and a delay whose crossing fell past its window was still found later in the run, so a window that was too short could give a finite delay.
+     - serious
+     - The transient runs 10 ps past the last window. The 20 % and 80 % crossings of every output edge are measured, and a point whose edge finishes after its window fails.
+     - ``tests/test_char_runs.py`` (window one step too short).
+   * - K4
+     - The sign-off does not simulate three_state_disable arcs or the capacitance of a three-state output, so a swapped or wrongly scaled figure there would pass.
+     - moderate
+     - Both are compared with a second simulation: the output device's gate crossing its threshold, and a small-signal capacitance over the swing.
+     - ``tests/test_char_second.py``.
+   * - K5
+     - The function parser bound ``^`` looser than ``&``, so ``A&B^C`` with A low and B, C high evaluated to 1, where Liberty reads ``A&(B^C)``. No central cell uses ``^``.
+     - moderate
+     - The parser follows Liberty's order: inversion, then XOR, then AND, then OR.
+     - ``tests/test_char_units.py``.

@@ -5,10 +5,13 @@ import sys
 from pathlib import Path
 
 from portage import cells, template as template_module, views
+from portage.char.liberty import LibertyError
+from portage.char.specify import specify_lines
 from portage.gdswrite import gds_shapes, write_gds
 from portage.magwrite import write_mag
 
 BUILD = template_module.ROOT / "build"
+TYPICAL_LIBERTY = BUILD / "lib" / "portage_central_tt_025C_1v80.lib"
 
 
 def build_layout(name, template):
@@ -26,18 +29,25 @@ def build_layout(name, template):
     return layout
 
 
-def build_verilog(name, template):
+def build_verilog(name, template, liberty):
+    """The Verilog model, with specify delays from the typical Liberty's cell where it has timing arcs."""
     module = cells.generator(name)
     subckt = cells.schematic(name, template).subckt
+    liberty = Path(liberty)
+    if not liberty.exists():
+        raise FileNotFoundError(f"no typical Liberty {liberty} to take the delays from; run make lib first")
+    specify = specify_lines(liberty.read_text(), name)
+    text = views.verilog_text(name, list(subckt.ports), module.DIRECTIONS, module.MODEL, specify)
     path = BUILD / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(views.verilog_text(name, list(subckt.ports), module.DIRECTIONS, module.MODEL))
+    path.write_text(text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m portage.build")
     parser.add_argument("view", choices=("layout", "verilog", "site"))
     parser.add_argument("--cells", nargs="*", default=list(cells.CENTRAL))
+    parser.add_argument("--liberty", default=str(TYPICAL_LIBERTY), help="typical Liberty for the Verilog delays")
     args = parser.parse_args(argv)
     try:
         template = template_module.load()
@@ -54,8 +64,8 @@ def main(argv=None):
             if args.view == "layout":
                 build_layout(name, template)
             else:
-                build_verilog(name, template)
-        except (ValueError, KeyError, FileNotFoundError) as error:
+                build_verilog(name, template, args.liberty)
+        except (ValueError, KeyError, FileNotFoundError, LibertyError) as error:
             print(f"build {args.view} {name}: {error}", file=sys.stderr)
             return 1
         print(f"{args.view} {name}")

@@ -90,12 +90,13 @@ def site_lef_text(template=None):
     )
 
 
-def verilog_text(name, ports, directions, body):
-    """ports in schematic order; directions {port: input|output|inout}; body lines of the model."""
+def verilog_text(name, ports, directions, body, specify=()):
+    """ports in schematic order; directions {port: input|output|inout}; body lines of the model; specify lines."""
     declarations = []
     for port in ports:
         direction = directions.get(port)
         if direction not in VERILOG_DIRECTIONS:
             raise ValueError(f"{name}: port {port} has direction {direction!r}")
         declarations.append(f"{direction} {port}")
-    return TEMPLATES.get_template("cell.v.j2").render(name=name, ports=ports, declarations=declarations, body=body)
+    return TEMPLATES.get_template("cell.v.j2").render(name=name, ports=ports, declarations=declarations, body=body,
+                                                      specify=list(specify))

@@ -1,0 +1,199 @@
+Characterisation
+================
+
+The Liberty files of the central tier, ``lib/portage_central_tt_025C_1v80.lib`` and ``lib/portage_central_ss_100C_1v60.lib``, are written by ``python -m portage.char`` (``make lib``) from ngspice 45 runs. Each cell is simulated on the netlist that ``signoff extract signoff/central.toml CELL`` writes to ``build/extracted/CELL.spice``, which is the netlist that the sign-off simulates, with the kit's models from ``libs.tech/combined/sky130.lib.spice``. The corners are read from ``signoff/central.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - corner
+     - models, supply and temperature
+   * - tt_025C_1v80
+     - tt, 1.8 V, 25 C
+   * - ss_100C_1v60
+     - ss, 1.6 V, 100 C
+
+Units are those of the kit's libraries: ns, pF, V, mA, nW, and pJ for internal power. Delays are taken at 50 % of the supply, and slews from 20 % to 80 %. The input is a straight ramp whose 20 % to 80 % time equals the table's slew, so the ramp lasts the slew over 0.6. The library states these thresholds with ``slew_derate_from_library : 1.0``.
+
+Runs
+----
+
+One ngspice process, with one thread, simulates one arc of one cell at one corner. A ``.control`` loop runs every point of the table in turn, and the per-point waveforms, load and windows are written into the deck as vectors. A thread pool starts no more processes than the cores that the build may use (``os.sched_getaffinity``). Each process runs in its own folder under ``build/char/CORNER/CELL/``, which is emptied first. ``build/char/jobs.json`` records the time of every process.
+
+Each input edge is given a window, which is the ramp plus a settling time. The settling time is a base (0.6 ns at tt and 1.2 ns at ss) plus a slope times the load, set for each cell in ``portage/char/cellspec.py``. The largest time step of a run is its length over 2000. The loop is bounded by its count of points.
+
+A point fails if any of the following holds:
+
+- ngspice prints a line with "failed" or "error" (for a measurement that missed its crossing, ngspice prints both and still exits 0);
+- the output crosses 20 % and 80 % of the supply after the window's end;
+- the output is not within 1 % of its rail at the window's end;
+- a figure is missing, unreadable, printed twice or not finite.
+
+Every figure starts as NaN. A failure names the cell, the arc, the corner and the table point, and ``python -m portage.char`` then exits 1 without writing any Liberty file. A netlist that lacks a pin of the arc list, or a model file that is missing, fails the same way before ngspice starts.
+
+Tables
+------
+
+Every table is 7 by 7, input slew by output load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - index
+     - values
+     - reason
+   * - input slew, every cell
+     - 0.01, 0.023, 0.053, 0.122, 0.282, 0.65, 1.5 ns
+     - From a little below the sharpest edge that portage_inv_4 gives at its smallest load, to the kit's max_transition. The points are about 2.3 apart, so the 20 ps to 300 ps of the block's nets fall on four of them.
+   * - load, portage_inv_4
+     - 0.001, 0.0025, 0.006, 0.015, 0.04, 0.11, 0.3 pF
+     - From one small gate to a block input that this cell drives in the SDC (sel[0] reaches the S pins of 32 mux2_4 and a wire across 16 bits).
+   * - load, portage_mux2_4
+     - 0.001, 0.0025, 0.006, 0.015, 0.035, 0.08, 0.2 pF
+     - In the block it drives the next mux2 or the A pin of a bus driver over a short wire, under 20 fF.
+   * - load, portage_ebufn_8
+     - 0.002, 0.005, 0.013, 0.033, 0.08, 0.2, 0.5 pF
+     - Twice the long bus: 1 mm of met3 at the sky130hd platform's 0.215 fF/um plus the Z pins of three disabled drivers is about 0.25 pF.
+
+The Liberty writer refuses an index that does not have 7 points, does not start above zero, does not rise strictly (also as written, to 6 digits) or passes its limit (1.5 ns for slew, 1.0 pF for load). ``max_capacitance`` of an output is its last load point.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - figure
+     - how it is measured
+   * - delay, slew
+     - Each combinational point is one transient from rest: the input rises, and after its window it falls, so both output edges come from one run.
+   * - internal power
+     - The energy that VPWR and VPB deliver over the edge's window, less the static current at the window's end times the window, and on a rising output less the load's C V^2. On a falling output of portage_inv_4 the figure is slightly negative, because the input's ramp returns charge through the pfet's gate to VPWR. Rise plus fall is the cell's own energy per cycle.
+   * - input capacitance
+     - Charge over swing drawn from the input's source over each edge's window, at the table's centre, in the state that the arc sweeps (a data pin of portage_mux2_4 is selected).
+   * - three-state enable
+     - From rest, with the driver off, the data input at its level and the output held at the other rail by a pull of 1 mS. The pull is released over 20 ps, and the driver turns on 80 ps later.
+   * - three-state disable
+     - The output is held at VDD/2 by a source while the driver is on, and the delay runs from the enable input's 50 % to the source current falling to 10 % of its on value. The load does not enter, so each row of the table is constant. Transitions are scalar zero, as in the kit's library.
+   * - three-state output capacitance
+     - With the driver off, a 0.1 ns ramp on Z, charge over swing.
+   * - leakage
+     - An operating point at every state of the inputs, power from VPWR and VPB. ``cell_leakage_power`` is the mean of the states.
+
+portage_tiehi_1 and portage_tielo_1 have their constant function and their leakage. portage_tap_1 has area and power pins only and is marked ``dont_use``. Its entry in ``signoff/central.toml`` gives the reason in place of a logic bench.
+
+Side states
+-----------
+
+An arc's delay must be that of the slowest side state that it allows. For each combinational arc with more than one side state, every state is simulated at three table points: the two corners of the grid and its centre. At each point the delays are scaled by that point's largest, and the state with the largest sum is kept for each output edge. Only the kept states are swept over the full table, and the choice and the searched delays are written to ``build/char/CORNER/CELL/side_states.json``.
+
+In the run on the commit that added this file, the data pins of portage_mux2_4 differ by less than 0.01 % between the levels of the other data pin. For the select pin, at tt the slowest rising output comes from A0 high and A1 low, and the slowest falling output from A0 low and A1 high. At ss both edges are slowest with A0 low and A1 high.
+
+Verilog
+-------
+
+``make verilog`` writes each cell's model with a specify block whose delays are read from the typical Liberty at the centre of each table (row 4, column 4). A three-state output has six delays: enable rise, enable fall, disable from 0, enable rise, disable from 1 and enable fall. The 0 to 1 and 1 to 0 transitions through the enable pin pass the high-impedance state, so they take the enable delays.
+
+Second methods
+--------------
+
+The sign-off's arcs check simulates the delays, slews, input capacitances, leakage and one internal power of each output again. It does not simulate the disable arcs or the capacitance of a three-state output. Both are compared with a second simulation in ``tests/test_char_second.py``, on the extracted portage_ebufn_8 at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - figure
+     - Liberty
+     - second method
+     - band
+   * - disable from 1 (cell_fall), slew 0.122 ns
+     - 152.8 ps
+     - 174.6 ps, pgate passes VDD - 0.669 V
+     - 0.8 to 1.3
+   * - disable from 0 (cell_rise), slew 0.122 ns
+     - 87.7 ps
+     - 93.0 ps, ngate passes 0.756 V
+     - 0.8 to 1.3
+   * - Z capacitance, driver off
+     - 3.104 fF
+     - 3.106 fF, mean over 11 bias points of a small-signal analysis at 1 MHz
+     - 0.9 to 1.1
+
+The second method of the disable arcs takes the threshold of an output device from the model at its operating point, and times the device's gate crossing it. Its band fails a factor of two and the two edges swapped, which differ by a factor of 1.7 at this slew. The same file checks that every Verilog delay is the centre of its table.
+
+Results
+-------
+
+Delays and slews at the centre of each table (slew 0.122 ns, and the fourth load point of the cell), from the Liberty files of the commit that added this file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - arc
+     - load (pF)
+     - tt rise (ps)
+     - tt fall (ps)
+     - ss rise (ps)
+     - ss fall (ps)
+   * - portage_inv_4 A to Y
+     - 0.015
+     - 74.6
+     - 50.2
+     - 88.4
+     - 71.8
+   * - portage_mux2_4 A0 to X
+     - 0.015
+     - 179.5
+     - 243.9
+     - 251.5
+     - 350.2
+   * - portage_mux2_4 S to X
+     - 0.015
+     - 206.8
+     - 304.7
+     - 302.7
+     - 438.1
+   * - portage_ebufn_8 A to Z
+     - 0.033
+     - 178.9
+     - 185.8
+     - 247.8
+     - 250.2
+   * - portage_ebufn_8 TE_B to Z, enable
+     - 0.033
+     - 245.0
+     - 194.1
+     - 339.9
+     - 264.1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - pin capacitance (fF)
+     - tt
+     - ss
+     - note
+   * - portage_inv_4 A
+     - 9.21
+     - 9.05
+     -
+   * - portage_mux2_4 A0, A1, S
+     - 4.13, 4.16, 3.05
+     - 4.19, 4.22, 2.60
+     - data pins selected
+   * - portage_ebufn_8 A, TE_B
+     - 3.92, 3.90
+     - 3.85, 3.83
+     -
+   * - portage_ebufn_8 Z, driver off
+     - 3.10
+     - 3.33
+     -
+
+The sign-off's arcs check agrees with these tables at every point that it draws, within 5 % or 2 ps.

@@ -1,0 +1,1 @@
+"""Characterisation of the cells: ngspice runs on the extracted netlists, Liberty tables and Verilog delays."""

@@ -1,0 +1,345 @@
+"""From cells to Liberty data: jobs for each corner, the side-state choice, and the tables."""
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+from portage import offstate, template as template_module
+from portage.char import cellspec
+from portage.char.deck import Corner, Edge, Run, LEAD_NS, transient, statics
+from portage.char.logic import Function, states, when
+from portage.char.run import (CENTRE, EDGE_FIGURES, OFF_FIGURES, disable_run, QUIET_FIGURES, SEARCH_POINTS, CharError, Job, bench,
+                              combinational_run, edge_figures, choose, ramp_seconds, run_all, tristate_run,
+                              window_seconds)
+
+ROOT = template_module.ROOT
+EXTRACTED = ROOT / "build" / "extracted"
+CHAR = ROOT / "build" / "char"
+ZCAP_SLEW_NS = 0.1           # ramp on a disabled three-state output to measure its capacitance
+
+
+def corners(path=offstate.LIMITS):
+    try:
+        found = offstate.corners(path)
+    except offstate.OffStateError as error:
+        raise CharError(str(error)) from None
+    return [Corner(c.name, c.process, c.vdd, c.temp) for c in found]
+
+
+def _names(run):
+    names = []
+    for k, edge in enumerate(run.edges):
+        if edge.measure == "current_off":
+            figures = OFF_FIGURES
+        else:
+            figures = EDGE_FIGURES if edge.output_rises is not None else QUIET_FIGURES
+        names += [f"{name}{k}" for name in figures]
+    return names
+
+
+def _job(name, cell, corner, the_bench, runs, folder):
+    return Job(name, cell.name, corner, transient(the_bench, runs), [r.label for r in runs], _names(runs[0]), folder)
+
+
+def _state_key(state):
+    return when(state) or "-"
+
+
+class Plan:
+    """The jobs of one cell at one corner, and how their figures become tables."""
+
+    def __init__(self, cell, corner, netlist, models, work):
+        self.cell, self.corner, self.netlist, self.models = cell, corner, Path(netlist), Path(models)
+        self.work = Path(work) / corner.name / cell.name
+        # one folder for each run: what an earlier run left is removed first
+        if self.work.exists():
+            shutil.rmtree(self.work)
+        self.arcs = cellspec.arcs(cell)
+        self.chosen = {}            # (arc label, "rise"/"fall") -> state
+        self.scores = {}
+        self.sweeps = {}            # job name -> (arc, state, runs)
+        self.tristate = {}          # job name -> (arc, runs)
+        self.disable = {}           # tristate job name -> (disable job name, runs)
+        if not self.models.exists():
+            raise CharError(f"{cell.name} {corner.name}: no model file {self.models}")
+
+    def where(self, what):
+        return f"{self.cell.name} {what} {self.corner.name}"
+
+    def bench(self, what, output):
+        return bench(self.cell, self.corner, self.netlist, self.models, f"portage.char {self.where(what)}", output)
+
+    def first_jobs(self):
+        """Leakage, the off-state capacitance of three-state outputs, and the side-state search."""
+        cell, corner = self.cell, self.corner
+        jobs = []
+        inputs = list(cell.inputs)
+        deck = statics(self.bench("leakage", None), states(inputs))
+        jobs.append(Job(self.where("leakage"), cell.name, corner, deck,
+                        [f"{self.where('leakage')} state {_state_key(s)}" for s in states(inputs)],
+                        ["ip", "ib"], self.work / "leakage"))
+        for output in cell.outputs:
+            if output.three_state:
+                jobs.append(self._zcap_job(output))
+        for arc in self.arcs:
+            if arc.kind != "combinational":
+                continue
+            if len(arc.side_states) == 1:
+                for edge in ("rise", "fall"):
+                    self.chosen[(arc.label, edge)] = arc.side_states[0]
+                continue
+            runs = [combinational_run(cell, arc, state, corner, i, j)
+                    for state in arc.side_states for i, j in SEARCH_POINTS]
+            jobs.append(_job(self.where(f"{arc.label} search"), cell, corner, self.bench(arc.label, arc.output), runs,
+                             self.work / f"{arc.label}_search"))
+        return jobs
+
+    def _zcap_job(self, output):
+        cell, corner, vdd = self.cell, self.corner, self.corner.vdd
+        enable = Function(output.three_state)
+        others = [p for p in cell.inputs]
+        off = [s for s in states(others) if enable.evaluate(s)]
+        if not off:
+            raise CharError(f"{self.where(output.name)}: no input state turns the output off")
+        state = off[0]
+        tr = ramp_seconds(ZCAP_SLEW_NS)
+        t1 = LEAD_NS * 1e-9
+        t2 = t1 + tr + 1e-9
+        stop = t2 + tr + 1e-9
+        times = (0.0, t1, t1 + tr, t2, t2 + tr)
+        waves = {output.name: tuple(zip(times, (0.0, 0.0, vdd, vdd, 0.0)))}
+        for pin, level in state.items():
+            waves[pin] = tuple((t, vdd if level else 0.0) for t in times)
+        edges = (Edge(output.name, output.name, None, t1, t2), Edge(output.name, output.name, None, t2, stop))
+        run = Run(waves, 0.0, stop, edges, f"{self.where(output.name + ' off capacitance')} state {_state_key(state)}")
+        self.zcap_state = state
+        return _job(self.where(f"{output.name}_off_capacitance"), cell, corner, self.bench("zcap", None), [run],
+                    self.work / f"{output.name}_off_capacitance")
+
+    def take_search(self, results):
+        """Keep the slowest side state for each output edge of each searched arc, and record the choice."""
+        for arc in self.arcs:
+            name = self.where(f"{arc.label} search")
+            if name not in results:
+                continue
+            figures = results[name]
+            candidates = {"rise": {}, "fall": {}}
+            index = 0
+            for state in arc.side_states:
+                for _ in SEARCH_POINTS:
+                    run_figures = figures[index]
+                    index += 1
+                    high = Function(self.cell.output(arc.output).function).evaluate({**state, arc.pin: True})
+                    # edge 0: the pin rises; edge 1: it falls
+                    rise_edge = 0 if high else 1
+                    key = _state_key(state)
+                    candidates["rise"].setdefault(key, []).append(run_figures[f"d{rise_edge}"])
+                    candidates["fall"].setdefault(key, []).append(run_figures[f"d{1 - rise_edge}"])
+            by_key = {_state_key(s): s for s in arc.side_states}
+            for edge in ("rise", "fall"):
+                best, scores = choose(candidates[edge])
+                self.chosen[(arc.label, edge)] = by_key[best]
+                self.scores[(arc.label, edge)] = {"delays_s": candidates[edge], "scores": scores, "chosen": best}
+
+    def sweep_jobs(self):
+        cell, corner = self.cell, self.corner
+        points = [(i, j) for i in range(len(cellspec.SLEWS_NS)) for j in range(len(cell.loads_pf))]
+        jobs = []
+        for arc in self.arcs:
+            if arc.kind == "combinational":
+                wanted = []
+                for edge in ("rise", "fall"):
+                    state = self.chosen[(arc.label, edge)]
+                    if state not in wanted:
+                        wanted.append(state)
+                for state in wanted:
+                    runs = [combinational_run(cell, arc, state, corner, i, j) for i, j in points]
+                    suffix = "" if len(wanted) == 1 else f"_{_state_key(state).replace('!', 'n').replace('&', '_')}"
+                    name = self.where(f"{arc.label}{suffix} sweep")
+                    self.sweeps[name] = (arc, state, runs)
+                    jobs.append(_job(name, cell, corner, self.bench(arc.label, arc.output), runs,
+                                     self.work / f"{arc.label}{suffix}"))
+            elif arc.kind == "enable":
+                function = Function(cell.output(arc.output).function)
+                rise = [s for s in arc.side_states if function.evaluate(s)]
+                fall = [s for s in arc.side_states if not function.evaluate(s)]
+                if len(rise) != 1 or len(fall) != 1:
+                    raise CharError(f"{self.where(arc.label)}: an enable arc with {len(rise)} rising and {len(fall)} "
+                                    f"falling side states needs a search, which is not written")
+                runs = [tristate_run(cell, arc.pin, arc.output, state, rises, corner, i, j)
+                        for i, j in points for state, rises in ((rise[0], True), (fall[0], False))]
+                name = self.where(f"{arc.pin}_{arc.output} tristate sweep")
+                self.tristate[name] = (arc, runs)
+                jobs.append(_job(name, cell, corner, self.bench(arc.label, arc.output), runs,
+                                 self.work / f"{arc.pin}_{arc.output}_tristate"))
+                # (slew row, output level before the driver turns off) of each run
+                off_keys = [(i, level) for i in range(len(cellspec.SLEWS_NS)) for level in (True, False)]
+                off_runs = [disable_run(cell, arc.pin, arc.output, rise[0] if level else fall[0], corner, i)
+                            for i, level in off_keys]
+                off_name = self.where(f"{arc.pin}_{arc.output} disable sweep")
+                self.disable[name] = (off_name, off_keys, off_runs)
+                jobs.append(_job(off_name, cell, corner, self.bench(f"{arc.pin}_{arc.output}_disable", None),
+                                 off_runs, self.work / f"{arc.pin}_{arc.output}_disable"))
+        return jobs
+
+    def record(self):
+        self.work.mkdir(parents=True, exist_ok=True)
+        chosen = {f"{label} {edge}": _state_key(state) for (label, edge), state in self.chosen.items()}
+        scores = {f"{label} {edge}": value for (label, edge), value in self.scores.items()}
+        (self.work / "side_states.json").write_text(json.dumps({"chosen": chosen, "search": scores}, indent=1) + "\n")
+
+    def tables(self, results):
+        """The cell's Liberty data at this corner."""
+        cell, corner, vdd = self.cell, self.corner, self.corner.vdd
+        n_i, n_j = len(cellspec.SLEWS_NS), len(cell.loads_pf)
+        data = {"name": cell.name, "kind": cell.kind, "loads": list(cell.loads_pf)}
+
+        # leakage: every state of the inputs
+        leak = results[self.where("leakage")]
+        leakage = []
+        for state, figures in zip(states(list(cell.inputs)), leak):
+            power_nw = -vdd * (figures["ip"] + figures["ib"]) * 1e9
+            leakage.append({"when": when(state), "value": power_nw})
+        data["leakage"] = leakage
+        data["cell_leakage"] = sum(item["value"] for item in leakage) / len(leakage)
+
+        caps = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+        timings = []
+        centre = CENTRE[0] * n_j + CENTRE[1]
+
+        def grid():
+            return [[math.nan] * n_j for _ in range(n_i)]
+
+        for arc in self.arcs:
+            if arc.kind != "combinational":
+                continue
+            tables = {name: grid() for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                "rise_power", "fall_power")}
+            for edge in ("rise", "fall"):
+                state = self.chosen[(arc.label, edge)]
+                name = next(n for n, (a, s, _) in self.sweeps.items() if a == arc and s == state)
+                _, _, runs = self.sweeps[name]
+                for index, (run, figures) in enumerate(zip(runs, results[name])):
+                    i, j = divmod(index, n_j)
+                    for k, e in enumerate(run.edges):
+                        got = edge_figures(figures, k, vdd, run.load_f, e, run.label)
+                        if e.output_rises == (edge == "rise"):
+                            tables[f"cell_{edge}"][i][j] = got["delay"] * 1e9
+                            tables[f"{edge}_transition"][i][j] = got["slew"] * 1e9
+                            tables[f"{edge}_power"][i][j] = got["energy"] * 1e12
+            timings.append({"pin": arc.output, "related": arc.pin, "type": "combinational", "sense": arc.sense,
+                            "tables": tables})
+            # the pin's charge over swing at the table's centre, both edges of each sweep of this arc
+            for name, (swept, _, runs) in self.sweeps.items():
+                if swept != arc:
+                    continue
+                run, figures = runs[centre], results[name][centre]
+                for k, e in enumerate(run.edges):
+                    got = edge_figures(figures, k, vdd, run.load_f, e, run.label)
+                    caps[arc.pin]["rise" if k == 0 else "fall"].append(got["cin"] * 1e12)
+
+        for name, (arc, runs) in self.tristate.items():
+            tables = {name: grid() for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                "rise_power", "fall_power")}
+            disable = {name: grid() for name in ("cell_rise", "cell_fall")}
+            for index, (run, figures) in enumerate(zip(runs, results[name])):
+                i, j = divmod(index // 2, n_j)
+                on, off = run.edges
+                got = edge_figures(figures, 0, vdd, run.load_f, on, run.label)
+                edge = "rise" if on.output_rises else "fall"
+                tables[f"cell_{edge}"][i][j] = got["delay"] * 1e9
+                tables[f"{edge}_transition"][i][j] = got["slew"] * 1e9
+                tables[f"{edge}_power"][i][j] = got["energy"] * 1e12
+                if index // 2 == centre:
+                    for k, e in enumerate(run.edges):
+                        got = edge_figures(figures, k, vdd, run.load_f, e, run.label)
+                        rising = wave_level(run.waves[arc.pin], e.end) > wave_level(run.waves[arc.pin], e.start)
+                        caps[arc.pin]["rise" if rising else "fall"].append(got["cin"] * 1e12)
+            timings.append({"pin": arc.output, "related": arc.pin, "type": "three_state_enable", "sense": arc.sense,
+                            "tables": tables})
+            # off from 1 is Liberty's cell_fall of the disable arc, off from 0 its cell_rise; the output is held by a
+            # source, so the delay does not depend on the load
+            off_name, off_keys, _ = self.disable[name]
+            for (i, from_one), figures in zip(off_keys, results[off_name]):
+                for j in range(n_j):
+                    disable["cell_fall" if from_one else "cell_rise"][i][j] = figures["d0"] * 1e9
+            off_arc = next(a for a in self.arcs if a.kind == "disable" and a.pin == arc.pin and a.output == arc.output)
+            timings.append({"pin": arc.output, "related": arc.pin, "type": "three_state_disable",
+                            "sense": off_arc.sense, "tables": disable})
+
+        pins = []
+        for pin in cell.inputs:
+            rise, fall = caps[pin]["rise"], caps[pin]["fall"]
+            if not rise or not fall:
+                raise CharError(f"{self.where(pin)}: no measured edge gives its capacitance")
+            r, f = sum(rise) / len(rise), sum(fall) / len(fall)
+            pins.append({"name": pin, "direction": "input", "rise_cap": r, "fall_cap": f, "cap": (r + f) / 2})
+        for output in cell.outputs:
+            entry = {"name": output.name, "direction": "output", "function": output.function,
+                     "three_state": output.three_state, "max_cap": cell.loads_pf[-1] if cell.loads_pf else None,
+                     "timings": [t for t in timings if t["pin"] == output.name]}
+            if output.three_state:
+                figures = results[self.where(f"{output.name}_off_capacitance")][0]
+                entry["rise_cap"] = abs(figures["qi0"]) / vdd * 1e12
+                entry["fall_cap"] = abs(figures["qi1"]) / vdd * 1e12
+                entry["cap"] = (entry["rise_cap"] + entry["fall_cap"]) / 2
+            pins.append(entry)
+        data["pins"] = pins
+        for entry in pins:
+            for timing in entry.get("timings", []):
+                for table, values in timing["tables"].items():
+                    for i, row in enumerate(values):
+                        for j, value in enumerate(row):
+                            if not math.isfinite(value):
+                                raise CharError(f"{self.where(timing['related'] + '->' + entry['name'])}: {table} "
+                                                f"at point {i},{j} is {value}")
+        return data
+
+
+def wave_level(wave, t):
+    """The level of a piecewise-linear wave at time t."""
+    if t <= wave[0][0]:
+        return wave[0][1]
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return wave[-1][1]
+
+
+def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, models=offstate.MODELS, log=print):
+    """Liberty data {corner name: [cell data]} for the named cells; raises CharError naming every failure."""
+    libraries = {corner.name: [] for corner in corner_list}
+    plans = []
+    for corner in corner_list:
+        for name in names:
+            cell = cellspec.cell(name)
+            if cell.kind == "tap":
+                libraries[corner.name].append({"name": name, "kind": "tap", "pins": [], "leakage": [],
+                                               "cell_leakage": 0.0, "loads": []})
+                continue
+            plans.append(Plan(cell, corner, Path(extracted) / f"{name}.spice", models, work))
+    first = [job for plan in plans for job in plan.first_jobs()]
+    log(f"char: {len(first)} leakage, capacitance and side-state runs on {count} workers")
+    results = run_all(first, count)
+    for plan in plans:
+        plan.take_search(results)
+        plan.record()
+    sweeps = [job for plan in plans for job in plan.sweep_jobs()]
+    log(f"char: {len(sweeps)} table sweeps on {count} workers")
+    results.update(run_all(sweeps, count))
+    times = {job.name: round(job.seconds, 1) for job in first + sweeps}
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / "jobs.json").write_text(json.dumps({"workers": count, "seconds": times}, indent=1) + "\n")
+    errors = []
+    for plan in plans:
+        try:
+            libraries[plan.corner.name].append(plan.tables(results))
+        except CharError as error:
+            errors.append(str(error))
+    if errors:
+        raise CharError("\n".join(errors))
+    order = {name: k for k, name in enumerate(names)}
+    for corner in libraries:
+        libraries[corner].sort(key=lambda c: order[c["name"]])
+    return libraries

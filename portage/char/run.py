@@ -1,0 +1,258 @@
+"""Characterise cells: side-state search, table sweeps, capacitance and leakage, in a pool of ngspice processes.
+
+Each job is one ngspice process with one thread, in its own folder under build/char; the pool runs no more jobs at
+once than the cores this process may use.
+"""
+
+import json
+import math
+import os
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from portage.char import cellspec
+from portage.char.deck import Bench, Corner, Edge, Run, LEAD_NS, transient, statics
+from portage.char.logic import Function, states, when
+from portage.char.results import RunError, read_log
+
+SLEW_SHARE = 0.6            # the 20 % to 80 % share of a straight ramp: the ramp lasts slew / 0.6
+SETTLE_SHARE = 0.01         # an output has settled when it is within 1 % of VDD of its rail
+SIDE_RAMP_NS = 0.05         # ramp of an input that sets a state between measured edges
+SIDE_WAIT_NS = 0.3          # quiet time after such a ramp
+PULL_SIEMENS = 1e-3         # holds a disabled output at a rail before it is enabled
+PULL_RAMP_S = 20e-12        # the hold is released over this time
+PULL_GAP_S = 80e-12         # and the driver turns on this long after
+SEARCH_POINTS = ((0, 0), (3, 3), (6, 6))   # table corners and centre, as (slew index, load index)
+CENTRE = (3, 3)
+EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
+OFF_FIGURES = ("ion", "d", "qp", "qb", "qi", "v", "ip", "ib")
+QUIET_FIGURES = ("qp", "qb", "qi", "v", "ip", "ib")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    cell: str
+    corner: Corner
+    deck: str
+    labels: list
+    names: list
+    folder: Path
+    seconds: float = 0.0
+
+
+def ramp_seconds(slew_ns):
+    return slew_ns / SLEW_SHARE * 1e-9
+
+
+def window_seconds(cell, corner, load_pf):
+    """Time after an input ramp for the output to settle, from the cell's entry for this process."""
+    try:
+        base = cell.settle_base_ns[corner.process]
+        slope = cell.settle_ns_per_pf[corner.process]
+    except KeyError:
+        raise CharError(f"{cell.name}: no settling window for process {corner.process}") from None
+    return (base + slope * load_pf) * 1e-9
+
+
+def point_label(cell, arc_label, corner, i, j, state=None):
+    text = (f"{cell.name} {arc_label} {corner.name} slew {cellspec.SLEWS_NS[i]} ns, "
+            f"load {cell.loads_pf[j]} pF (point {i},{j})")
+    if state:
+        text += f" state {when(state)}"
+    return text
+
+
+def combinational_run(cell, arc, state, corner, i, j):
+    """The arc's pin rises then falls, other inputs held at the state; both output edges are measured."""
+    vdd = corner.vdd
+    tr = ramp_seconds(cellspec.SLEWS_NS[i])
+    tw = window_seconds(cell, corner, cell.loads_pf[j])
+    t1 = LEAD_NS * 1e-9
+    t2 = t1 + tr + tw
+    stop = t2 + tr + tw
+    times = (0.0, t1, t1 + tr, t2, t2 + tr)
+    waves = {arc.pin: tuple(zip(times, (0.0, 0.0, vdd, vdd, 0.0)))}
+    for pin, level in state.items():
+        waves[pin] = tuple((t, vdd if level else 0.0) for t in times)
+    function = Function(cell.output(arc.output).function)
+    low = function.evaluate({**state, arc.pin: False})
+    high = function.evaluate({**state, arc.pin: True})
+    if low == high:
+        raise CharError(f"{cell.name} {arc.label}: state {when(state)} does not sensitise the arc")
+    edges = (Edge(arc.pin, arc.output, high, t1, t2), Edge(arc.pin, arc.output, low, t2, stop))
+    return Run(waves, cell.loads_pf[j] * 1e-12, stop, edges, point_label(cell, arc.label, corner, i, j, state))
+
+
+def tristate_run(cell, pin, output, state, rises, corner, i, j):
+    """From rest with the driver off and the output held at the other rail: on, then off again.
+
+    The inputs other than the enable pin sit at `state` from the start, so inner nodes start where a long disabled
+    driver leaves them; a pull to the other rail holds the output until just before the driver turns on.
+    """
+    vdd = corner.vdd
+    enable = Function(cell.output(output).three_state)
+    if not enable.evaluate({**state, pin: True}) and not enable.evaluate({**state, pin: False}):
+        raise CharError(f"{cell.name}: pin {pin} does not turn {output} off in state {when(state)}")
+    off_level = enable.evaluate({**state, pin: True})
+    on_v, off_v = (0.0, vdd) if off_level else (vdd, 0.0)
+    tr = ramp_seconds(cellspec.SLEWS_NS[i])
+    tw = window_seconds(cell, corner, cell.loads_pf[j])
+    base = window_seconds(cell, corner, 0.0)
+    release = LEAD_NS * 1e-9
+    t1 = release + PULL_RAMP_S + PULL_GAP_S     # on: the output moves to its rail
+    t2 = t1 + tr + tw                           # off: the output stays on the load
+    stop = t2 + tr + base
+    waves = {pin: ((0.0, off_v), (t1, off_v), (t1 + tr, on_v), (t2, on_v), (t2 + tr, off_v))}
+    for data, level in state.items():
+        waves[data] = tuple((t, vdd if level else 0.0) for t, _ in waves[pin])
+    held = ((0.0, PULL_SIEMENS), (release, PULL_SIEMENS), (release + PULL_RAMP_S, 0.0))
+    idle = tuple((t, 0.0) for t, _ in held)
+    holds = {"0": held if rises else idle, "1": idle if rises else held}
+    edges = (Edge(pin, output, rises, t1, t2), Edge(pin, output, None, t2, stop))
+    label = point_label(cell, f"{pin}_{output}_tristate", corner, i, j, state)
+    return Run(waves, cell.loads_pf[j] * 1e-12, stop, edges, label, holds)
+
+
+def disable_run(cell, pin, output, state, corner, i):
+    """The output held at VDD/2 by a source while the driver, on in `state`, is turned off by the pin."""
+    vdd = corner.vdd
+    enable = Function(cell.output(output).three_state)
+    if enable.evaluate({**state, pin: False}) == enable.evaluate({**state, pin: True}):
+        raise CharError(f"{cell.name}: pin {pin} does not turn {output} off in state {when(state)}")
+    off_level = enable.evaluate({**state, pin: True})
+    on_v, off_v = (0.0, vdd) if off_level else (vdd, 0.0)
+    tr = ramp_seconds(cellspec.SLEWS_NS[i])
+    base = window_seconds(cell, corner, 0.0)
+    t1 = LEAD_NS * 1e-9
+    stop = t1 + tr + base
+    times = (0.0, t1, t1 + tr)
+    waves = {pin: tuple(zip(times, (on_v, on_v, off_v))), output: tuple((t, 0.5 * vdd) for t in times)}
+    for data, level in state.items():
+        waves[data] = tuple((t, vdd if level else 0.0) for t in times)
+    edges = (Edge(pin, output, None, t1, stop, measure="current_off"),)
+    label = (f"{cell.name} {pin}_{output}_disable {corner.name} slew {cellspec.SLEWS_NS[i]} ns (row {i}) "
+             f"state {when(state)}")
+    return Run(waves, 0.0, stop, edges, label)
+
+
+def bench(cell, corner, netlist, models, title, output):
+    ports = subckt_ports(netlist, cell.name)
+    return Bench(cell.name, tuple(ports), str(netlist), str(models), corner, title, output=output)
+
+
+def subckt_ports(netlist, name):
+    path = Path(netlist)
+    if not path.exists():
+        raise CharError(f"{name}: no netlist {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharError(f"{path}: no .subckt {name}")
+
+
+def execute(job):
+    """Run one job's ngspice in its folder and read its figures; any failure names the job and the point."""
+    job.folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("run.log", "deck.sp"):
+        (job.folder / stale).unlink(missing_ok=True)
+    (job.folder / "deck.sp").write_text(job.deck)
+    (job.folder / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    with open(job.folder / "run.log", "w") as log:
+        try:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=env).returncode
+        except FileNotFoundError:
+            raise CharError(f"{job.name}: ngspice is not on PATH") from None
+    job.seconds = time.monotonic() - started
+    text = (job.folder / "run.log").read_text(errors="replace")
+    if status != 0:
+        raise RunError(f"{job.name}: ngspice exited {status}; see {job.folder / 'run.log'}")
+    return read_log(text, job.labels, job.names, job.name)
+
+
+def workers(requested=None):
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, requested or cores))
+
+
+def run_all(jobs, count):
+    """Run jobs in a pool of `count`; returns {job name: figures} or raises CharError listing every failure."""
+    results, errors = {}, []
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {job.name: pool.submit(execute, job) for job in jobs}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (RunError, CharError, OSError) as error:
+                errors.append(str(error))
+    if errors:
+        raise CharError("\n".join(errors))
+    return results
+
+
+# figures of one measured edge
+
+
+def edge_figures(figures, k, vdd, load_f, edge, where):
+    """Delay and slew (s), internal energy (J) and the input's charge over swing (F) of edge k of a run.
+
+    An output edge must cross 20 % and 80 % of VDD inside its window and end within 1 % of its rail.
+    """
+    rises = edge.output_rises
+    if rises is not None and edge.measure == "voltage":
+        done = max(figures[f"tl{k}"], figures[f"th{k}"])
+        if done > edge.end:
+            raise CharError(f"{where}: edge {k} crosses 20 % and 80 % by {done:.6g} s, after its window ends at "
+                            f"{edge.end:.6g} s")
+        target = vdd if rises else 0.0
+        end_level = figures[f"v{k}"]
+        if abs(end_level - target) > SETTLE_SHARE * vdd:
+            raise CharError(f"{where}: edge {k} ends at {end_level:.4g} V, not within 1 % of {target} V; "
+                            f"the window is too short")
+    window = edge.end - edge.start
+    # ngspice gives a source's current into its positive node from the circuit: a supply that feeds it is negative
+    supplied = -vdd * (figures[f"qp{k}"] + figures[f"qb{k}"])
+    static = -vdd * (figures[f"ip{k}"] + figures[f"ib{k}"]) * window
+    energy = supplied - static - (load_f * vdd * vdd if rises else 0.0)
+    result = {"energy": energy, "cin": abs(figures[f"qi{k}"]) / vdd}
+    if rises is not None and edge.measure == "voltage":
+        result["delay"] = figures[f"d{k}"]
+        result["slew"] = abs(figures[f"s{k}"])
+    return result
+
+
+def choose(candidates):
+    """The slowest of several side states for one output edge.
+
+    candidates: {key: [delay at each search point]}; each point's delays are scaled by that point's largest, so a
+    state that is slowest at more points, or by more, wins, and the largest point does not outweigh the rest.
+    Returns (key, scores).
+    """
+    if not candidates:
+        raise CharError("no side state to choose from")
+    counts = {len(v) for v in candidates.values()}
+    if len(counts) != 1:
+        raise CharError("side states were searched at different numbers of points")
+    points = counts.pop()
+    scores = {key: 0.0 for key in candidates}
+    for p in range(points):
+        values = {key: delays[p] for key, delays in candidates.items()}
+        for key, value in values.items():
+            if not math.isfinite(value):
+                raise CharError(f"side state {key}: delay {value} at search point {p}")
+        largest = max(abs(v) for v in values.values()) or 1.0
+        for key, value in values.items():
+            scores[key] += value / largest
+    best = max(scores, key=lambda key: (scores[key], key))
+    return best, scores

@@ -15,7 +15,11 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 | portage_tiehi_1 | HI = 1, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
 | portage_tielo_1 | LO = 0, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
 
-The drawn cells pass the central stage's drc, abutment, lvs, pex, lef, original and logic checks. The stage ends in SIGNOFF OPEN, because the Liberty files and the routed central block do not exist yet. Those, and the remaining cells, are listed in `signoff/pending` until they exist.
+The drawn cells pass every check of the central stage that they can face alone: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt. The stage ends in SIGNOFF OPEN, because the routed central block does not exist yet. That block and the remaining cells are listed in `signoff/pending` until they exist.
+
+## Liberty and Verilog
+
+`lib/portage_central_tt_025C_1v80.lib` and `lib/portage_central_ss_100C_1v60.lib` come from the project's characteriser, `python -m portage.char`, which runs ngspice on the netlists that `signoff extract` writes. Tables are 7 by 7 (input slew by load) for delay, slew and internal power, with three-state enable and disable arcs, the three-state output's capacitance with the driver off, and leakage for every input state. The Verilog models in `verilog/` carry specify delays read from the typical Liberty at the centre of each table. `doc/characterisation.rst` gives the method, the index values and their reasons, and the figures.
 
 portage_mux2_4 and portage_ebufn_8 have their circuit, sizing and figures against the kit neighbour in `doc/cells/CELL_circuit.rst`, from the testbenches in `cells/sizing/`. With TE_B high, portage_ebufn_8 must hold Z off for any Z between the rails. `python -m portage.offstate` sweeps Z across the supply at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist and fails above 10 nA, and `tests/test_offstate.py` runs it.
 
@@ -29,12 +33,12 @@ portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.
 
 On a fresh machine, from the repository's root:
 
-    make                  # makes build/venv, then builds every cell's mag, GDS, LEF and Verilog into build/
+    make                  # makes build/venv, then every cell's mag, GDS, LEF, Liberty and Verilog in build/
     make check            # runs pytest, then signoff run signoff/central.toml, and prints signoff/pending
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make views` copies the built LEF and Verilog over the committed ones in `lef/` and `verilog/`.
+`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
 
 ## Tools
 
@@ -42,7 +46,7 @@ The project needs these tools on PATH, which the machine image provides: Magic 8
 
 `signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason.
 
-Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
+Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF, Liberty and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
 
 ## Round trip
 
@@ -52,10 +56,10 @@ For every cell, Magic loads the generated `.mag` with the kit's magicrc and writ
 
 | path | holds |
 |---|---|
-| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip |
+| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, characteriser (portage/char) |
 | cells/ | one generator and one CDL schematic for each cell; sizing testbenches in cells/sizing/ |
 | template/ | the row template |
-| lef/, verilog/ | committed views, equal to the rebuilt ones |
+| lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | the design review table, the CI time budget and the circuit notes in doc/cells/ |
+| doc/ | the design review table, the CI time budget, characterisation, and the circuit notes in doc/cells/ |
