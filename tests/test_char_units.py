@@ -207,8 +207,8 @@ def test_run_builders_give_valid_decks():
 
 # log reader
 
-# build/char/tt_025C_1v80/portage_inv_4/leakage/run.log, from a full run
-LEAKAGE = (CASES / "inv_4_leakage.log").read_text()
+# a leakage run's output, copied from a full run
+LEAKAGE = (Path(__file__).parent / "fixtures" / "char" / "inv_4_leakage.txt").read_text()
 LABELS = ["state !A", "state A"]
 FIGURES = ["ip", "ib"]
 
