@@ -90,7 +90,7 @@ Side states
 
 An arc's delay must be that of the slowest side state that it allows. For each combinational arc with more than one side state, every state is simulated at three table points: the two corners of the grid and its centre. At each point the delays are scaled by that point's largest, and the state with the largest sum is kept for each output edge. Only the kept states are swept over the full table, and the choice and the searched delays are written to ``build/char/CORNER/CELL/side_states.json``.
 
-In the run on the commit that added this file, the data pins of portage_mux2_4 differ by less than 0.01 % between the levels of the other data pin. For the select pin, at tt the slowest rising output comes from A0 high and A1 low, and the slowest falling output from A0 low and A1 high. At ss both edges are slowest with A0 low and A1 high.
+In the run of ``make lib`` that wrote the Liberty files of commit 6995e55, the data pins of portage_mux2_4 differ by less than 0.01 % between the levels of the other data pin. For the select pin, at tt the slowest rising output comes from A0 high and A1 low, and the slowest falling output from A0 low and A1 high. At ss both edges are slowest with A0 low and A1 high.
 
 Verilog
 -------
@@ -100,7 +100,7 @@ Verilog
 Second methods
 --------------
 
-The sign-off's arcs check simulates the delays, slews, input capacitances, leakage and one internal power of each output again. It does not simulate the disable arcs or the capacitance of a three-state output. Both are compared with a second simulation in ``tests/test_char_second.py``, on the extracted portage_ebufn_8 at tt:
+The sign-off's arcs check simulates the delays, slews, input capacitances, leakage and one internal power of each output again. It does not simulate the disable arcs or the capacitance of a three-state output. Both are compared with a second simulation in ``tests/test_char_second.py``, on the extracted portage_ebufn_8 at tt. The figures below are from that test's runs on 6995e55:
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The second method of the disable arcs takes the threshold of an output device fr
 Results
 -------
 
-Delays and slews at the centre of each table (slew 0.122 ns, and the fourth load point of the cell), from the Liberty files of the commit that added this file:
+Delays at the centre of each table (slew 0.122 ns, and the fourth load point of the cell), from the Liberty files of commit 6995e55:
 
 .. list-table::
    :header-rows: 1
@@ -196,4 +196,4 @@ Delays and slews at the centre of each table (slew 0.122 ns, and the fourth load
      - 3.33
      -
 
-The sign-off's arcs check agrees with these tables at every point that it draws, within 5 % or 2 ps.
+In ``make check`` on 6995e55, the arcs check of the central stage passed all 92 of its items, each within 5 % or 2 ps of these tables or within its factor for capacitance, leakage and energy.

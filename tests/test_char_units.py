@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -167,6 +168,9 @@ def test_one_state_statics_deck_does_not_index():
     assert "[n]" not in text
 
 
+HOLDS = {"0": ((0.0, 1e-3), (1e-10, 0.0)), "1": ((0.0, 0.0), (1e-10, 0.0))}
+
+
 @pytest.mark.parametrize("bench, runs, message", [
     (inv_bench(), [Run({"B": ((0.0, 0.0), (1e-10, 1.8))}, 1e-15, 1e-9, (), "b")], "no pin B"),
     (inv_bench(ports=("A", "VGND", "VNB", "VPWR", "Y")), [falling_run("a")], "no supply port VPB"),
@@ -183,6 +187,9 @@ def test_one_state_statics_deck_does_not_index():
     (inv_bench(), [falling_run("a"), falling_run("b", load=math.nan)], "not finite"),
     (inv_bench(), [falling_run("a"), falling_run("b", wave=((0.0, 0.0), (1e-10, 0.0), (1.2e-10, math.inf)))],
      "not finite"),
+    (inv_bench(), [falling_run("a"), dataclasses.replace(falling_run("b"), holds=HOLDS)], "holds the output otherwise"),
+    (inv_bench(), [dataclasses.replace(falling_run("a"), holds={"0": ((0.0, 1e-3), (0.0, 0.0)), "1": HOLDS["1"]})],
+     "times of hold 0 do not increase"),
 ])
 def test_bad_deck_refused(bench, runs, message):
     with pytest.raises(DeckError, match=message):
@@ -246,6 +253,7 @@ def test_bad_line_names_the_run_in_progress(after, bad, point):
     ("ib=3.46945E-17", "ib=3.46945E-17 qp0=1", r"unexpected \['qp0'\]"),
     ("RESULT 1 ", "RESULT 2 ", "run 2 is not one of the 2 runs"),
     ("RESULT 1 ", "RESULT x ", "can't read the run number"),
+    ("ib=3.46945E-17", "ib=3.46945E-17 ib=1", "ib printed twice"),
 ])
 def test_bad_result_refused(old, new, message):
     assert old in LEAKAGE
@@ -340,6 +348,8 @@ def test_first_point_above_zero():
     (SLEWS[:3] + [SLEWS[2]] + SLEWS[4:], "does not follow"),
     (SLEWS[:3] + [0.04] + SLEWS[4:], "does not follow"),
     (SLEWS[:3] + [math.nan] + SLEWS[4:], "not finite"),
+    # apart by less than the six digits that the file holds
+    (SLEWS[:3] + [SLEWS[2] * (1 + 1e-8)] + SLEWS[4:], "equal as written"),
 ])
 def test_bad_index_refused(values, message):
     with pytest.raises(LibertyError, match=message):
@@ -456,3 +466,9 @@ def test_library_text_refuses_ragged_table(lef_dir):
     rows[4] = rows[4][:6]
     with pytest.raises(LibertyError):
         library_text("demo_tt", CORNER, [data], lef_dir)
+
+
+def test_table_with_a_word_refused():
+    text = 'library ("x") { cell ("a") { pin ("Y") { timing () { related_pin : "A"; cell_rise ("t") { values ("1, x"); } } } } }'
+    with pytest.raises(LibertyError, match="can't read the row"):
+        timing_tables(text)
