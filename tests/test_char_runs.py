@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from portage import offstate
-from portage.char import __main__ as char_main, cellspec, characterise
-from portage.char.deck import Corner, Edge
-from portage.char.run import (CharError, Job, RunError, bench, combinational_run, edge_figures, execute, run_all)
+from portage.char import __main__ as char_main, cellspec
+from portage.char.deck import Corner
+from portage.char.run import CharError, bench, combinational_run, edge_figures, execute
 from portage.char.characterise import _job
 
 CASES = Path(__file__).parent / "cases" / "char"

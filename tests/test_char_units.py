@@ -472,3 +472,15 @@ def test_table_with_a_word_refused():
     text = 'library ("x") { cell ("a") { pin ("Y") { timing () { related_pin : "A"; cell_rise ("t") { values ("1, x"); } } } } }'
     with pytest.raises(LibertyError, match="can't read the row"):
         timing_tables(text)
+
+
+@pytest.mark.parametrize("ion, passes", [(10e-6, True), (-10e-6, True), (9.99e-6, False), (-9.99e-6, False),
+                                         (0.0, False)])
+def test_disable_edge_needs_the_driver_on(ion, passes):
+    figures = {"ion0": ion, "d0": 9e-11, "qp0": 0.0, "qb0": 0.0, "qi0": 0.0, "v0": 0.9, "ip0": 0.0, "ib0": 0.0}
+    edge = Edge("TE_B", "Z", None, 1e-10, 1e-9, measure="current_off")
+    if passes:
+        assert edge_figures(figures, 0, 1.8, 0.0, edge, "here")["delay"] == 9e-11
+    else:
+        with pytest.raises(CharError, match="driver was not on"):
+            edge_figures(figures, 0, 1.8, 0.0, edge, "here")

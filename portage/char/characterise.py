@@ -7,11 +7,11 @@ from pathlib import Path
 
 from portage import offstate, template as template_module
 from portage.char import cellspec
-from portage.char.deck import Corner, Edge, Run, LEAD_NS, transient, statics
+from portage.char.deck import Edge, Run, LEAD_NS, transient, statics
 from portage.char.logic import Function, states, when
-from portage.char.run import (CENTRE, EDGE_FIGURES, OFF_FIGURES, disable_run, QUIET_FIGURES, SEARCH_POINTS, CharError, Job, bench,
-                              combinational_run, edge_figures, choose, ramp_seconds, run_all, tristate_run,
-                              window_seconds)
+from portage.char.run import (CENTRE, EDGE_FIGURES, OFF_FIGURES, QUIET_FIGURES, SEARCH_POINTS, CharError, Job, bench,
+                              choose, combinational_run, disable_run, edge_figures, ramp_seconds, run_all,
+                              tristate_run)
 
 ROOT = template_module.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -21,10 +21,9 @@ ZCAP_SLEW_NS = 0.1           # ramp on a disabled three-state output to measure 
 
 def corners(path=offstate.LIMITS):
     try:
-        found = offstate.corners(path)
+        return offstate.corners(path)
     except offstate.OffStateError as error:
         raise CharError(str(error)) from None
-    return [Corner(c.name, c.process, c.vdd, c.temp) for c in found]
 
 
 def _names(run):
@@ -60,7 +59,7 @@ class Plan:
         self.scores = {}
         self.sweeps = {}            # job name -> (arc, state, runs)
         self.tristate = {}          # job name -> (arc, runs)
-        self.disable = {}           # tristate job name -> (disable job name, runs)
+        self.disable = {}           # tristate job name -> (disable job name, (row, from 1) keys, runs)
         if not self.models.exists():
             raise CharError(f"{cell.name} {corner.name}: no model file {self.models}")
 
@@ -98,8 +97,7 @@ class Plan:
     def _zcap_job(self, output):
         cell, corner, vdd = self.cell, self.corner, self.corner.vdd
         enable = Function(output.three_state)
-        others = [p for p in cell.inputs]
-        off = [s for s in states(others) if enable.evaluate(s)]
+        off = [s for s in states(list(cell.inputs)) if enable.evaluate(s)]
         if not off:
             raise CharError(f"{self.where(output.name)}: no input state turns the output off")
         state = off[0]
@@ -113,7 +111,6 @@ class Plan:
             waves[pin] = tuple((t, vdd if level else 0.0) for t in times)
         edges = (Edge(output.name, output.name, None, t1, t2), Edge(output.name, output.name, None, t2, stop))
         run = Run(waves, 0.0, stop, edges, f"{self.where(output.name + ' off capacitance')} state {_state_key(state)}")
-        self.zcap_state = state
         return _job(self.where(f"{output.name}_off_capacitance"), cell, corner, self.bench("zcap", None), [run],
                     self.work / f"{output.name}_off_capacitance")
 
@@ -191,7 +188,7 @@ class Plan:
 
     def tables(self, results):
         """The cell's Liberty data at this corner."""
-        cell, corner, vdd = self.cell, self.corner, self.corner.vdd
+        cell, vdd = self.cell, self.corner.vdd
         n_i, n_j = len(cellspec.SLEWS_NS), len(cell.loads_pf)
         data = {"name": cell.name, "kind": cell.kind, "loads": list(cell.loads_pf)}
 
@@ -260,10 +257,11 @@ class Plan:
                             "tables": tables})
             # off from 1 is Liberty's cell_fall of the disable arc, off from 0 its cell_rise; the output is held by a
             # source, so the delay does not depend on the load
-            off_name, off_keys, _ = self.disable[name]
-            for (i, from_one), figures in zip(off_keys, results[off_name]):
+            off_name, off_keys, off_runs = self.disable[name]
+            for (i, from_one), run, figures in zip(off_keys, off_runs, results[off_name]):
+                got = edge_figures(figures, 0, vdd, run.load_f, run.edges[0], run.label)
                 for j in range(n_j):
-                    disable["cell_fall" if from_one else "cell_rise"][i][j] = figures["d0"] * 1e9
+                    disable["cell_fall" if from_one else "cell_rise"][i][j] = got["delay"] * 1e9
             off_arc = next(a for a in self.arcs if a.kind == "disable" and a.pin == arc.pin and a.output == arc.output)
             timings.append({"pin": arc.output, "related": arc.pin, "type": "three_state_disable",
                             "sense": off_arc.sense, "tables": disable})

@@ -7,6 +7,8 @@ run to run (the input waveforms, the load, the windows) is written as vectors th
 import math
 from dataclasses import dataclass, field
 
+from portage.offstate import Corner
+
 STEPS_PER_RUN = 2000        # the largest time step is the run's length over this count
 LEAD_NS = 0.1               # quiet time before the first edge
 RESULT = "RESULT"
@@ -45,14 +47,6 @@ class Run:
     @property
     def max_step(self):
         return self.stop / STEPS_PER_RUN
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass

@@ -4,7 +4,6 @@ Each job is one ngspice process with one thread, in its own folder under build/c
 once than the cores this process may use.
 """
 
-import json
 import math
 import os
 import subprocess
@@ -13,18 +12,18 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from portage import offstate
 from portage.char import cellspec
-from portage.char.deck import Bench, Corner, Edge, Run, LEAD_NS, transient, statics
-from portage.char.logic import Function, states, when
+from portage.char.deck import Bench, Corner, Edge, Run, LEAD_NS
+from portage.char.logic import Function, when
 from portage.char.results import RunError, read_log
 
 SLEW_SHARE = 0.6            # the 20 % to 80 % share of a straight ramp: the ramp lasts slew / 0.6
 SETTLE_SHARE = 0.01         # an output has settled when it is within 1 % of VDD of its rail
-SIDE_RAMP_NS = 0.05         # ramp of an input that sets a state between measured edges
-SIDE_WAIT_NS = 0.3          # quiet time after such a ramp
 PULL_SIEMENS = 1e-3         # holds a disabled output at a rail before it is enabled
 PULL_RAMP_S = 20e-12        # the hold is released over this time
 PULL_GAP_S = 80e-12         # and the driver turns on this long after
+ON_FLOOR_AMPS = 10e-6       # a driver that is on sources at least this into VDD/2, a thousand times the off limit
 SEARCH_POINTS = ((0, 0), (3, 3), (6, 6))   # table corners and centre, as (slew index, load index)
 CENTRE = (3, 3)
 EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
@@ -149,14 +148,10 @@ def bench(cell, corner, netlist, models, title, output):
 
 
 def subckt_ports(netlist, name):
-    path = Path(netlist)
-    if not path.exists():
-        raise CharError(f"{name}: no netlist {path}")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharError(f"{path}: no .subckt {name}")
+    try:
+        return offstate.subckt_ports(netlist, name)
+    except offstate.OffStateError as error:
+        raise CharError(f"{name}: {error}") from None
 
 
 def execute(job):
@@ -210,7 +205,11 @@ def edge_figures(figures, k, vdd, load_f, edge, where):
     An output edge must cross 20 % and 80 % of VDD inside its window and end within 1 % of its rail.
     """
     rises = edge.output_rises
-    if rises is not None and edge.measure == "voltage":
+    if edge.measure == "current_off":
+        if not abs(figures[f"ion{k}"]) >= ON_FLOOR_AMPS:
+            raise CharError(f"{where}: edge {k} starts with {figures[f'ion{k}']:.4g} A into VDD/2, so the driver "
+                            f"was not on")
+    elif rises is not None:
         done = max(figures[f"tl{k}"], figures[f"th{k}"])
         if done > edge.end:
             raise CharError(f"{where}: edge {k} crosses 20 % and 80 % by {done:.6g} s, after its window ends at "
@@ -226,7 +225,9 @@ def edge_figures(figures, k, vdd, load_f, edge, where):
     static = -vdd * (figures[f"ip{k}"] + figures[f"ib{k}"]) * window
     energy = supplied - static - (load_f * vdd * vdd if rises else 0.0)
     result = {"energy": energy, "cin": abs(figures[f"qi{k}"]) / vdd}
-    if rises is not None and edge.measure == "voltage":
+    if edge.measure == "current_off":
+        result["delay"] = figures[f"d{k}"]
+    elif rises is not None:
         result["delay"] = figures[f"d{k}"]
         result["slew"] = abs(figures[f"s{k}"])
     return result
