@@ -3,6 +3,16 @@ PYTHON ?= $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 CENTRAL = portage_ebufn_8 portage_inv_4 portage_mux2_4 portage_tap_1 portage_tiehi_1 portage_tielo_1
 CELLS ?= $(CENTRAL)
+export PDK_ROOT ?= /opt/pdk
+
+# CELLS= on the command line would otherwise build or check nothing and still exit 0
+need_cells = $(if $(strip $(CELLS)),,$(error CELLS names no cell; name one or more, or leave it unset for the central cells))
+
+# every view that the sign-off reads; a failed build removes those of the cells it was given
+SIGNOFF_VIEWS = $(foreach cell,$(CENTRAL),build/gds/$(cell).gds build/lef/$(cell).lef build/verilog/$(cell).v) \
+	build/lef/portage_tall.lef build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib
+need_views = @missing=""; for view in $(SIGNOFF_VIEWS); do [ -f $$view ] || missing="$$missing $$view"; done; \
+	if [ -n "$$missing" ]; then echo "views missing, so the last build failed or did not run (make all):$$missing" >&2; exit 1; fi
 # the tap has no devices, so it has no netlist to characterise
 CHAR_CELLS = $(filter-out portage_tap_1,$(CENTRAL))
 
@@ -19,6 +29,7 @@ site: | $(INSTALLED)
 	$(PYTHON) -m portage.build site
 
 layout: | $(INSTALLED)
+	$(need_cells)
 	$(PYTHON) -m portage.build layout --cells $(CELLS)
 
 # netlists with parasitics, the ones that the sign-off simulates, for the characteriser
@@ -31,21 +42,26 @@ lib: extract | $(INSTALLED)
 	$(PYTHON) -m portage.char --cells $(CENTRAL) --library portage_central --out build/lib
 
 verilog: | $(INSTALLED)
+	$(need_cells)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
+# the read-back runs only on the gds that this round trip has just written
 roundtrip: | $(INSTALLED)
+	$(need_cells)
 	@status=0; for cell in $(CELLS); do \
-	  $(PYTHON) -m portage.roundtrip --mag build/mag/$$cell.mag --gds build/gds/$$cell.gds --work build/roundtrip/$$cell || status=1; \
-	  $(PYTHON) -m portage.readback --gds build/roundtrip/$$cell/$$cell.gds --cell $$cell || status=1; \
+	  $(PYTHON) -m portage.roundtrip --mag build/mag/$$cell.mag --gds build/gds/$$cell.gds --work build/roundtrip/$$cell \
+	    && $(PYTHON) -m portage.readback --gds build/roundtrip/$$cell/$$cell.gds --cell $$cell || status=1; \
 	done; exit $$status
 
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff:
+	$(need_views)
 	signoff run signoff/central.toml
 
 check: | $(INSTALLED)
+	$(need_views)
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	signoff run signoff/central.toml || status=1; \

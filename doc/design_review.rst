@@ -178,3 +178,68 @@ These cases came up while the characteriser was written and its Liberty files we
      - moderate
      - The parser follows Liberty's order: inversion, then XOR, then AND, then OR.
      - ``tests/test_char_units.py``.
+
+Bad input
+---------
+
+These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - When the generator of portage_tiehi_1 raised, ``make layout`` stopped, but the tie cells' GDS and LEF from the earlier build stayed in build/. ``make signoff`` then read them and ended in SIGNOFF OPEN with exit 0, as on a clean tree.
+     - serious
+     - The build removes the views of every cell that it is given before it starts and again on any failure. ``make signoff`` and ``make check`` stop before the sign-off when a view that it reads is missing. A generator's exception is reported with the cell's name and its traceback.
+     - ``tests/test_build.py`` (failed build, failed Verilog), ``tests/test_makefile.py`` (missing views).
+   * - B2
+     - A template with ``min_width = -420`` loaded, and the CDL reader then took an nfet_01v8 0.36 um wide. Zero or negative rail widths, an inverted implant span, an n-well bottom above the row and a negative overhang also loaded, and failed later with a message that named neither the file nor the key.
+     - serious
+     - Every entry of the template has a kind in one table (size, clearance, position in the row or the site, span, gate length or width, text), and each is range-checked when the file is read. A few orderings are checked too (ndiff top, n-well bottom, pdiff bottom, and contact, li1 and met1 rail widths). An unknown key is refused. Each error names the file, section and key. Device floors are the kit's: L 0.15 um, W 0.36 um for an nfet, and 0.42 um for a pfet whatever the template says.
+     - ``tests/test_template.py``.
+   * - B3
+     - A rectangle at x = 2^40 nm was accepted, written by gdstk as an overflowed, off-grid box, and written the same way by Magic, so the round trip reported equal.
+     - moderate
+     - Every coordinate must fit GDS's signed 32-bit integer in its 1 nm database unit. A rectangle out of range is refused with its corners, and a derived box that grows out of range is refused with its layer.
+     - ``tests/test_units.py``, ``tests/test_geometry.py`` (just at and just past each end).
+   * - B4
+     - The read-back and the round trip accepted a GDS whose top cell was named portage_tap_1 while it was read as portage_inv_4.
+     - moderate
+     - Both check the top cell's name against the cell's, and the round trip's two files against each other.
+     - ``tests/test_readback.py``.
+   * - B5
+     - ``make layout CELLS=``, ``make verilog CELLS=``, ``make roundtrip CELLS=`` and ``CELLS=" "`` exited 0 having done nothing.
+     - moderate
+     - The Makefile stops on an empty cell list, and ``python -m portage.build`` needs at least one name.
+     - ``tests/test_makefile.py``, ``tests/test_build.py``.
+   * - B6
+     - When Magic could not be started, the read-back printed "drawn types equal" from the GDS of the previous run.
+     - moderate
+     - The round trip removes its GDS and log before any check, and the Makefile runs the read-back only after a round trip that passed.
+     - ``tests/test_roundtrip_magic.py``, ``tests/test_makefile.py``.
+   * - B7
+     - An off-grid shape in a GDS given to the read-back gave a traceback without the file or the layer. A generator that returned None gave a traceback that named no cell.
+     - minor
+     - Both are reported as errors with the file and layer, or the cell and its generator. A generator's layout must be a Layout named as the cell.
+     - ``tests/test_readback.py``, ``tests/test_build.py``.
+   * - B8
+     - A Region over shapes 50 um apart took a raster of their whole bounding box, near 0.4 GB, so a layout the size of a block would exhaust the memory.
+     - moderate
+     - A raster above 2^24 grid points (20 um square) is refused with its extent. The largest central cell needs 1.2 M points, and the operators peak near 220 MB at the limit.
+     - ``tests/test_geometry.py`` (at the limit, one step past it in each direction).
+   * - B9
+     - CONT's squares-grid separation changed from 170 to 190 in the derived-layer table, and no test failed, because every cell paints each cut as its own square.
+     - serious
+     - Every squares-grid, grow, shrink, bridge, close and bloat-or amount of the table is compared with the statement that it cites in the tech file's cifoutput style gdsii, with its GDS number. Round trips of contact areas of several cuts (ndc, pdc, pc and mcon, in one and two directions) are added. The change is kept as a planted fault.
+     - ``tests/test_layers_tech.py``, ``tests/test_cells_roundtrip.py``, faults licon_separation_tech and licon_separation_roundtrip of the central stage.
+   * - B10
+     - The read-back refused layer 67/5, where Magic and the GDS writer put the box of a plain li label, although cifinput reads it as li.
+     - moderate
+     - The boxes on the text layers of n-well, li1, met1 and met2 join their layer, as cifinput's statements read them. Text boxes on other layers are still refused.
+     - ``tests/test_cells_roundtrip.py`` (plain label), ``tests/test_layers.py``.

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import traceback
 from pathlib import Path
 
 from portage import cells, template as template_module, views
@@ -13,10 +14,26 @@ from portage.magwrite import write_mag
 BUILD = template_module.ROOT / "build"
 TYPICAL_LIBERTY = BUILD / "lib" / "portage_central_tt_025C_1v80.lib"
 
+# folder and suffix of each view that a step writes
+VIEWS = {
+    "layout": (("mag", "mag"), ("gds", "gds"), ("lef", "lef")),
+    "verilog": (("verilog", "v"),),
+}
+
+
+def view_paths(view, name):
+    return [BUILD / folder / f"{name}.{suffix}" for folder, suffix in VIEWS[view]]
+
+
+def remove_views(view, names):
+    for name in names:
+        for path in view_paths(view, name):
+            path.unlink(missing_ok=True)
+
 
 def build_layout(name, template):
     module = cells.generator(name)
-    layout = module.build(template)
+    layout = cells.layout_of(module, template)
 
     # every view is made before any is written, so a failure leaves no partial set
     lef_text = views.lef_text(layout, getattr(module, "LEF_CLASS", "CORE"), template)
@@ -46,9 +63,16 @@ def build_verilog(name, template, liberty):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m portage.build")
     parser.add_argument("view", choices=("layout", "verilog", "site"))
-    parser.add_argument("--cells", nargs="*", default=list(cells.CENTRAL))
+    parser.add_argument("--cells", nargs="+", default=list(cells.CENTRAL))
     parser.add_argument("--liberty", default=str(TYPICAL_LIBERTY), help="typical Liberty for the Verilog delays")
     args = parser.parse_args(argv)
+    names = [name for name in args.cells if name.strip()]
+    if not names:
+        parser.error("--cells names no cell")
+
+    # views of the named cells from an earlier build must not outlive a failure of this one
+    if args.view != "site":
+        remove_views(args.view, names)
     try:
         template = template_module.load()
     except ValueError as error:
@@ -59,7 +83,8 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(views.site_lef_text(template))
         return 0
-    for name in args.cells:
+
+    for name in names:
         try:
             if args.view == "layout":
                 build_layout(name, template)
@@ -67,6 +92,12 @@ def main(argv=None):
                 build_verilog(name, template, args.liberty)
         except (ValueError, KeyError, FileNotFoundError, LibertyError) as error:
             print(f"build {args.view} {name}: {error}", file=sys.stderr)
+            remove_views(args.view, names)
+            return 1
+        except Exception as error:
+            traceback.print_exc()
+            print(f"build {args.view} {name}: {type(error).__name__} in the generator or a writer", file=sys.stderr)
+            remove_views(args.view, names)
             return 1
         print(f"{args.view} {name}")
     return 0

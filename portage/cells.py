@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from portage import template as template_module
 from portage.cdl import read_cdl
+from portage.layout import Layout
 
 CELLS_DIR = template_module.ROOT / "cells"
 
@@ -46,5 +47,15 @@ def generator(name):
     return module
 
 
+def layout_of(module, template=None):
+    """The generator's layout, which must be a Layout named as the cell."""
+    layout = module.build(template)
+    if not isinstance(layout, Layout):
+        raise ValueError(f"{module.__file__}: build() returned {type(layout).__name__}, not a Layout of {module.NAME}")
+    if layout.name != module.NAME:
+        raise ValueError(f"{module.__file__}: build() returned a layout named {layout.name!r}, not {module.NAME}")
+    return layout
+
+
 def build(name, template=None):
-    return generator(name).build(template)
+    return layout_of(generator(name), template)

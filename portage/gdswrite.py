@@ -17,7 +17,12 @@ def gds_shapes(layout):
     derived = layers.gds_layers(layout.derived())
     shapes = {}
     for key, region in sorted(derived.items()):
-        shapes[key] = [tuple(value * factor for value in (r.x0, r.y0, r.x1, r.y1)) for r in region.rects()]
+        # derived layers grow past the drawn shapes, and each box is held to the GDS range again
+        try:
+            rects = region.rects()
+        except units.RangeError as error:
+            raise units.RangeError(f"{layout.name} {key[0]}/{key[1]}: {error}") from None
+        shapes[key] = [tuple(value * factor for value in (r.x0, r.y0, r.x1, r.y1)) for r in rects]
     texts = []
     for label in layout.labels:
         text_layer, pin_layer = layers.label_layers(label.type)

@@ -15,10 +15,13 @@ class GeometryError(ValueError):
 
 
 def _corners(prefix, x0, y0, x1, y1):
-    x0 = units.coord(x0, f"{prefix} x0")
-    y0 = units.coord(y0, f"{prefix} y0")
-    x1 = units.coord(x1, f"{prefix} x1")
-    y1 = units.coord(y1, f"{prefix} y1")
+    try:
+        x0 = units.coord(x0, f"{prefix} x0")
+        y0 = units.coord(y0, f"{prefix} y0")
+        x1 = units.coord(x1, f"{prefix} x1")
+        y1 = units.coord(y1, f"{prefix} y1")
+    except units.RangeError as error:
+        raise units.RangeError(f"{prefix} ({x0}, {y0}, {x1}, {y1}): {error}") from None
     if x0 >= x1:
         raise GeometryError(f"{prefix}: x0 {x0} is not left of x1 {x1}")
     if y0 >= y1:
@@ -91,6 +94,10 @@ class Rect:
 
 # raster of the 5 nm grid; rows are y, columns are x
 
+# the largest central cell needs 1.2 M points; at 2**24 points (20 um square) the
+# operators peak near 220 MB, and a raster grows with the square of the spread
+RASTER_LIMIT = 2**24
+
 
 class _Window:
     def __init__(self, x0, y0, x1, y1):
@@ -98,6 +105,11 @@ class _Window:
         self.y0 = y0
         self.nx = (x1 - x0) // GRID
         self.ny = (y1 - y0) // GRID
+        if self.nx * self.ny > RASTER_LIMIT:
+            raise GeometryError(
+                f"shapes spread over ({x0}, {y0}) to ({x1}, {y1}) need a raster of {self.nx} x {self.ny} "
+                f"grid points, above the limit of {RASTER_LIMIT}; the core works on one cell at a time"
+            )
 
     @classmethod
     def around(cls, strip_sets, margin=0):

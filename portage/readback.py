@@ -12,12 +12,14 @@ from portage.roundtrip import RoundTripError, read_gds
 from portage.sky130 import layers
 
 
-def gds_regions(path):
+def gds_regions(path, cell=None):
     """{(layer, datatype): Region} of the flattened top cell, in nm; texts are left out."""
     layout = read_gds(Path(path))
     if abs(layout.dbu - 0.001) > 1e-12:
         raise RoundTripError(f"{path}: database unit {layout.dbu} um is not 1 nm")
     top = layout.top_cell()
+    if cell is not None and top.name != cell:
+        raise RoundTripError(f"{path}: top cell is {top.name}, not {cell}")
     result = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -32,7 +34,10 @@ def gds_regions(path):
                 if not piece.is_box():
                     raise RoundTripError(f"{path}: layer {info.layer}/{info.datatype} has a non-Manhattan shape near {piece.bbox()}")
                 box = piece.bbox()
-                rects.append(Rect(box.left, box.bottom, box.right, box.top))
+                try:
+                    rects.append(Rect(box.left, box.bottom, box.right, box.top))
+                except ValueError as error:
+                    raise RoundTripError(f"{path}: layer {info.layer}/{info.datatype}: {error}") from None
         result[(info.layer, info.datatype)] = Region(rects)
     return result
 
@@ -53,11 +58,11 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     args = parser.parse_args(argv)
     try:
-        read = layers.read_back(gds_regions(args.gds))
-    except (RoundTripError, layers.LayerError) as error:
+        read = layers.read_back(gds_regions(args.gds, args.cell))
+        painted = cells.build(args.cell, template_module.load()).drawn
+    except (RoundTripError, ValueError, KeyError, FileNotFoundError) as error:
         print(f"{args.cell}: {error}", file=sys.stderr)
         return 1
-    painted = cells.build(args.cell, template_module.load()).drawn
     differences = compare({k: v for k, v in painted.items() if v}, read)
     for name, area in differences.items():
         print(f"read back {args.cell} {name}: {area} nm^2 differ")

@@ -70,6 +70,13 @@ def magic_write_gds(mag_path: Path, out_dir: Path) -> Path:
     mag_path = Path(mag_path).absolute()
     out_dir = Path(out_dir).absolute()
     cell = mag_path.stem
+    gds_path = out_dir / f"{cell}.gds"
+    log_path = out_dir / f"{cell}.magic.log"
+    script_path = out_dir / f"{cell}.magic.tcl"
+
+    # a run that stops early must not leave an earlier run's gds to be read
+    for stale in (gds_path, log_path):
+        stale.unlink(missing_ok=True)
 
     # tools and inputs
     magic = shutil.which("magic")
@@ -86,11 +93,6 @@ def magic_write_gds(mag_path: Path, out_dir: Path) -> Path:
 
     # script
     out_dir.mkdir(parents=True, exist_ok=True)
-    gds_path = out_dir / f"{cell}.gds"
-    log_path = out_dir / f"{cell}.magic.log"
-    script_path = out_dir / f"{cell}.magic.tcl"
-    for stale in (gds_path, log_path):
-        stale.unlink(missing_ok=True)
     script_path.write_text(
         f"addpath {_tcl_word(str(mag_path.parent))}\n"
         f"load {_tcl_word(str(mag_path.with_suffix('')))}\n"
@@ -264,7 +266,19 @@ class Comparison:
         return "\n".join(lines)
 
 
-def compare(ours: Path, magic: Path) -> Comparison:
+def top_name(gds: Path) -> str:
+    layout = read_gds(gds)
+    return layout.top_cell().name
+
+
+def compare(ours: Path, magic: Path, cell: str | None = None) -> Comparison:
+    """Both files' top cells must be the same cell, and `cell` where it is given."""
+    names = {gds: top_name(gds) for gds in (ours, magic)}
+    for gds, name in names.items():
+        if cell is not None and name != cell:
+            raise RoundTripError(f"{gds}: top cell is {name}, not {cell}")
+    if names[ours] != names[magic]:
+        raise RoundTripError(f"{ours}: top cell is {names[ours]}, while {magic} has {names[magic]}")
     areas = xor_layers(ours, magic)
 
     labels_ours = labels(ours)
@@ -306,7 +320,7 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         magic_gds = magic_write_gds(arguments.mag, arguments.work)
-        comparison = compare(arguments.gds, magic_gds)
+        comparison = compare(arguments.gds, magic_gds, arguments.mag.stem)
     except RoundTripError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -15,6 +15,10 @@ class OffGridError(ValueError):
     pass
 
 
+class RangeError(ValueError):
+    pass
+
+
 @dataclass(frozen=True)
 class Unit:
     name: str
@@ -28,6 +32,11 @@ MICRON = Unit("micron", "um", 1000)
 
 # the one declaration of the internal length unit
 DECLARED = NANOMETRE
+
+# GDS stores coordinates as signed 32-bit integers of its 1 nm database unit
+GDS_UNIT_NM = 1
+GDS_LOWEST = -(2**31)
+GDS_HIGHEST = 2**31 - 1
 
 
 def _integer(value):
@@ -76,4 +85,11 @@ def coord(value, what: str = "value") -> int:
 
     if count % GRID:
         raise OffGridError(f"{what}: {count} {DECLARED.symbol} is off the {GRID} {DECLARED.symbol} grid")
+    check_gds_range(count, what)
     return count
+
+
+def check_gds_range(count, what):
+    written = count * DECLARED.nanometres // GDS_UNIT_NM
+    if not GDS_LOWEST <= written <= GDS_HIGHEST:
+        raise RangeError(f"{what}: {count} {DECLARED.symbol} is beyond the signed 32-bit range of GDS coordinates")

@@ -3,7 +3,7 @@ import pytest
 
 from portage import cells, readback, roundtrip
 from portage.gdswrite import write_gds
-from portage.geometry import Rect
+from portage.geometry import Rect, Region
 from portage.layout import Layout
 from portage.magwrite import write_mag
 from portage.sky130 import layers
@@ -92,3 +92,84 @@ def test_read_back_refuses_a_slanted_shape(tmp_path):
     library.write_gds(str(path))
     with pytest.raises(roundtrip.RoundTripError, match="non-Manhattan"):
         readback.gds_regions(path)
+
+
+# contact areas of more than one cut, painted as one rectangle each
+MULTI_CUT = {
+    "ndc_column": ("ndc", Rect(0, 0, 510, 1190)),
+    "ndc_odd_strip": ("ndc", Rect(0, 0, 170, 1000)),
+    "ndc_square": ("ndc", Rect(0, 0, 850, 850)),
+    "pdc_column": ("pdc", Rect(0, 0, 510, 850)),
+    "pdc_odd_strip": ("pdc", Rect(0, 0, 170, 700)),
+    "pc_row": ("pc", Rect(0, 0, 850, 510)),
+    "pc_odd_strip": ("pc", Rect(0, 0, 600, 170)),
+    "mcon_column": ("mcon", Rect(0, 0, 530, 1250)),
+    "mcon_odd_strip": ("mcon", Rect(0, 0, 170, 1000)),
+}
+CUT = 170
+PITCH = {"ndc": 340, "pdc": 340, "pc": 340, "mcon": 360}
+
+
+def grown(rect, amount):
+    return Rect(rect.x0 - amount, rect.y0 - amount, rect.x1 + amount, rect.y1 + amount)
+
+
+def whole_cuts(length, pitch):
+    return length > CUT and (length - CUT) % pitch == 0
+
+
+def multi_cut_layout(name, contact, area):
+    layout = Layout(name, boundary=grown(area, 400))
+    if contact in ("ndc", "pdc"):
+        diffusion = grown(area, 60)
+        layout.paint(layers.DRAWN[contact].residues[0], diffusion)
+        if contact == "pdc":
+            layout.paint("nwell", grown(diffusion, 180))
+        else:
+            layout.paint("pwell", layers.pwell_rule(Region([diffusion]), Region(), Region(), Region()))
+    elif contact == "pc":
+        layout.paint("poly", grown(area, 80))
+    else:
+        layout.paint("m1", grown(area, 60))
+
+    li = grown(area, 80)
+    layout.paint("li", li)
+    layout.paint(contact, area)
+    layout.label("li", Rect(li.x0, li.y0, li.x1, area.y0), "A", 1)
+    return layout
+
+
+def test_multi_cut_cases_that_read_back():
+    whole = {
+        name for name, (contact, area) in MULTI_CUT.items()
+        if whole_cuts(area.width, PITCH[contact]) and whole_cuts(area.height, PITCH[contact])
+    }
+    assert whole == {"ndc_column", "ndc_square", "pdc_column", "pc_row", "mcon_column"}
+
+
+@pytest.mark.parametrize("name", MULTI_CUT)
+def test_multi_cut_contact_round_trip(name, tmp_path):
+    contact, area = MULTI_CUT[name]
+    layout = multi_cut_layout(name, contact, area)
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    comparison = roundtrip.compare(ours, theirs)
+    assert comparison.ok, comparison.report()
+
+    # magic reads a contact back from its cuts: only whole cuts, two or more each way, come back as painted
+    pitch = PITCH[contact]
+    if whole_cuts(area.width, pitch) and whole_cuts(area.height, pitch):
+        read = layers.read_back(readback.gds_regions(theirs))
+        painted = {key: value for key, value in layout.drawn.items() if value}
+        assert readback.compare(painted, read) == {}
+
+
+def test_plain_label_box_reads_back(tmp_path):
+    layout = Layout("plainlabel", boundary=Rect(-400, -400, 570, 900))
+    layout.paint("li", Rect(0, 0, 170, 500))
+    layout.label("li", Rect(0, 0, 170, 170), "A")
+    ours, theirs = magic_and_ours(layout, tmp_path)
+    comparison = roundtrip.compare(ours, theirs)
+    assert comparison.ok, comparison.report()
+    read = layers.read_back(readback.gds_regions(theirs))
+    painted = {key: value for key, value in layout.drawn.items() if value}
+    assert readback.compare(painted, read) == {}

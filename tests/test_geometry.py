@@ -1,6 +1,7 @@
 import pytest
 
 from portage.geometry import (
+    RASTER_LIMIT,
     GeometryError,
     Rect,
     Region,
@@ -11,7 +12,7 @@ from portage.geometry import (
     polygon_rects,
     squares_grid,
 )
-from portage.units import CENTIMICRON, Length, OffGridError, UnitError, nm
+from portage.units import CENTIMICRON, Length, OffGridError, RangeError, UnitError, nm
 
 
 def region(*boxes):
@@ -540,3 +541,44 @@ def test_bridge_refuses_bad_distances():
         bridge(squares(0, 0), 380, 383)
     with pytest.raises(GeometryError):
         bridge([Rect(0, 0, 5, 5)], 380, 380)
+
+
+# limits
+
+def test_rect_beyond_gds_range_names_the_shape():
+    with pytest.raises(RangeError, match=r"^poly rect \(0, 0, 1099511627775, 170\): poly rect x1: .* signed 32-bit"):
+        Rect.named("poly", 0, 0, 2**40 - 1, 170)
+
+
+def test_rect_at_the_gds_range_passes():
+    assert Rect(2**31 - 173, 0, 2**31 - 3, 170).x1 == 2**31 - 3
+
+
+def test_derived_box_beyond_gds_range_names_the_layer():
+    from portage.gdswrite import gds_shapes
+    from portage.layout import Layout
+
+    layout = Layout("edge")
+    layout.paint("ndiff", Rect(2**31 - 1003, 0, 2**31 - 3, 420))
+    with pytest.raises(RangeError, match=r"^edge 93/44: .*beyond the signed 32-bit range"):
+        gds_shapes(layout)
+
+
+def test_raster_just_within_the_limit_passes():
+    side = 4096 * 5
+    assert RASTER_LIMIT == 4096 * 4096
+    shape = region((0, 0, 5, 5), (side - 5, side - 5, side, side))
+    assert len(shape.rects()) == 2
+
+
+@pytest.mark.parametrize("far", [(4097 * 5, 4096 * 5), (4096 * 5, 4097 * 5)])
+def test_raster_one_step_past_the_limit_fails(far):
+    with pytest.raises(GeometryError, match=r"raster of 409[67] x 409[67] grid points, above the limit of 16777216"):
+        region((0, 0, 5, 5), (far[0] - 5, far[1] - 5, *far))
+
+
+def test_shapes_50_um_apart_are_refused_before_any_raster():
+    near = Region([Rect(0, 0, 100, 100)])
+    far = Region([Rect(50000, 50000, 50100, 50100)])
+    with pytest.raises(GeometryError, match="10020 x 10020"):
+        near | far

@@ -121,6 +121,16 @@ def test_read_back_refuses_a_layer_it_does_not_know():
         layers.read_back({(70, 20): box(0, 0, 100, 100)})
 
 
+def test_read_back_takes_a_plain_label_box_into_its_metal():
+    read = layers.read_back({(68, 20): box(0, 0, 100, 100), (68, 5): box(100, 0, 200, 100)})
+    assert read["m1"] == box(0, 0, 200, 100)
+
+
+def test_read_back_refuses_a_label_box_on_diffusion_text():
+    with pytest.raises(LayerError, match="65/6"):
+        layers.read_back({(65, 6): box(0, 0, 100, 100)})
+
+
 def test_read_back_of_a_cell_gives_its_painted_types():
     layout = cells.build("portage_inv_4")
     derived = layers.gds_layers(layout.derived())

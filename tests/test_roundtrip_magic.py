@@ -279,3 +279,14 @@ def test_command_line_error_exits_1(tmp_path):
 
     assert result.returncode == 1
     assert "absent: layout" in result.stderr
+
+
+def test_stopped_run_leaves_no_earlier_gds(tmp_path):
+    work = tmp_path / "work"
+    work.mkdir()
+    earlier = work / "absent.gds"
+    earlier.write_bytes(b"from an earlier run")
+
+    with pytest.raises(RoundTripError, match="is missing"):
+        magic_write_gds(tmp_path / "absent.mag", work)
+    assert not earlier.exists()

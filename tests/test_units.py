@@ -9,6 +9,7 @@ from portage.units import (
     NANOMETRE,
     Length,
     OffGridError,
+    RangeError,
     UnitError,
     coord,
     nm,
@@ -113,3 +114,25 @@ def test_length_normalises_numpy_value():
 def test_length_is_frozen():
     with pytest.raises(AttributeError):
         nm(5).value = 10
+
+
+# gds range
+
+HIGHEST_ON_GRID = 2**31 - 3
+LOWEST_ON_GRID = -(2**31) + 3
+
+
+def test_range_edges_are_on_the_grid():
+    assert HIGHEST_ON_GRID % GRID == 0 and LOWEST_ON_GRID % GRID == 0
+    assert HIGHEST_ON_GRID + GRID > 2**31 - 1 and LOWEST_ON_GRID - GRID < -(2**31)
+
+
+@pytest.mark.parametrize("value", [HIGHEST_ON_GRID, LOWEST_ON_GRID])
+def test_largest_gds_coordinates_pass(value):
+    assert coord(value) == value
+
+
+@pytest.mark.parametrize("value", [HIGHEST_ON_GRID + GRID, LOWEST_ON_GRID - GRID, 2**40 - 1])
+def test_coordinate_beyond_gds_range_fails(value):
+    with pytest.raises(RangeError, match=rf"^edge: {value} nm is beyond the signed 32-bit range"):
+        coord(value, "edge")

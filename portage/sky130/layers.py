@@ -275,6 +275,9 @@ def gds_layers(derived):
 # inverse derivation, after cifinput style sky130, for the layers the table writes
 NAMES = {value.gds: value.name for value in DERIVED if value.gds is not None}
 PIN_LAYERS = {(64, 16): "NWELL", (67, 16): "LI", (68, 16): "MET1", (69, 16): "MET2", (122, 16): "SUBPIN"}
+
+# boxes of plain labels, which cifinput ors into the type as it does the pin boxes
+TEXT_LAYERS = {(64, 5): "NWELL", (67, 5): "LI", (68, 5): "MET1", (69, 5): "MET2"}
 IGNORED = {(95, 20): "NPC", (235, 4): "BOUND"}
 
 
@@ -288,14 +291,14 @@ def pwell_rule(diff, tap, nwell, substrate_labels):
 def read_back(gds):
     """Drawn types from GDS shapes ({(layer, datatype): Region}), as Magic's cifinput reads them.
 
-    Pin boxes join their layer as cifinput's 'layer locali LI,LITXT,LIPIN' does. NPC and BOUND
+    Pin and label boxes join their layer as cifinput's 'layer locali LI,LITXT,LIPIN' does. NPC and BOUND
     give no drawn type. Any other layer raises LayerError, so a stray layer can't pass unseen.
     """
     masks = {}
     for key, region in gds.items():
         if key in IGNORED:
             continue
-        name = PIN_LAYERS.get(key) or NAMES.get(key)
+        name = PIN_LAYERS.get(key) or TEXT_LAYERS.get(key) or NAMES.get(key)
         if name is None:
             raise LayerError(f"GDS layer {key[0]}/{key[1]} is not read by this table")
         masks[name] = masks.get(name, Region()) | region

@@ -38,13 +38,13 @@ On a fresh machine, from the repository's root:
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
+`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
 
 ## Tools
 
-The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD and `signoff`. The sky130A kit is read from `$PDK_ROOT` (default /opt/pdk).
+The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD and `signoff`. The sky130A kit is read from `$PDK_ROOT`. The Makefile and `.ci/run` set it to /opt/pdk when it is unset, while `python -m portage.roundtrip` and the tests run on their own need it in the environment.
 
-`signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason.
+`signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build, because a failed `make layout` or `make verilog` removes the views of every cell that it was given.
 
 Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF, Liberty and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
 
