@@ -8,7 +8,7 @@ from portage import units
 from portage.sky130 import layers
 
 USER_UNIT = 1e-6
-DATABASE_UNIT = 1e-9
+DATABASE_UNIT = units.GDS_UNIT_NM * 1e-9
 
 
 def gds_shapes(layout):

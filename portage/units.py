@@ -85,11 +85,6 @@ def coord(value, what: str = "value") -> int:
 
     if count % GRID:
         raise OffGridError(f"{what}: {count} {DECLARED.symbol} is off the {GRID} {DECLARED.symbol} grid")
-    check_gds_range(count, what)
-    return count
-
-
-def check_gds_range(count, what):
-    written = count * DECLARED.nanometres // GDS_UNIT_NM
-    if not GDS_LOWEST <= written <= GDS_HIGHEST:
+    if not GDS_LOWEST <= count * DECLARED.nanometres // GDS_UNIT_NM <= GDS_HIGHEST:
         raise RangeError(f"{what}: {count} {DECLARED.symbol} is beyond the signed 32-bit range of GDS coordinates")
+    return count

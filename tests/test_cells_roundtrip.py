@@ -16,15 +16,19 @@ def magic_and_ours(layout, folder):
     return ours, theirs
 
 
+def assert_round_trip(layout, folder, read_back=True):
+    ours, theirs = magic_and_ours(layout, folder)
+    comparison = roundtrip.compare(ours, theirs, layout.name)
+    assert comparison.ok, comparison.report()
+    if read_back:
+        read = layers.read_back(readback.gds_regions(theirs, layout.name))
+        painted = {key: value for key, value in layout.drawn.items() if value}
+        assert readback.compare(painted, read) == {}
+
+
 @pytest.mark.parametrize("name", cells.CENTRAL)
 def test_cell_round_trip(name, tmp_path):
-    layout = cells.build(name)
-    ours, theirs = magic_and_ours(layout, tmp_path)
-    comparison = roundtrip.compare(ours, theirs)
-    assert comparison.ok, comparison.report()
-    read = layers.read_back(readback.gds_regions(theirs))
-    painted = {key: value for key, value in layout.drawn.items() if value}
-    assert readback.compare(painted, read) == {}
+    assert_round_trip(cells.build(name), tmp_path)
 
 
 def test_tap_has_no_transistor_and_keeps_its_marker(tmp_path):
@@ -151,25 +155,14 @@ def test_multi_cut_cases_that_read_back():
 def test_multi_cut_contact_round_trip(name, tmp_path):
     contact, area = MULTI_CUT[name]
     layout = multi_cut_layout(name, contact, area)
-    ours, theirs = magic_and_ours(layout, tmp_path)
-    comparison = roundtrip.compare(ours, theirs)
-    assert comparison.ok, comparison.report()
 
     # magic reads a contact back from its cuts: only whole cuts, two or more each way, come back as painted
     pitch = PITCH[contact]
-    if whole_cuts(area.width, pitch) and whole_cuts(area.height, pitch):
-        read = layers.read_back(readback.gds_regions(theirs))
-        painted = {key: value for key, value in layout.drawn.items() if value}
-        assert readback.compare(painted, read) == {}
+    assert_round_trip(layout, tmp_path, whole_cuts(area.width, pitch) and whole_cuts(area.height, pitch))
 
 
 def test_plain_label_box_reads_back(tmp_path):
     layout = Layout("plainlabel", boundary=Rect(-400, -400, 570, 900))
     layout.paint("li", Rect(0, 0, 170, 500))
     layout.label("li", Rect(0, 0, 170, 170), "A")
-    ours, theirs = magic_and_ours(layout, tmp_path)
-    comparison = roundtrip.compare(ours, theirs)
-    assert comparison.ok, comparison.report()
-    read = layers.read_back(readback.gds_regions(theirs))
-    painted = {key: value for key, value in layout.drawn.items() if value}
-    assert readback.compare(painted, read) == {}
+    assert_round_trip(layout, tmp_path)
