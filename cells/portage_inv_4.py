@@ -11,11 +11,12 @@ MODEL = ["assign Y = ~A;"]
 
 
 def build(template=None):
+    # the schematic is read, and both fingers a side checked, before anything is drawn
+    devices = schematic(NAME, template)
+    nfet_width = devices.pair_width("MN0", "MN1")
+    pfet_width = devices.pair_width("MP0", "MP1")
     cell = RowCell(NAME, SITES, template=template)
     t = cell.template
-    devices = schematic(NAME, cell.template)
-    nfet_width = devices.width("MN0")
-    pfet_width = devices.width("MP0")
     h = cell.height
 
     # device bands

@@ -30,9 +30,15 @@ def column(cell, gate, spans, net):
 
 
 def build(template=None):
+    # the schematic is read, and the devices drawn in pairs checked, before anything is drawn
+    devices = schematic(NAME, template)
+    width = devices.width
+    output_n_width = devices.pair_width("MNX0", "MNX1", "output fingers")
+    output_p_width = devices.pair_width("MPX0", "MPX1", "output fingers")
+    tg_n_width = devices.pair_width("MNT0", "MNT1", "transmission gates")
+    tg_p_width = devices.pair_width("MPT0", "MPT1", "transmission gates")
     cell = RowCell(NAME, SITES, template=template)
     t = cell.template
-    width = schematic(NAME, cell.template).width
     h = cell.height
     rail = t.length("rails", "local_width") // 2
     half = CONTACT // 2
@@ -53,13 +59,15 @@ def build(template=None):
     step = restore_gate[1] + 75
 
     # device rows
-    tg_n = (n_top - width("MNT0"), n_top)
+    # both transmission gates a side share one diffusion strip, drawn from one width
+    tg_n = (n_top - tg_n_width, n_top)
     select_n = (tg_n[0] - DIFF_SPACING - width("MNS"), tg_n[0] - DIFF_SPACING)
     restore_n = (n_top - width("MNB"), n_top)
-    output_n = (n_top - width("MNX0"), n_top)
-    tg_p = (2800, 2800 + width("MPT0"))
+    # both output fingers a side are drawn from one width
+    output_n = (n_top - output_n_width, n_top)
+    tg_p = (2800, 2800 + tg_p_width)
     restore_p = (2725, 2725 + width("MPB"))
-    output_p = (2725, 2725 + width("MPX0"))
+    output_p = (2725, 2725 + output_p_width)
     select_p = (4000, 4000 + width("MPS"))
 
     # diffusion

@@ -21,6 +21,8 @@ Runs
 
 One ngspice process, with one thread, simulates one arc of one cell at one corner. A ``.control`` loop runs every point of the table in turn, and the per-point waveforms, load and windows are written into the deck as vectors. A thread pool starts no more processes than the cores that the build may use (``os.sched_getaffinity``). Each process runs in its own folder under ``build/char/CORNER/CELL/``, which is emptied first. ``build/char/jobs.json`` records the time of every process.
 
+A run holds its work folder (``--work``, by default ``build/char``) with an flock for its whole length, and each process holds its own folder while ngspice runs, so a second run on a folder in use is refused with the folder named. Two jobs of one name or in one folder are refused before any starts. Each process reads its log through the handle that ngspice wrote, never by its path. Every result line ends in ``END``, so a line cut short fails the run.
+
 Each input edge is given a window, which is the ramp plus a settling time. The settling time is a base (0.6 ns at tt and 1.2 ns at ss) plus a slope times the load, set for each cell in ``portage/char/cellspec.py``. The largest time step of a run is its length over 2000. The loop is bounded by its count of points.
 
 A point fails if any of the following holds:
@@ -30,7 +32,9 @@ A point fails if any of the following holds:
 - the output is not within 1 % of its rail at the window's end;
 - a figure is missing, unreadable, printed twice or not finite.
 
-Every figure starts as NaN. A failure names the cell, the arc, the corner and the table point, and ``python -m portage.char`` then exits 1 without writing any Liberty file. A netlist that lacks a pin of the arc list, or a model file that is missing, fails the same way before ngspice starts.
+Every figure starts as NaN. A failure names the cell, the arc, the corner and the table point, and ``python -m portage.char`` then exits 1 and removes the library's files of an earlier run, so no Liberty file is left. Before ngspice starts, the subcircuit's ports must be exactly the cell's supplies, inputs and outputs, and the model file must exist.
+
+The files of all corners are written under temporary names and renamed only when every one is written, so a run never leaves one new file beside an old one. The library name ``portage_central`` is taken by default only for exactly the central cells, and any other cell list needs ``--library``. A repeated cell or corner name, and a list with no cell that has devices, are refused. The corners and the subcircuit ports are read by ``portage/spice.py``, which the off-state sweep uses too.
 
 Tables
 ------
@@ -95,7 +99,7 @@ In the run of ``make lib`` that wrote the Liberty files of commit 6995e55, the d
 Verilog
 -------
 
-``make verilog`` writes each cell's model with a specify block whose delays are read from the typical Liberty at the centre of each table (row 4, column 4). A three-state output has six delays: enable rise, enable fall, disable from 0, enable rise, disable from 1 and enable fall. The 0 to 1 and 1 to 0 transitions through the enable pin pass the high-impedance state, so they take the enable delays.
+``make verilog`` writes each cell's model with a specify block whose delays are read from the typical Liberty at the centre of each table (row 4, column 4). A three-state output has six delays: enable rise, enable fall, disable from 0, enable rise, disable from 1 and enable fall. The 0 to 1 and 1 to 0 transitions through the enable pin pass the high-impedance state, so they take the enable delays. The reader requires every table to have the 7 by 7 shape of its template's indices, every value finite, a centre delay above zero as written to four decimals, each related pin an input of the module and each timed pin one of its outputs.
 
 Second methods
 --------------

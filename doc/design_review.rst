@@ -182,7 +182,7 @@ These cases came up while the characteriser was written and its Liberty files we
 Bad input
 ---------
 
-These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived.
+These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived. B11 to B22 came from a later probe of 33 inputs given to ``python -m portage.char``, ``python -m portage.offstate`` and the view writers, of which twelve gave a wrong, stale or mixed output, a traceback or an error that named nothing, and from a second draw of eight planted faults (seed 20261220), of which one hung the build.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,63 @@ These cases came from running the build and the round trip on bad input, as a ne
      - moderate
      - The boxes on the text layers of n-well, li1, met1 and met2 join their layer, as cifinput's statements read them. Text boxes on other layers are still refused.
      - ``tests/test_cells_roundtrip.py`` (plain label), ``tests/test_layers.py``.
+   * - B11
+     - Two characterisations on one work folder read each other's figures, because a job wrote ``deck.sp`` and ``run.log`` under fixed names and read the log back by its path, and a plan emptied the folder of a run that was still going. Two jobs of one name in one pool ran in the same folder, and one result was lost.
+     - serious
+     - A run holds its work folder with an flock, and each job holds its own folder while ngspice runs, so a second run on a folder in use is refused with the folder named. A job reads its log through the handle that ngspice wrote. Two jobs of one name, or in one folder, are refused before any starts.
+     - ``tests/test_char_bad_input.py`` (a stand-in ngspice, ``tests/cases/char/ngspice_standin.sh``, holds the first run while the second is tried and while another log is put at its path).
+   * - B12
+     - A limits file with two corners named tt_025C_1v80 gave exit 0 and one Liberty file that carried 1.6 V and two groups of each cell. A cell named twice on the command line was written twice into each file.
+     - serious
+     - A repeated corner name is refused with the file and the lines of both entries, and a repeated cell with both places on the command line.
+     - ``tests/test_spice.py``, ``tests/test_char_bad_input.py`` (the repeat in each place).
+   * - B13
+     - The specify reader took the element at a fixed offset, so a 5 by 5 or a 1 by 49 table gave a wrong delay, a NaN or negative centre was written into the Verilog model, and a ``related_pin "B"`` on a cell without B gave ``(B => Y)``. An incomplete group raised KeyError or IndexError.
+     - serious
+     - Every table must have the shape of its template's indices, 7 points each, with finite values, and a centre delay above zero as written. A related pin must be an input of the module and a timed pin one of its outputs. A missing table, name or related pin raises LibertyError with the file, cell, arc and table.
+     - ``tests/test_char_liberty.py`` (indices of 6 and 8 points, centres of 0 and -1 ps, the committed Verilog from the committed Liberty).
+   * - B14
+     - A portage_tiehi_1 netlist with HI renamed, or with an extra port, was characterised with exit 0 and a Liberty pin that the netlist did not have.
+     - serious
+     - Before any run, the subcircuit's ports must be the cell's supplies, inputs and outputs, and a mismatch names the cell and the port.
+     - ``tests/test_char_bad_input.py`` (``tests/cases/char/tiehi_renamed.spice``, ``tiehi_extra_port.spice``).
+   * - B15
+     - With one corner's Liberty file unwritable, the run wrote the other corner's file and ended in a traceback, so ``build/lib`` held one new file of one cell beside an old file of six.
+     - serious
+     - All corners' files are written under temporary names and renamed when all are written. A failure names the path and leaves neither file, and the files of an earlier run are removed when a run fails.
+     - ``tests/test_char_bad_input.py`` (either corner's file blocked by a folder).
+   * - B16
+     - ``python -m portage.char --cells portage_tap_1`` replaced both central Liberty files with a library of one cell, with exit 0.
+     - moderate
+     - The central library name is taken by default only for exactly the central cells, and any other list needs ``--library``. A list with no cell that has devices is refused.
+     - ``tests/test_char_bad_input.py``.
+   * - B17
+     - The log reader took ``ib=-3.4`` from a result line cut off in the middle of a number.
+     - moderate
+     - Every result line ends in ``END``, and a line without it fails the run with the line named.
+     - ``tests/test_char_units.py`` (cut in a number, after the last figure, marker out of place).
+   * - B18
+     - The Liberty writer wrote a combinational or enable arc without rise_transition, or without rise_power, leaving that table out.
+     - moderate
+     - Every combinational and enable arc must carry the four delay and slew tables and both power tables, and a disable arc cell_rise and cell_fall. The error names the cell, the arc and the table.
+     - ``tests/test_char_liberty.py`` (each table missing on its own).
+   * - B19
+     - The characteriser imported the corner table and the subcircuit reader from the off-state sweep, so a change to the sweep could change characterisation.
+     - minor
+     - Both are in ``portage/spice.py``, which the off-state sweep and the characteriser import. Its errors name the file and the line.
+     - ``tests/test_spice.py``.
+   * - B20
+     - ``python -m portage.offstate --work`` under a regular file, and ``--out`` of the characteriser under one, ended in a traceback. "value nan is not finite" and "function '!B': no value for pin B" named no cell, pin or table.
+     - minor
+     - OSError is caught and reported with the path. A value that is not finite is reported with the cell, pin and table in the Liberty writer, and with the run and pin in a deck. A function or enable that names a pin the cell does not have is refused with the cell and pin before any run.
+     - ``tests/test_offstate.py``, ``tests/test_char_bad_input.py``, ``tests/test_char_liberty.py``.
+   * - B21
+     - With ``_TilePlane.lb()`` changed from ``y0 - 1`` to ``y0 + 1``, a planted fault of the second draw, the tile search looped for ever on its own tile, and ``make`` ran at full load until it was stopped. In CI it would have ended only at the time limit.
+     - serious
+     - Every walk of the tile search, the union-find and run matching of raster runs, and the stretch walks of the strip builder are bounded by a count of tiles or runs that a correct plane never reaches. Passing it raises GeometryError naming the walk.
+     - ``tests/test_geometry_walks.py`` (each neighbour link made to return its own tile, the planted change, each raster walk made to stand still, in a thread with a bounded join).
+   * - B22
+     - The mux2 generator drew both output fingers a side from MNX0 and MPX0, and both transmission gates from MNT0 and MPT0, so a schematic whose fingers differed built a layout that failed only at LVS. portage_inv_4 drew its fingers from MN0 and MP0 in the same way.
+     - moderate
+     - Before drawing, both generators refuse a schematic whose paired devices differ in width, naming the two devices, their widths and their lines.
+     - ``tests/test_mux2_generator.py`` (each pair wider and narrower, with ``tests/cases/mux2/``).

@@ -53,7 +53,10 @@ def build_verilog(name, template, liberty):
     liberty = Path(liberty)
     if not liberty.exists():
         raise FileNotFoundError(f"no typical Liberty {liberty} to take the delays from; run make lib first")
-    specify = specify_lines(liberty.read_text(), name)
+    # a path runs from an input port of the module to one of its outputs
+    inputs = [port for port in subckt.ports if module.DIRECTIONS.get(port) == "input"]
+    outputs = [port for port in subckt.ports if module.DIRECTIONS.get(port) in ("output", "inout")]
+    specify = specify_lines(liberty.read_text(), name, inputs, str(liberty), outputs)
     text = views.verilog_text(name, list(subckt.ports), module.DIRECTIONS, module.MODEL, specify)
     path = BUILD / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -25,6 +25,16 @@ class Schematic:
     def width(self, name):
         return self.device(name).width_nm
 
+    def pair_width(self, first, second, what="fingers"):
+        """The width of two devices that the layout draws alike; a schematic that sizes them apart is refused."""
+        width, other = self.width(first), self.width(second)
+        if width != other:
+            lines = f"{self.device(first).line} and {self.device(second).line}"
+            raise ValueError(f"{self.subckt.name}: {what} {first} (w={width / 1000:g} um) and {second} "
+                             f"(w={other / 1000:g} um) differ ({self.subckt.path} lines {lines}); the layout draws "
+                             f"both at one width, so give them the same w")
+        return width
+
 
 def schematic(name, template=None):
     template = template or template_module.load()

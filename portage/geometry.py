@@ -14,6 +14,27 @@ class GeometryError(ValueError):
     pass
 
 
+def _walk_overrun(walk, limit):
+    """The error of a walk that took more steps than its bound: a neighbour link loops."""
+    return GeometryError(f"{walk}: walk passed {limit} steps; a neighbour link loops")
+
+
+class _Walk:
+    """A step count that raises GeometryError once it passes its limit."""
+
+    __slots__ = ("name", "limit", "steps")
+
+    def __init__(self, name, limit):
+        self.name = name
+        self.limit = limit
+        self.steps = 0
+
+    def step(self):
+        self.steps += 1
+        if self.steps > self.limit:
+            raise _walk_overrun(self.name, self.limit)
+
+
 def _corners(prefix, x0, y0, x1, y1):
     try:
         x0 = units.coord(x0, f"{prefix} x0")
@@ -190,8 +211,13 @@ def _labels(mask):
     count = len(run_rows)
     parent = list(range(count))
 
+    # a parent always has a lower index than its child, so a walk to the root takes fewer than count steps
     def root(index):
+        steps = 0
         while parent[index] != index:
+            steps += 1
+            if steps > count:
+                raise _walk_overrun("union-find of raster runs", count)
             parent[index] = parent[parent[index]]
             index = parent[index]
         return index
@@ -203,7 +229,12 @@ def _labels(mask):
         lower = range(bounds[row], bounds[row + 1])
         upper = range(bounds[row + 1], bounds[row + 2])
         i, j = lower.start, upper.start
+        # each step moves i or j on by one run, so the two rows' runs bound the walk
+        limit, steps = len(lower) + len(upper), 0
         while i < lower.stop and j < upper.stop:
+            steps += 1
+            if steps > limit:
+                raise _walk_overrun(f"run matching of rows {row} and {row + 1}", limit)
             if starts[i] < ends[j] and starts[j] < ends[i]:
                 a, b = root(i), root(j)
                 if a != b:
@@ -485,21 +516,39 @@ class _TilePlane:
         return self.at(x0 - 1, y0)
 
     def search(self, x0, y0, x1, y1):
-        """Tiles overlapping a cell area, in the order of Magic's DBSrPaintArea."""
+        """Tiles overlapping a cell area, in the order of Magic's DBSrPaintArea.
+
+        Every walk is bounded by the number of tiles: the search reports each
+        tile once, and each inner walk moves strictly down (lb), left (bl) or
+        right (tr), so it meets no tile twice. A link that loops raises
+        GeometryError instead of walking on for ever.
+        """
+        limit = len(self.boxes)
         order = []
         tile = self.at(x0, y1 - 1)
+        # every pass of both outer loops reports a tile
         while tile >= 0 and self.top(tile) > y0:
             while True:
+                if len(order) == limit:
+                    raise _walk_overrun("tile search, tiles reported", limit)
                 order.append(tile)
                 ahead = self.tr(tile)
                 if ahead >= 0 and self.left(ahead) < x1:
+                    steps = 0
                     while self.bottom(ahead) >= y1:
+                        steps += 1
+                        if steps > limit:
+                            raise _walk_overrun("tile search, down the right side to the area", limit)
                         ahead = self.lb(ahead)
                     if self.bottom(ahead) >= self.bottom(tile) or self.bottom(tile) <= y0:
                         tile = ahead
                         continue
                 resumed = False
+                steps = 0
                 while self.left(tile) > x0:
+                    steps += 1
+                    if steps > limit:
+                        raise _walk_overrun("tile search, back left along the bottoms", limit)
                     if self.bottom(tile) <= y0:
                         return order
                     below = self.lb(tile)
@@ -511,7 +560,11 @@ class _TilePlane:
                 if not resumed:
                     break
             tile = self.lb(tile)
+            steps = 0
             while tile >= 0 and self.right(tile) <= x0:
+                steps += 1
+                if steps > limit:
+                    raise _walk_overrun("tile search, right to the area's left side", limit)
                 tile = self.tr(tile)
         return order
 
@@ -780,28 +833,42 @@ def _horizontal_strips(solid, x0, y0, x1, y1):
     def below_kind(j):
         return below[j][2] if j < len(below) else None
 
+    # i only falls, from at most the last run above to -1, and j only rises, from at least 0
+    # (the first run starts at 0) to len(below), so each moves at most once per run of its
+    # row; each pass of an outer loop moves it at least once, so passes and moves together
+    # take at most twice the runs
+    top_walk = _Walk("stretch walk along the top", 2 * len(above))
     found = []
     i = bisect_right([run[0] for run in above], x1 - 1) - 1
     stretch_end = x1
     while above_right(i) > x0:
+        top_walk.step()
         while above_right(i) > x0 and above_kind(i) is True:
+            top_walk.step()
             i -= 1
         stretch_end = min(stretch_end, above_right(i))
         while above_right(i) > x0 and above_kind(i) is False:
+            top_walk.step()
             i -= 1
         stretch_start = max(x0, above_right(i))
         if stretch_end <= stretch_start:
             break
+        bottom_walk = _Walk("stretch walk along the bottom", 2 * len(below))
         j = bisect_right([run[0] for run in below], x0) - 1
         while below_right(j) < stretch_start:
+            bottom_walk.step()
             j += 1
         while below_left(j) < stretch_end:
+            bottom_walk.step()
             while below_right(j) < stretch_start:
+                bottom_walk.step()
                 j += 1
             while below_left(j) < stretch_end and below_kind(j) is True:
+                bottom_walk.step()
                 j += 1
             start = max(below_left(j), stretch_start)
             while below_left(j) < stretch_end and below_kind(j) is False:
+                bottom_walk.step()
                 j += 1
             end = min(below_left(j), stretch_end)
             if end <= start:

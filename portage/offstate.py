@@ -3,18 +3,12 @@
 import argparse
 import dataclasses
 import math
-import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from portage import template as template_module
-
-ROOT = template_module.ROOT
-LIMITS = ROOT / "signoff" / "central.limits.toml"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+from portage.spice import MODELS, ROOT, SpiceError, corners, subckt_ports
 
 # a disabled driver may only leak: 10 nA is about 1e-5 of the on current of the x8 output
 LIMIT_AMPS = 10e-9
@@ -23,14 +17,6 @@ STEP_VOLTS = 0.01
 
 class OffStateError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass(frozen=True)
@@ -57,34 +43,6 @@ EBUFN_8 = Driver(
     disable={"TE_B": "vdd"},
     supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"},
 )
-
-
-def corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise OffStateError(f"{path}: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError) as error:
-            raise OffStateError(f"{path}: corner {entry!r}: {error}") from None
-    if not found:
-        raise OffStateError(f"{path}: no [[corner]]")
-    return found
-
-
-def subckt_ports(netlist, cell):
-    try:
-        lines = Path(netlist).read_text().splitlines()
-    except OSError as error:
-        raise OffStateError(f"{netlist}: {error}") from None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise OffStateError(f"{netlist}: no .subckt {cell}")
 
 
 def steps(vdd, step=STEP_VOLTS):
@@ -173,19 +131,28 @@ def judge(points, limit=LIMIT_AMPS):
 
 def simulate(driver, netlist, corner, folder):
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("data*.txt"):
-        stale.unlink()
-    ports = subckt_ports(netlist, driver.cell)
+    try:
+        ports = subckt_ports(netlist, driver.cell)
+    except SpiceError as error:
+        raise OffStateError(str(error)) from None
     deck_path = folder / "offstate.sp"
-    deck_path.write_text(deck(driver, netlist, corner, ports, folder))
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in folder.glob("data*.txt"):
+            stale.unlink()
+        deck_path.write_text(deck(driver, netlist, corner, ports, folder))
+    except OSError as error:
+        raise OffStateError(f"work folder {folder}: {error.strerror or error}") from None
     log = folder / "ngspice.log"
     try:
         # ngspice leaves bsim4v5.out in its working folder
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     except OSError as error:
         raise OffStateError(f"ngspice: {error}") from None
-    log.write_text(result.stdout + result.stderr)
+    try:
+        log.write_text(result.stdout + result.stderr)
+    except OSError as error:
+        raise OffStateError(f"{log}: {error.strerror or error}") from None
     if result.returncode != 0:
         raise OffStateError(f"ngspice exited {result.returncode}, see {log}")
     for line in (result.stdout + result.stderr).splitlines():
@@ -215,7 +182,7 @@ def main(argv=None):
                   f"(limit {LIMIT_AMPS * 1e9:.0f} nA)")
             if not passed:
                 status = 1
-    except OffStateError as error:
+    except (OffStateError, SpiceError) as error:
         print(f"FAIL offstate: {error}", file=sys.stderr)
         return 1
     return status

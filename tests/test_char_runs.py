@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from portage import offstate
+from portage import spice
 from portage.char import __main__ as char_main, cellspec
 from portage.char.deck import Corner
 from portage.char.run import CharError, bench, combinational_run, edge_figures, execute
@@ -18,7 +18,7 @@ ARC = cellspec.arcs(INV)[0]
 
 
 def inverter_job(tmp_path, runs, name="portage_inv_4 A_Y tt_025C_1v80"):
-    the_bench = bench(INV, TT, CASES / "portage_inv_4.spice", offstate.MODELS, name, "Y")
+    the_bench = bench(INV, TT, CASES / "portage_inv_4.spice", spice.MODELS, name, "Y")
     return _job(name, INV, TT, the_bench, runs, tmp_path / name.replace(" ", "_"))
 
 
@@ -80,7 +80,7 @@ def characterise_cli(tmp_path, netlist, capsys, models=None):
     extracted.mkdir()
     shutil.copy(netlist, extracted / "portage_inv_4.spice")
     out = tmp_path / "lib"
-    args = ["--cells", "portage_inv_4", "--out", str(out), "--work", str(tmp_path / "char"),
+    args = ["--cells", "portage_inv_4", "--library", "portage_demo", "--out", str(out), "--work", str(tmp_path / "char"),
             "--extracted", str(extracted), "--limits", str(CASES / "tt_only.limits.toml"),
             "--lef", str(Path(__file__).parent.parent / "lef")]
     if models:
@@ -89,12 +89,12 @@ def characterise_cli(tmp_path, netlist, capsys, models=None):
     return status, capsys.readouterr().err, out
 
 
-def test_netlist_without_an_arc_pin_stops(tmp_path, capsys):
+def test_netlist_without_an_output_pin_stops(tmp_path, capsys):
     status, error, out = characterise_cli(tmp_path, CASES / "no_output_inv_4.spice", capsys)
     assert status == 1
-    assert "portage_inv_4" in error and "no pin Y" in error and "A_Y" in error and "tt_025C_1v80" in error
+    assert "portage_inv_4: " in error and "portage_inv_4.spice has no port Y" in error
     assert "no Liberty file written" in error
-    assert not out.exists()
+    assert not list(out.iterdir())
 
 
 def test_missing_model_file_stops(tmp_path, capsys):
@@ -102,7 +102,7 @@ def test_missing_model_file_stops(tmp_path, capsys):
                                           models=tmp_path / "nokit.lib.spice")
     assert status == 1
     assert "nokit.lib.spice" in error and "portage_inv_4" in error and "tt_025C_1v80" in error
-    assert not out.exists()
+    assert not list(out.iterdir())
 
 
 def test_failed_measurement_stops(tmp_path, capsys):
@@ -110,4 +110,4 @@ def test_failed_measurement_stops(tmp_path, capsys):
     assert status == 1
     assert "portage_inv_4 A_Y" in error and "tt_025C_1v80" in error and "(point 0,0)" in error
     assert "ngspice says: Error: measure" in error
-    assert not out.exists()
+    assert not list(out.iterdir())

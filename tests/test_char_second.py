@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from portage import offstate
+from portage import spice
 from portage.char.liberty import parse, timing_tables
 from portage.char.specify import centre
 
@@ -39,7 +39,7 @@ def figure(text, name):
 def header(netlist):
     return "\n".join([
         "* second method",
-        f'.lib "{offstate.MODELS}" tt',
+        f'.lib "{spice.MODELS}" tt',
         f'.include "{netlist}"',
         ".temp 25",
         f"vvpwr vpwr 0 {VDD}", f"vvpb vpb 0 {VDD}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",

@@ -160,7 +160,7 @@ def test_statics_deck():
     text = statics(inv_bench(output=None), states(["A"]))
     assert "compose l_a values 0 1.8" in text
     assert "while n < 2" in text
-    assert 'echo "RESULT $&n ip=$&ip ib=$&ib"' in text
+    assert 'echo "RESULT $&n ip=$&ip ib=$&ib END"' in text
 
 
 def test_one_state_statics_deck_does_not_index():
@@ -244,7 +244,11 @@ def test_bad_line_names_the_run_in_progress(after, bad, point):
 
 @pytest.mark.parametrize("old, new, message", [
     ("RESULT 1 ip=-7.38284E-10 ib=-6.14327E-12", "", "state A: 0 result lines"),
-    ("RESULT 1 ip=-7.38284E-10 ib=-6.14327E-12", "RESULT 1 ip=1 ib=1\nRESULT 1 ip=1 ib=1", "state A: 2 result lines"),
+    ("RESULT 1 ip=-7.38284E-10 ib=-6.14327E-12", "RESULT 1 ip=1 ib=1 END\nRESULT 1 ip=1 ib=1", "state A: 2 result lines"),
+    # cut off in the middle of a number, and after the last figure
+    ("ib=-6.14327E-12 END", "ib=-3.4", "'RESULT 1 ip=-7.38284E-10 ib=-3.4' does not end in END, so it was cut short"),
+    ("ib=-6.14327E-12 END", "ib=-6.14327E-12", "does not end in END"),
+    ("ib=-6.14327E-12 END", "END ib=-6.14327E-12", "does not end in END"),
     ("ip=-4.37619E-12", "ip=abc", "can't read 'ip=abc'"),
     ("ip=-4.37619E-12", "ip=", "can't read 'ip='"),
     ("ip=-4.37619E-12", "ip=nan", "can't read 'ip=nan'"),
@@ -392,12 +396,12 @@ SMALL = (CASES / "three_state.lib").read_text()
 
 
 def test_specify_centre_values():
-    assert specify_lines(SMALL, "small_inv") == ["(A => Y) = (0.0500, 0.0450);"]
+    assert specify_lines(SMALL, "small_inv", ["A"]) == ["(A => Y) = (0.0500, 0.0450);"]
 
 
 def test_specify_three_state_order():
     # 0->1, 1->0, 0->z, z->1, 1->z, z->0
-    assert specify_lines(SMALL, "small_ebufn") == [
+    assert specify_lines(SMALL, "small_ebufn", ["A", "TE_B"]) == [
         "(A => Z) = (0.1100, 0.1200);",
         "(TE_B => Z) = (0.2100, 0.2200, 0.3100, 0.2100, 0.3200, 0.2200);",
     ]
@@ -405,9 +409,9 @@ def test_specify_three_state_order():
 
 def test_specify_refuses_missing_cell_and_disable_arc():
     with pytest.raises(LibertyError, match="no cell small_nand"):
-        specify_lines(SMALL, "small_nand")
+        specify_lines(SMALL, "small_nand", ["A", "B"])
     with pytest.raises(LibertyError, match="one enable and one disable"):
-        specify_lines(SMALL, "small_ebufn_open")
+        specify_lines(SMALL, "small_ebufn_open", ["TE_B"])
 
 
 # writing Liberty

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from portage import offstate
-from portage.offstate import EBUFN_8, LIMIT_AMPS, Corner, OffStateError, Point
+from portage import offstate, spice
+from portage.offstate import EBUFN_8, LIMIT_AMPS, OffStateError, Point
+from portage.spice import Corner
 
 CASES = Path(__file__).parent / "cases" / "offstate"
 ROOT = Path(__file__).parent.parent
@@ -13,39 +14,6 @@ TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 
 def point(amps, volts=0.5, level=0.0):
     return Point("tt_025C_1v80", level, volts, amps)
-
-
-# corners
-
-def test_corners_of_the_central_limits():
-    names = [(corner.name, corner.process, corner.vdd, corner.temp) for corner in offstate.corners()]
-    assert names == [("tt_025C_1v80", "tt", 1.8, 25.0), ("ss_100C_1v60", "ss", 1.6, 100.0)]
-
-
-def test_corners_missing_file(tmp_path):
-    with pytest.raises(OffStateError, match="limits.toml"):
-        offstate.corners(tmp_path / "limits.toml")
-
-
-def test_corners_garbled(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text("[[corner]\nname = tt\n")
-    with pytest.raises(OffStateError, match="limits.toml"):
-        offstate.corners(path)
-
-
-def test_corners_none(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('kind = "cells"\n')
-    with pytest.raises(OffStateError, match="no \\[\\[corner\\]\\]"):
-        offstate.corners(path)
-
-
-def test_corner_without_a_supply(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
-    with pytest.raises(OffStateError, match="vdd"):
-        offstate.corners(path)
 
 
 # sweep points
@@ -129,11 +97,6 @@ def test_netlist_without_the_output(tmp_path):
         offstate.deck(EBUFN_8, tmp_path / "cell.spice", TT, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR"], tmp_path)
 
 
-def test_netlist_without_the_subckt():
-    with pytest.raises(OffStateError, match="no .subckt portage_ebufn_8"):
-        offstate.subckt_ports(ROOT / "cells" / "portage_inv_4.cdl", "portage_ebufn_8")
-
-
 # ngspice runs
 
 def test_resistor_gives_the_hand_current(tmp_path):
@@ -154,7 +117,7 @@ def test_ungated_pull_down_fails(tmp_path):
     assert worst.amps < -1e-4
 
 
-@pytest.mark.parametrize("corner", offstate.corners(), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
 def test_schematic_is_off(tmp_path, corner):
     passed, worst = offstate.judge(offstate.simulate(EBUFN_8, CASES / "portage_ebufn_8.spice", corner, tmp_path))
     assert passed, worst
@@ -180,7 +143,24 @@ def extracted():
     return ROOT / "build" / "extracted" / f"{EBUFN_8.cell}.spice"
 
 
-@pytest.mark.parametrize("corner", offstate.corners(), ids=lambda corner: corner.name)
+@pytest.mark.parametrize("corner", spice.corners(), ids=lambda corner: corner.name)
 def test_extracted_cell_is_off(tmp_path, extracted, corner):
     passed, worst = offstate.judge(offstate.simulate(EBUFN_8, extracted, corner, tmp_path))
     assert passed, worst
+
+
+# bad input at the command line
+
+def test_netlist_without_the_subckt(tmp_path):
+    with pytest.raises(OffStateError, match="portage_inv_4.cdl: no .subckt portage_ebufn_8"):
+        offstate.simulate(EBUFN_8, ROOT / "cells" / "portage_inv_4.cdl", TT, tmp_path)
+
+
+def test_work_folder_under_a_file(tmp_path, capsys):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    status = offstate.main(["--netlist", str(CASES / "resistor_ebufn_8.spice"), "--work", str(plain / "work")])
+    error = capsys.readouterr().err
+    assert status == 1
+    assert f"work folder {plain / 'work'}" in error and "Not a directory" in error
+    assert "Traceback" not in error

@@ -5,47 +5,99 @@ import sys
 import time
 from pathlib import Path
 
-from portage import offstate
-from portage.char import cellspec, characterise as char
-from portage.char.liberty import LibertyError, library_text
-from portage.char.run import CharError, workers
+from portage import cells, spice
+from portage.char import characterise as char
 from portage.char.deck import DeckError
+from portage.char.liberty import LibertyError, library_text
+from portage.char.logic import FunctionError
+from portage.char.run import CharError, workers
+
+CENTRAL_LIBRARY = "portage_central"
+PARTIAL = ".partial"
+
+
+def library_name(names, library):
+    """The library's name; the central one is taken by default only for exactly the central cells."""
+    if library is not None:
+        if not library.strip() or Path(library).name != library:
+            raise CharError(f"--library {library!r} is not a file name")
+        return library
+    if sorted(names) != sorted(cells.CENTRAL):
+        raise CharError(f"the cells {' '.join(names)} are not the central cells, so they would overwrite the "
+                        f"{CENTRAL_LIBRARY} library; name the library with --library")
+    return CENTRAL_LIBRARY
+
+
+def write_libraries(texts, out):
+    """Every file under a temporary name first, renamed only when all are written; a failure leaves none."""
+    targets = {name: out / f"{name}.lib" for name in texts}
+    partial = {name: out / f".{name}.lib{PARTIAL}" for name in texts}
+    try:
+        for name, text in texts.items():
+            partial[name].write_text(text)
+        for name in texts:
+            partial[name].replace(targets[name])
+    except OSError as error:
+        remove([*partial.values(), *targets.values()])
+        place = error.filename2 or error.filename
+        raise CharError(f"can't write {place}: {error.strerror or error}") from None
+    return list(targets.values())
+
+
+def remove(paths):
+    for path in paths:
+        if path.is_file() or path.is_symlink():
+            path.unlink()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m portage.char")
     parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--library", default="portage_central", help="library name; each file is NAME_CORNER.lib")
+    parser.add_argument("--library", default=None,
+                        help=f"library name, each file being NAME_CORNER.lib; {CENTRAL_LIBRARY} when the cells are "
+                             f"the central ones, and needed for any other list")
     parser.add_argument("--out", default=str(char.ROOT / "build" / "lib"))
     parser.add_argument("--work", default=str(char.CHAR))
     parser.add_argument("--extracted", default=str(char.EXTRACTED))
     parser.add_argument("--lef", default=str(char.ROOT / "build" / "lef"))
-    parser.add_argument("--models", default=str(offstate.MODELS))
-    parser.add_argument("--limits", default=str(offstate.LIMITS))
+    parser.add_argument("--models", default=str(spice.MODELS))
+    parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--jobs", type=int, default=None, help="at most this many ngspice processes; default the cores")
     args = parser.parse_args(argv)
     started = time.monotonic()
+    out = Path(args.out)
     try:
-        for name in args.cells:
-            cellspec.cell(name)
+        names = char.cell_list(args.cells)
+        library = library_name(names, args.library)
         corners = char.corners(args.limits)
+    except CharError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+
+    targets = [out / f"{library}_{corner.name}.lib" for corner in corners]
+    try:
+        try:
+            out.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise CharError(f"output folder {out}: {error.strerror or error}") from None
+        # the files of an earlier run must not outlive a failure of this one
+        remove(targets)
         count = workers(args.jobs)
-        libraries = char.characterise(args.cells, corners, count, Path(args.work), Path(args.extracted),
+        libraries = char.characterise(names, corners, count, Path(args.work), Path(args.extracted),
                                       Path(args.models))
         texts = {}
         for corner in corners:
-            name = f"{args.library}_{corner.name}"
+            name = f"{library}_{corner.name}"
             texts[name] = library_text(name, corner, libraries[corner.name], args.lef)
-    except (CharError, DeckError, LibertyError, KeyError, ValueError) as error:
+        written = write_libraries(texts, out)
+    except (CharError, DeckError, LibertyError, FunctionError, KeyError, ValueError) as error:
+        remove(targets)
         print(f"char: {error}", file=sys.stderr)
         print("char: stopped; no Liberty file written", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
-        (out / f"{name}.lib").write_text(text)
-        print(f"char: wrote {out / name}.lib")
-    print(f"char: {len(args.cells)} cells at {len(corners)} corners on {count} workers in "
+    for path in written:
+        print(f"char: wrote {path}")
+    print(f"char: {len(names)} cells at {len(corners)} corners on {count} workers in "
           f"{time.monotonic() - started:.0f} s")
     return 0
 

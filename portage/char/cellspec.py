@@ -65,6 +65,11 @@ def arcs(cell):
         function = Function(output.function)
         enable = Function(output.three_state) if output.three_state else None
         enable_pins = enable.pins() if enable else []
+        for kind, pins in (("function", function.pins()), ("three_state", enable_pins)):
+            for pin in pins:
+                if pin not in cell.inputs:
+                    raise ValueError(f"{cell.name} pin {output.name}: {kind} names pin {pin}, which is not an "
+                                     f"input of the cell")
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
             if pin in enable_pins:

@@ -5,13 +5,13 @@ import math
 import shutil
 from pathlib import Path
 
-from portage import offstate, template as template_module
+from portage import spice, template as template_module
 from portage.char import cellspec
-from portage.char.deck import Edge, Run, LEAD_NS, transient, statics
+from portage.char.deck import SUPPLIES, Edge, Run, LEAD_NS, transient, statics
 from portage.char.logic import Function, states, when
 from portage.char.run import (CENTRE, EDGE_FIGURES, OFF_FIGURES, QUIET_FIGURES, SEARCH_POINTS, CharError, Job, bench,
-                              choose, combinational_run, disable_run, edge_figures, ramp_seconds, run_all,
-                              tristate_run)
+                              choose, combinational_run, disable_run, edge_figures, owned, ramp_seconds, run_all,
+                              subckt_ports, tristate_run)
 
 ROOT = template_module.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -19,10 +19,10 @@ CHAR = ROOT / "build" / "char"
 ZCAP_SLEW_NS = 0.1           # ramp on a disabled three-state output to measure its capacitance
 
 
-def corners(path=offstate.LIMITS):
+def corners(path=spice.LIMITS):
     try:
-        return offstate.corners(path)
-    except offstate.OffStateError as error:
+        return spice.corners(path)
+    except spice.SpiceError as error:
         raise CharError(str(error)) from None
 
 
@@ -305,9 +305,67 @@ def wave_level(wave, t):
     return wave[-1][1]
 
 
-def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, models=offstate.MODELS, log=print):
-    """Liberty data {corner name: [cell data]} for the named cells; raises CharError naming every failure."""
+def cell_list(names):
+    """The cells to characterise: known, each named once, with arcs that their pins allow, and at least one with
+    devices."""
+    names = list(names)
+    if not names:
+        raise CharError("no cell named")
+    places = {}
+    for place, name in enumerate(names, 1):
+        if name in places:
+            raise CharError(f"cell {name} named twice (places {places[name]} and {place})")
+        places[name] = place
+        try:
+            cellspec.arcs(cellspec.cell(name))
+        except KeyError as error:
+            raise CharError(error.args[0]) from None
+        except ValueError as error:
+            raise CharError(str(error)) from None
+    if all(cellspec.cell(name).kind == "tap" for name in names):
+        raise CharError(f"no cell to characterise in {' '.join(names)}: a tap has no devices")
+    return names
+
+
+def check_ports(cell, netlist):
+    """The subckt's ports must be the cell's supplies, inputs and outputs, no more and no fewer."""
+    ports = subckt_ports(netlist, cell.name)
+    wanted = list(SUPPLIES) + list(cell.inputs) + [output.name for output in cell.outputs]
+    extra = [port for port in ports if port not in wanted]
+    missing = [port for port in wanted if port not in ports]
+    faults = []
+    if extra:
+        faults.append(f"port {', '.join(extra)}, which the cell does not have")
+    if missing:
+        faults.append(f"no port {', '.join(missing)}")
+    if faults:
+        raise CharError(f"{cell.name}: {netlist} has {', and '.join(faults)}")
+
+
+def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, models=spice.MODELS, log=print):
+    """Liberty data {corner name: [cell data]} for the named cells; raises CharError naming every failure.
+
+    The work folder is held for the whole run, so a second run on it is refused.
+    """
+    names = cell_list(names)
+    seen = set()
+    for corner in corner_list:
+        if corner.name in seen:
+            raise CharError(f"corner {corner.name} given twice")
+        seen.add(corner.name)
+    with owned(work):
+        try:
+            return _characterise(names, corner_list, count, Path(work), Path(extracted), models, log)
+        except OSError as error:
+            raise CharError(f"{error.filename}: {error.strerror or error}") from None
+
+
+def _characterise(names, corner_list, count, work, extracted, models, log):
     libraries = {corner.name: [] for corner in corner_list}
+    for name in names:
+        cell = cellspec.cell(name)
+        if cell.kind != "tap":
+            check_ports(cell, extracted / f"{name}.spice")
     plans = []
     for corner in corner_list:
         for name in names:
@@ -316,7 +374,7 @@ def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, mode
                 libraries[corner.name].append({"name": name, "kind": "tap", "pins": [], "leakage": [],
                                                "cell_leakage": 0.0, "loads": []})
                 continue
-            plans.append(Plan(cell, corner, Path(extracted) / f"{name}.spice", models, work))
+            plans.append(Plan(cell, corner, extracted / f"{name}.spice", models, work))
     first = [job for plan in plans for job in plan.first_jobs()]
     log(f"char: {len(first)} leakage, capacitance and side-state runs on {count} workers")
     results = run_all(first, count)
@@ -327,8 +385,7 @@ def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, mode
     log(f"char: {len(sweeps)} table sweeps on {count} workers")
     results.update(run_all(sweeps, count))
     times = {job.name: round(job.seconds, 1) for job in first + sweeps}
-    Path(work).mkdir(parents=True, exist_ok=True)
-    (Path(work) / "jobs.json").write_text(json.dumps({"workers": count, "seconds": times}, indent=1) + "\n")
+    (work / "jobs.json").write_text(json.dumps({"workers": count, "seconds": times}, indent=1) + "\n")
     errors = []
     for plan in plans:
         try:

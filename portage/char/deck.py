@@ -7,12 +7,14 @@ run to run (the input waveforms, the load, the windows) is written as vectors th
 import math
 from dataclasses import dataclass, field
 
-from portage.offstate import Corner
+from portage.spice import Corner
 
 STEPS_PER_RUN = 2000        # the largest time step is the run's length over this count
 LEAD_NS = 0.1               # quiet time before the first edge
 RESULT = "RESULT"
+RESULT_END = "END"          # last word of every result line, so a line cut short is not read
 OFF_SHARE = 0.1             # a driver is off when its current has fallen to this share of its on current
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 TAIL = 10e-12               # the transient runs this far past the run's stop, so a measurement at the stop is inside
 
 
@@ -57,13 +59,13 @@ class Bench:
     models: str                   # path of sky130.lib.spice
     corner: Corner
     title: str
-    supplies: dict = field(default_factory=lambda: {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"})
+    supplies: dict = field(default_factory=lambda: dict(SUPPLIES))
     output: str | None = None     # the loaded pin
 
 
-def _number(value):
+def _number(value, what="a deck value"):
     if not math.isfinite(value):
-        raise DeckError(f"value {value} is not finite")
+        raise DeckError(f"{what}: value {value} is not finite")
     return f"{value:.6g}"
 
 
@@ -80,11 +82,12 @@ def header(bench):
         f"* {bench.title}",
         f'.lib "{bench.models}" {corner.process}',
         f'.include "{bench.netlist}"',
-        f".temp {_number(corner.temp)}",
+        f".temp {_number(corner.temp, f'{bench.title}: corner {corner.name} temp')}",
         ".option seed=1",
     ]
     for port, spec in bench.supplies.items():
-        lines.append(f"vv{port.lower()} {port.lower()} 0 {_number(_level(spec, corner.vdd))}")
+        level = _number(_level(spec, corner.vdd), f"{bench.title}: corner {corner.name} supply {port}")
+        lines.append(f"vv{port.lower()} {port.lower()} 0 {level}")
     return lines
 
 
@@ -120,6 +123,11 @@ def transient(bench, runs):
             times = [t for t, _ in wave]
             if any(b <= a for a, b in zip(times, times[1:])):
                 raise DeckError(f"{bench.title}: run {run.label}: times of {pin} do not increase")
+            for point in wave:
+                if not all(math.isfinite(value) for value in point):
+                    raise DeckError(f"{bench.title}: run {run.label}: {pin} has the point {point}, which is not finite")
+        if not math.isfinite(run.load_f):
+            raise DeckError(f"{bench.title}: run {run.label}: load {run.load_f} is not finite")
 
     vdd = bench.corner.vdd
     lines = header(bench)
@@ -198,7 +206,7 @@ def transient(bench, runs):
         lines.append(f"  meas tran ib{k} find i(vvvpb) at={end}")
         names += [f"qp{k}", f"qb{k}", f"qi{k}", f"v{k}", f"ip{k}", f"ib{k}"]
     fields = " ".join(f"{name}=$&{name}" for name in names)
-    lines.append(f'  echo "{RESULT} $&n {fields}"')
+    lines.append(f'  echo "{RESULT} $&n {fields} {RESULT_END}"')
     lines += ["  destroy all", "  let n = n + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -227,6 +235,6 @@ def statics(bench, states, off_output=None):
         index = "[n]" if len(states) > 1 else ""
         lines += [f"  let x_{pin.lower()} = l_{pin.lower()}{index}", f"  alter v{pin.lower()} $&x_{pin.lower()}"]
     lines += ["  op", "  let ip = i(vvvpwr)", "  let ib = i(vvvpb)",
-              f'  echo "{RESULT} $&n ip=$&ip ib=$&ib"', "  destroy all", "  let n = n + 1", "end"]
+              f'  echo "{RESULT} $&n ip=$&ip ib=$&ib {RESULT_END}"', "  destroy all", "  let n = n + 1", "end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

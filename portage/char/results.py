@@ -3,7 +3,7 @@
 import math
 import re
 
-from portage.char.deck import RESULT
+from portage.char.deck import RESULT, RESULT_END
 
 BAD = re.compile(r"\bfailed\b|\berror\b|\bno such vector\b|\btimestep too small\b", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -17,7 +17,7 @@ def read_log(text, labels, names, where):
     """Figures of each run, from RESULT lines; labels name the runs in order, names the figures each line must hold.
 
     Raises RunError, naming `where` and the run, for a failed measurement, an error line, a line that can't be
-    read, a run with no line or two, or a figure left NaN.
+    read or does not end in the marker, a run with no line or two, or a figure left NaN.
     """
     runs = len(labels)
     done = 0
@@ -33,6 +33,10 @@ def read_log(text, labels, names, where):
         if not line.startswith(RESULT + " "):
             continue
         words = line.split()
+        if words[-1] != RESULT_END:
+            raise RunError(f"{where}: the result line {line.strip()!r} does not end in {RESULT_END}, "
+                           f"so it was cut short")
+        words = words[:-1]
         try:
             index = int(words[1])
         except (IndexError, ValueError):

@@ -4,15 +4,17 @@ Each job is one ngspice process with one thread, in its own folder under build/c
 once than the cores this process may use.
 """
 
+import fcntl
 import math
 import os
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from portage import offstate
+from portage import spice
 from portage.char import cellspec
 from portage.char.deck import Bench, Corner, Edge, Run, LEAD_NS
 from portage.char.logic import Function, when
@@ -29,6 +31,7 @@ CENTRE = (3, 3)
 EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
 OFF_FIGURES = ("ion", "d", "qp", "qb", "qi", "v", "ip", "ib")
 QUIET_FIGURES = ("qp", "qb", "qi", "v", "ip", "ib")
+LOCK_FILE = ".lock"
 
 
 class CharError(RuntimeError):
@@ -149,30 +152,56 @@ def bench(cell, corner, netlist, models, title, output):
 
 def subckt_ports(netlist, name):
     try:
-        return offstate.subckt_ports(netlist, name)
-    except offstate.OffStateError as error:
+        return spice.subckt_ports(netlist, name)
+    except spice.SpiceError as error:
         raise CharError(f"{name}: {error}") from None
+
+
+@contextmanager
+def owned(folder):
+    """Hold a work folder for one run; a second run on it, from this process or another, is refused.
+
+    The lock is an flock on a file in the folder, so it goes with the process that holds it, however that ends.
+    """
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = open(folder / LOCK_FILE, "a")
+    except OSError as error:
+        raise CharError(f"work folder {folder}: {error.strerror or error}") from None
+    with handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise CharError(f"work folder {folder} is in use by another run") from None
+        yield folder
 
 
 def execute(job):
     """Run one job's ngspice in its folder and read its figures; any failure names the job and the point."""
-    job.folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("run.log", "deck.sp"):
-        (job.folder / stale).unlink(missing_ok=True)
-    (job.folder / "deck.sp").write_text(job.deck)
-    (job.folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    with open(job.folder / "run.log", "w") as log:
+    with owned(job.folder) as folder:
+        deck = folder / "deck.sp"
         try:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=env).returncode
-        except FileNotFoundError:
-            raise CharError(f"{job.name}: ngspice is not on PATH") from None
-    job.seconds = time.monotonic() - started
-    text = (job.folder / "run.log").read_text(errors="replace")
+            for stale in ("run.log", "deck.sp"):
+                (folder / stale).unlink(missing_ok=True)
+            deck.write_text(job.deck)
+            (folder / ".spiceinit").write_text("set num_threads=1\n")
+        except OSError as error:
+            raise CharError(f"{job.name}: {error.filename}: {error.strerror or error}") from None
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        started = time.monotonic()
+        # the log is read back through the handle that ngspice wrote, never by its path
+        with open(folder / "run.log", "w+", errors="replace") as log:
+            try:
+                status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT, env=env).returncode
+            except FileNotFoundError:
+                raise CharError(f"{job.name}: ngspice is not on PATH") from None
+            log.seek(0)
+            text = log.read()
+        job.seconds = time.monotonic() - started
     if status != 0:
-        raise RunError(f"{job.name}: ngspice exited {status}; see {job.folder / 'run.log'}")
+        raise RunError(f"{job.name}: ngspice exited {status}; see {folder / 'run.log'}")
     return read_log(text, job.labels, job.names, job.name)
 
 
@@ -182,7 +211,19 @@ def workers(requested=None):
 
 
 def run_all(jobs, count):
-    """Run jobs in a pool of `count`; returns {job name: figures} or raises CharError listing every failure."""
+    """Run jobs in a pool of `count`; returns {job name: figures} or raises CharError listing every failure.
+
+    Two jobs of one name, or in one folder, are refused before any runs.
+    """
+    names, folders = {}, {}
+    for job in jobs:
+        folder = Path(job.folder).resolve()
+        if job.name in names:
+            raise CharError(f"two jobs named {job.name!r}")
+        if folder in folders:
+            raise CharError(f"jobs {folders[folder]!r} and {job.name!r} share the work folder {job.folder}")
+        names[job.name] = job
+        folders[folder] = job.name
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=count) as pool:
         futures = {job.name: pool.submit(execute, job) for job in jobs}

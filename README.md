@@ -19,7 +19,7 @@ The drawn cells pass every check of the central stage that they can face alone: 
 
 ## Liberty and Verilog
 
-`lib/portage_central_tt_025C_1v80.lib` and `lib/portage_central_ss_100C_1v60.lib` come from the project's characteriser, `python -m portage.char`, which runs ngspice on the netlists that `signoff extract` writes. Tables are 7 by 7 (input slew by load) for delay, slew and internal power, with three-state enable and disable arcs, the three-state output's capacitance with the driver off, and leakage for every input state. The Verilog models in `verilog/` carry specify delays read from the typical Liberty at the centre of each table. `doc/characterisation.rst` gives the method, the index values and their reasons, and the figures.
+`lib/portage_central_tt_025C_1v80.lib` and `lib/portage_central_ss_100C_1v60.lib` come from the project's characteriser, `python -m portage.char`, which runs ngspice on the netlists that `signoff extract` writes. Tables are 7 by 7 (input slew by load) for delay, slew and internal power, with three-state enable and disable arcs, the three-state output's capacitance with the driver off, and leakage for every input state. The Verilog models in `verilog/` carry specify delays read from the typical Liberty at the centre of each table. `doc/characterisation.rst` gives the method, the index values and their reasons, and the figures. Any cell list other than the six central cells needs `--library NAME`, so that a partial run never replaces the central library, and a run holds its work folder (`--work`, by default `build/char`) so that a second run on it is refused.
 
 portage_mux2_4 and portage_ebufn_8 have their circuit, sizing and figures against the kit neighbour in `doc/cells/CELL_circuit.rst`, from the testbenches in `cells/sizing/`. With TE_B high, portage_ebufn_8 must hold Z off for any Z between the rails. `python -m portage.offstate` sweeps Z across the supply at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist and fails above 10 nA, and `tests/test_offstate.py` runs it.
 
@@ -56,7 +56,7 @@ For every cell, Magic loads the generated `.mag` with the kit's magicrc and writ
 
 | path | holds |
 |---|---|
-| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, characteriser (portage/char) |
+| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, corner and netlist reader (portage/spice.py), off-state sweep, characteriser (portage/char) |
 | cells/ | one generator and one CDL schematic for each cell; sizing testbenches in cells/sizing/ |
 | template/ | the row template |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
