@@ -1,7 +1,7 @@
 CI time budget
 ==============
 
-CI must end within 60 minutes on 2 cores. The table compares each step of the plan's budget with the time measured by ``bash .ci/run`` on a clean clone of commit 467474b, with its processes held to two cores by ``taskset -c 0,1`` on an 8-core machine. The whole run took 722 s. Steps that are not built yet have no measured time.
+CI must end within 60 minutes on 2 cores. The table compares each step of the plan's budget with the time measured by ``bash .ci/run`` on a clean clone of commit 3ba308d, with its processes held to two cores by ``taskset -c 0,1`` on an 8-core machine. The whole run took 627 s. Steps that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -13,29 +13,29 @@ CI must end within 60 minutes on 2 cores. The table compares each step of the pl
      - note
    * - install, layouts and extraction
      - 7 min
-     - 71 s
+     - 59 s
      - apt-get found its packages already installed; pip fetched the pinned packages into the empty HOME; mag, GDS and LEF of the six central cells, and ``signoff extract`` of the five cells with devices
    * - characterisation of the central cells
      - part of the central stage's 14 min
-     - 290 s
+     - 255 s
      - 35 ngspice processes on 2 workers at both corners; on commit 62e55e3 they took 716 s of process time in all (``build/char/jobs.json``), and each process spends about 11 s loading the models, and the table sweeps of portage_ebufn_8 are the longest at 40 to 60 s each
    * - pytest
      - 3 min
-     - 253 s
-     - 754 tests and one listed miss; on commit 62e55e3 the off-state sweeps and the characteriser's own ngspice tests took about 190 s between them, most of it in loading the models
+     - 217 s
+     - 936 tests and one listed miss, over the 3 min budget; on commit 62e55e3 the off-state sweeps and the characteriser's own ngspice tests took about 190 s between them, most of it in loading the models
    * - central stage
      - 14 min
-     - about 100 s
-     - six cells with their Liberty, no block yet; the ten planted-fault entries took 74 s of it
+     - about 90 s
+     - six cells with their Liberty, no block yet; the ten planted-fault entries took 65 s of it
    * - library stage
      - 24 min
      - not run
      - signoff/portage.toml does not exist yet
    * - total
      - 48 min
-     - 722 s
+     - 627 s
      -
 
-The checks of one stage run in parallel, so the times that ``signoff`` prints for each check overlap and do not add up to the stage's time. The build step as CI prints it (361 s) holds the first two rows.
+The checks of one stage run in parallel, so the times that ``signoff`` prints for each check overlap and do not add up to the stage's time. The build step as CI prints it (314 s) holds the first two rows.
 
 If characterisation grows past its share, the first cut is the number of processes, not the tables or the checks: about half of its process time is spent loading the models, and the leakage runs of all cells of a corner could share one process.
