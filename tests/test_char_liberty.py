@@ -433,6 +433,12 @@ def test_centre_refuses_a_table_off_the_grid():
     assert centre(grid(7, 7, 0.05), "t") == 0.05
     with pytest.raises(LibertyError, match=re.escape("t: [7, 7, 7, 7, 7] values a row, not 7 rows of 7")):
         centre(grid(5, 7, 0.05), "t")
+    with pytest.raises(LibertyError, match=re.escape("t: [6, 6, 6, 6, 6, 6, 6] values a row, not 7 rows of 7")):
+        centre(grid(7, 6, 0.05), "t")
+    table = grid(7, 7, 0.05)
+    table[3][3] = math.nan
+    with pytest.raises(LibertyError, match="t: the centre value nan is not finite"):
+        centre(table, "t")
 
 
 # the real typical Liberty gives the committed Verilog's specify lines

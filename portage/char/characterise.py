@@ -357,7 +357,7 @@ def characterise(names, corner_list, count, work=CHAR, extracted=EXTRACTED, mode
         try:
             return _characterise(names, corner_list, count, Path(work), Path(extracted), models, log)
         except OSError as error:
-            raise CharError(f"{error.filename}: {error.strerror or error}") from None
+            raise CharError(f"{error.filename or work}: {error.strerror or error}") from None
 
 
 def _characterise(names, corner_list, count, work, extracted, models, log):

@@ -180,11 +180,10 @@ def owned(folder):
 def execute(job):
     """Run one job's ngspice in its folder and read its figures; any failure names the job and the point."""
     with owned(job.folder) as folder:
-        deck = folder / "deck.sp"
         try:
             for stale in ("run.log", "deck.sp"):
                 (folder / stale).unlink(missing_ok=True)
-            deck.write_text(job.deck)
+            (folder / "deck.sp").write_text(job.deck)
             (folder / ".spiceinit").write_text("set num_threads=1\n")
         except OSError as error:
             raise CharError(f"{job.name}: {error.filename}: {error.strerror or error}") from None
@@ -215,14 +214,13 @@ def run_all(jobs, count):
 
     Two jobs of one name, or in one folder, are refused before any runs.
     """
-    names, folders = {}, {}
+    folders = {}
     for job in jobs:
         folder = Path(job.folder).resolve()
-        if job.name in names:
+        if job.name in folders.values():
             raise CharError(f"two jobs named {job.name!r}")
         if folder in folders:
             raise CharError(f"jobs {folders[folder]!r} and {job.name!r} share the work folder {job.folder}")
-        names[job.name] = job
         folders[folder] = job.name
     results, errors = {}, []
     with ThreadPoolExecutor(max_workers=count) as pool:
