@@ -10,15 +10,26 @@ need_cells = $(if $(strip $(CELLS)),,$(error CELLS names no cell; name one or mo
 
 # every view that the sign-off reads; a failed build removes those of the cells it was given
 SIGNOFF_VIEWS = $(foreach cell,$(CENTRAL),build/gds/$(cell).gds build/lef/$(cell).lef build/verilog/$(cell).v) \
-	build/lef/portage_tall.lef build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib
+	build/lef/portage_tall.lef build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib \
+	$(BLOCK_ODB) $(BLOCK_GDS)
 need_views = @missing=""; for view in $(SIGNOFF_VIEWS); do [ -f $$view ] || missing="$$missing $$view"; done; \
 	if [ -n "$$missing" ]; then echo "views missing, so the last build failed or did not run (make all):$$missing" >&2; exit 1; fi
 # the tap has no devices, so it has no netlist to characterise
 CHAR_CELLS = $(filter-out portage_tap_1,$(CENTRAL))
 
-.PHONY: all layout extract lib verilog site roundtrip check test signoff views clean
+# the central block, placed and routed with the central cells alone
+export FLOW_HOME ?= /opt/orfs/flow
+BLOCK = portage_bussel16_central
+BLOCK_DIR = build/block
+BLOCK_GDS = $(BLOCK_DIR)/$(BLOCK).gds
+BLOCK_ODB = $(BLOCK_DIR)/$(BLOCK).odb
+TECH_LEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+CELL_LEFS = build/lef/portage_tall.lef $(foreach cell,$(CENTRAL),build/lef/$(cell).lef)
+THREADS ?= $(shell nproc)
 
-all: site layout lib verilog
+.PHONY: all layout extract lib verilog site block roundtrip check test signoff views clean
+
+all: site layout lib verilog block
 
 $(INSTALLED): requirements.txt
 	python3.11 -m venv $(VENV)
@@ -44,6 +55,28 @@ lib: extract | $(INSTALLED)
 verilog: | $(INSTALLED)
 	$(need_cells)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
+
+# netlist and its function test, then place and route, figures and the merged GDS; a failed step leaves no GDS
+block: | $(INSTALLED)
+	rm -f $(BLOCK_GDS) $(BLOCK_ODB) $(BLOCK_DIR)/$(BLOCK).def
+	$(PYTHON) -m portage.block --lanes block/$(BLOCK).lanes.toml --out $(BLOCK_DIR)/$(BLOCK).v
+	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).v --top $(BLOCK) --work $(BLOCK_DIR)/functest \
+	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)
+	$(PYTHON) -m portage.flowvars --out $(BLOCK_DIR)/template.tcl
+	BLOCK=$(BLOCK) NETLIST=$(BLOCK_DIR)/$(BLOCK).v SDC=block/$(BLOCK).sdc \
+	  LIBERTY=build/lib/portage_central_tt_025C_1v80.lib TECH_LEF=$(TECH_LEF) CELL_LEFS="$(CELL_LEFS)" \
+	  SETTINGS=$(BLOCK_DIR)/template.tcl OUT=$(BLOCK_DIR) THREADS=$(THREADS) \
+	  openroad -no_init -no_splash -exit block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
+	  || { grep '^flow:' $(BLOCK_DIR)/flow.log | tail -1; rm -f $(BLOCK_ODB); exit 1; }
+	BLOCK=$(BLOCK) SDC=block/$(BLOCK).sdc LIBERTY_TT=build/lib/portage_central_tt_025C_1v80.lib \
+	  LIBERTY_SS=build/lib/portage_central_ss_100C_1v60.lib RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
+	  FLOW_LOG=$(BLOCK_DIR)/flow.log OUT=$(BLOCK_DIR) \
+	  openroad -no_init -no_splash -exit block/report.tcl > $(BLOCK_DIR)/report.log 2>&1 \
+	  || { tail -3 $(BLOCK_DIR)/report.log; rm -f $(BLOCK_ODB); exit 1; }
+	$(PYTHON) block/merge_gds.py --def $(BLOCK_DIR)/$(BLOCK).def --lef $(TECH_LEF) $(CELL_LEFS) \
+	  --gds $(foreach cell,$(CENTRAL),build/gds/$(cell).gds) --top $(BLOCK) --out $(BLOCK_GDS) --work $(BLOCK_DIR)/merge \
+	  || { rm -f $(BLOCK_ODB); exit 1; }
+	@cat $(BLOCK_DIR)/report.txt
 
 # the read-back runs only on the gds that this round trip has just written
 roundtrip: | $(INSTALLED)
@@ -74,4 +107,4 @@ views: all
 	mkdir -p lib && cp build/lib/*.lib lib/
 
 clean:
-	rm -rf build/mag build/gds build/lef build/verilog build/roundtrip build/signoff build/extracted build/lib build/char
+	rm -rf build/mag build/gds build/lef build/verilog build/roundtrip build/signoff build/extracted build/lib build/char build/block

@@ -83,8 +83,11 @@ def build(template=None):
         diffusion(cell, kind, shapes, gates)
 
     # poly contacts
+    # the S contact sits between the bands, where a via from met1 clears both rails; npc keeps 135 from the
+    # side, so cells abut with npc.2 spacing 0.27
     # the MUXB contact between the bands sits above y = 2310, inside psdm, and 0.235 below the pdiff
-    s_contact = cell.poly_contact(sb_x, t.track_y(1), "S")
+    s_y = t.track_y(7)
+    s_contact = cell.poly_contact(320, s_y, "S")
     sb_low = cell.poly_contact(tg0_x, 1260, "SB")
     sb_high = cell.poly_contact(sum(tg1_gate) // 2, 3885, "SB")
     mux_contact = cell.poly_contact(muxb_x, 3465, "MUX")
@@ -92,7 +95,8 @@ def build(template=None):
 
     # select gate and the S bar between the bands
     bar = (2310, 2460)
-    column(cell, select_gate, [(s_contact.y0, select_n[0]), (select_n[1], select_p[0]), (select_p[1], select_p[1] + ENDCAP)], "S")
+    column(cell, select_gate, [(select_n[0] - ENDCAP, select_n[0]), (select_n[1], select_p[0]), (select_p[1], select_p[1] + ENDCAP)], "S")
+    cell.paint("li", Rect(145, s_y - half, 405, s_y + half), "S")
     cell.paint("poly", Rect(select_gate[0], bar[0], tg1_gate[1], bar[1]), "S")
 
     # transmission gates, crossed at the bar
@@ -150,7 +154,7 @@ def build(template=None):
         pin_x, pin_y = pin_points[x]
         cell.paint("li", Rect(x - half, pin_y - half, pin_x + half, pin_y + half), net)
         cell.pin(net, port, pin_x, pin_y, "input")
-    cell.pin("S", 3, t.track_x(1), t.track_y(1), "input")
+    cell.pin("S", 3, t.track_x(0), s_y, "input")
     cell.pin("X", 8, t.track_x(7), t.track_y(10), "output")
     cell.rail_labels(vgnd_port=4, vpwr_port=7)
     cell.body_labels(vnb_port=5, vpb_port=6)

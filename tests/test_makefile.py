@@ -72,3 +72,41 @@ def test_sign_off_runs_when_every_view_is_there(tmp_path):
     result = make("signoff", f"SIGNOFF_VIEWS={present}", path=tmp_path)
     assert result.returncode == 0, result.stderr
     assert log.read_text().split() == ["run", "signoff/central.toml"]
+
+
+@pytest.mark.parametrize("failing, word", [("openroad", "flow.tcl"), ("openroad", "report.tcl"),
+                                           ("python", "merge_gds.py"), ("python", "portage.functest")])
+def test_failed_block_step_leaves_no_block(tmp_path, failing, word):
+    stand_ins = tmp_path / "bin"
+    python, python_log = recorder(stand_ins, "python", {word: 1} if failing == "python" else None)
+    _, openroad_log = recorder(stand_ins, "openroad", {word: 1} if failing == "openroad" else None)
+    out = tmp_path / "block"
+    out.mkdir()
+    for suffix in ("gds", "odb", "def"):
+        (out / f"portage_bussel16_central.{suffix}").write_text("from an earlier run")
+    (out / "report.txt").write_text("")
+    (out / "flow.log").write_text("flow: detailed_route\n")
+    (out / "report.log").write_text("")
+
+    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=stand_ins)
+    assert result.returncode != 0
+    assert not (out / "portage_bussel16_central.gds").exists()
+    assert not (out / "portage_bussel16_central.odb").exists()
+    calls = python_log.read_text() + (openroad_log.read_text() if openroad_log.exists() else "")
+    if word != "merge_gds.py":
+        assert "merge_gds.py" not in calls
+
+
+def test_block_runs_every_step_in_order(tmp_path):
+    stand_ins = tmp_path / "bin"
+    python, python_log = recorder(stand_ins, "python")
+    _, openroad_log = recorder(stand_ins, "openroad")
+    out = tmp_path / "block"
+    out.mkdir()
+    (out / "report.txt").write_text("")
+    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=stand_ins)
+    assert result.returncode == 0, result.stderr
+    steps = [call.split()[1] if call.startswith("-m ") else call.split()[0] for call in python_log.read_text().splitlines()]
+    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "block/merge_gds.py"]
+    scripts = [call.split()[-1] for call in openroad_log.read_text().splitlines()]
+    assert scripts == ["block/flow.tcl", "block/report.tcl"]

@@ -14,7 +14,7 @@ module portage_mux2_4 (A0, A1, S, VGND, VNB, VPB, VPWR, X);
   specify
     (A0 => X) = (0.1795, 0.2439);
     (A1 => X) = (0.1823, 0.2421);
-    (S => X) = (0.2068, 0.3047);
+    (S => X) = (0.2068, 0.3049);
   endspecify
 endmodule
 `endcelldefine

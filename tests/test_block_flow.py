@@ -1,0 +1,211 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from portage import flowvars, template as template_module
+from portage.char.liberty import parse
+
+ROOT = Path(__file__).parent.parent
+STEPS = ROOT / "block" / "steps.tcl"
+FLOW = ROOT / "block" / "flow.tcl"
+SDC = ROOT / "block" / "portage_bussel16_central.sdc"
+CASES = ROOT / "tests" / "cases" / "block"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = FLOW_HOME / "platforms" / "sky130hd"
+TECH_LEF = PLATFORM / "lef" / "sky130_fd_sc_hd.tlef"
+# the site comes before the cells that name it
+SITE_LEF = ROOT / "lef" / "portage_tall.lef"
+CELL_LEFS = [SITE_LEF] + sorted(path for path in (ROOT / "lef").glob("*.lef") if path != SITE_LEF)
+TYPICAL = ROOT / "lib" / "portage_central_tt_025C_1v80.lib"
+
+
+def openroad(tmp_path, script, env=None):
+    path = tmp_path / "script.tcl"
+    path.write_text(script)
+    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120, env=env)
+    return result.returncode, result.stdout + result.stderr
+
+
+def design(placed=False, filled=False):
+    """Two inverters in three rows of 32 sites, placed and filled as asked."""
+    lines = [f"source {STEPS}", f"read_lef {TECH_LEF}"]
+    lines += [f"read_lef {lef}" for lef in CELL_LEFS]
+    lines += [f"read_verilog {CASES / 'two_inverters.v'}", "link_design two_inverters",
+              "initialize_floorplan -site portage_tall -die_area {0 0 20.24 16.32} -core_area {2.76 0 17.48 16.32}"]
+    if placed:
+        lines += ["foreach inst [[ord::get_db_block] getInsts] {",
+                  "  $inst setLocation 5520 0",
+                  "  $inst setPlacementStatus PLACED",
+                  "}",
+                  "detailed_placement"]
+    if filled:
+        lines.append("filler_placement portage_tap_1")
+    return "\n".join(lines) + "\n"
+
+
+# steps
+
+def test_step_names_the_failure(tmp_path):
+    status, output = openroad(tmp_path, f"source {STEPS}\nstep pins {{error boom}}\nputs after\n")
+    assert status == 1
+    assert "flow: step pins failed: boom" in output
+    assert "after" not in output
+
+
+def test_step_passes_through(tmp_path):
+    status, output = openroad(tmp_path, f"source {STEPS}\nstep pins {{set x 1}}\nputs \"after $x\"\n")
+    assert status == 0, output
+    assert "after 1" in output
+
+
+def test_unplaced_instances_fail(tmp_path):
+    status, output = openroad(tmp_path, design() + "step detailed_placement {check_all_placed}\n")
+    assert status == 1
+    assert re.search(r"flow: step detailed_placement failed: 2 instances unplaced: first second", output), output
+
+
+def test_placed_instances_pass(tmp_path):
+    status, output = openroad(tmp_path, design(placed=True) + "step detailed_placement {check_all_placed}\nputs done\n")
+    assert status == 0, output
+    assert "done" in output
+
+
+def test_gaps_fail(tmp_path):
+    status, output = openroad(tmp_path, design(placed=True) + "step fill {check_filled}\n")
+    assert status == 1
+    assert re.search(r"flow: step fill failed: 3 rows not filled: .*ROW_0 has 26 empty sites", output), output
+
+
+def test_one_empty_site_fails(tmp_path):
+    # the first tap filler removed again leaves exactly one empty site
+    script = design(placed=True, filled=True) + "\n".join([
+        "set block [ord::get_db_block]",
+        "foreach inst [$block getInsts] {",
+        "  if {[string match FILLER_* [$inst getName]]} {",
+        "    odb::dbInst_destroy $inst",
+        "    break",
+        "  }",
+        "}",
+        "step fill {check_filled}",
+    ]) + "\n"
+    status, output = openroad(tmp_path, script)
+    assert status == 1
+    assert re.search(r"flow: step fill failed: 1 rows not filled: .*has 1 empty sites", output), output
+
+
+def test_filled_rows_pass(tmp_path):
+    status, output = openroad(tmp_path, design(placed=True, filled=True) + "step fill {check_filled}\nputs done\n")
+    assert status == 0, output
+    assert "done" in output
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_routing_violations_fail(tmp_path, count):
+    # the router's count is stood in for by a proc of the same name, since this small design routes clean
+    script = f"source {STEPS}\nproc detailed_route_num_drvs {{}} {{return {count}}}\n" \
+             "step detailed_route {check_routed drc.rpt}\n"
+    status, output = openroad(tmp_path, script)
+    assert status == 1
+    assert f"flow: step detailed_route failed: {count} routing violations left, listed in drc.rpt" in output
+
+
+def test_no_routing_violations_pass(tmp_path):
+    script = f"source {STEPS}\nproc detailed_route_num_drvs {{}} {{return 0}}\n" \
+             "step detailed_route {check_routed drc.rpt}\nputs done\n"
+    status, output = openroad(tmp_path, script)
+    assert status == 0, output
+
+
+# the flow script
+
+def flow_env(tmp_path, netlist):
+    settings = tmp_path / "template.tcl"
+    settings.write_text(flowvars.settings_text(template_module.load()))
+    env = dict(os.environ, BLOCK=netlist.stem, NETLIST=str(netlist), SDC=str(SDC), LIBERTY=str(TYPICAL),
+               TECH_LEF=str(TECH_LEF), CELL_LEFS=" ".join(map(str, CELL_LEFS)), SETTINGS=str(settings),
+               OUT=str(tmp_path / "out"), THREADS="1")
+    return env
+
+
+def test_flow_needs_its_environment(tmp_path):
+    env = flow_env(tmp_path, CASES / "two_inverters.v")
+    del env["SDC"]
+    status, output = openroad(tmp_path, f"source {FLOW}\n", env=env)
+    assert status == 1
+    assert "flow: SDC is not set" in output
+
+
+def test_flow_refuses_an_unknown_cell(tmp_path):
+    status, output = openroad(tmp_path, f"source {FLOW}\n", env=flow_env(tmp_path, CASES / "unknown_cell.v"))
+    assert status == 1
+    assert "flow: step read failed" in output
+    assert not (tmp_path / "out" / "unknown_cell.odb").exists()
+
+
+# template numbers
+
+def test_settings_follow_the_template():
+    text = flowvars.settings_text(template_module.load())
+    values = dict(re.findall(r"^set template\((\w+)\) (\S+)$", text, re.M))
+    assert values["site"] == "portage_tall"
+    assert values["row_height"] == "5.440"
+    assert values["rail_width"] == "0.960"
+    assert values["tap_cell"] == "portage_tap_1"
+    assert values["tap_distance"] == "15.000"
+    assert (values["li1_x_offset"], values["li1_x_pitch"]) == ("0.230", "0.460")
+    assert text.splitlines()[0].startswith("# generated by portage/flowvars.py")
+
+
+def test_settings_refuse_rails_off_met1(tmp_path):
+    source = (ROOT / "template" / "tall16.toml").read_text()
+    changed = tmp_path / "tall16.toml"
+    changed.write_text(source.replace('metal_layer = "m1"', 'metal_layer = "m2"'))
+    with pytest.raises(ValueError, match="metal_layer"):
+        flowvars.settings_text(template_module.load(changed))
+
+
+def test_settings_cli_leaves_nothing_on_failure(tmp_path, monkeypatch):
+    out = tmp_path / "template.tcl"
+    out.write_text("old")
+
+    def broken(*args):
+        raise template_module.TemplateError("broken template")
+
+    monkeypatch.setattr(template_module, "load", broken)
+    assert flowvars.main(["--out", str(out)]) == 1
+    assert not out.exists()
+
+
+# constraints
+
+def sdc_commands():
+    return [line for line in SDC.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def test_inputs_driven_by_a_library_cell():
+    drivers = [line for line in sdc_commands() if line.startswith("set_driving_cell")]
+    assert drivers == ["set_driving_cell -lib_cell portage_inv_4 -pin Y [all_inputs]"]
+    assert "sky130_fd_sc" not in SDC.read_text()
+
+
+def test_bus_load_is_the_long_bus_model():
+    """1 mm of met3 at the platform's typical capacitance, and three more disabled drivers' Z pins."""
+    loads = [line for line in sdc_commands() if line.startswith("set_load")]
+    assert len(loads) == 1
+    match = re.fullmatch(r"set_load \[expr \{(.+)\}\] \[get_ports \{y\[\*\]\}\]", loads[0])
+    assert match, loads[0]
+    assert re.fullmatch(r"[\d.e+\-* ]+", match.group(1))
+    written = eval(match.group(1))
+
+    rc = (PLATFORM / "setRC.tcl").read_text()
+    per_um = float(re.search(r"set_layer_rc -layer met3 -capacitance (\S+)", rc).group(1))
+    library = parse(TYPICAL.read_text())
+    cell = next(group for group in library["groups"] if group["type"] == "cell" and group["args"] == ["portage_ebufn_8"])
+    pin = next(group for group in cell["groups"] if group["type"] == "pin" and group["args"] == ["Z"])
+    off = float(pin["attrs"]["capacitance"])
+    assert written == pytest.approx(1000 * per_um + 3 * off, rel=0.005)
+    assert 0.2 < written < 0.25

@@ -15,7 +15,7 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 | portage_tiehi_1 | HI = 1, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
 | portage_tielo_1 | LO = 0, cross-coupled pair, 1.38 x 5.44 um | sky130_fd_sc_hd__conb_1 | drawn |
 
-The drawn cells pass every check of the central stage that they can face alone: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt. The stage ends in SIGNOFF OPEN, because the routed central block does not exist yet. That block and the remaining cells are listed in `signoff/pending` until they exist.
+The drawn cells pass every check of the central stage: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, and routed, which signs off the central block built from them. The remaining cells, benches and the full block are listed in `signoff/pending` until they exist.
 
 ## Liberty and Verilog
 
@@ -25,6 +25,10 @@ portage_mux2_4 and portage_ebufn_8 have their circuit, sizing and figures agains
 
 portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.0 um of pfet) in two fingers a side that share their drain, on the tall diffusion bands. Its pfets are sky130_fd_pr__pfet_01v8, where the kit cell uses the high-threshold pfet_01v8_hvt.
 
+## Central block
+
+`portage_bussel16_central` is the specification's 16-bit bus select built from the six central cells alone. `python -m portage.block` writes its structural Verilog from the lane table in `block/`, `python -m portage.functest` simulates it with the cells' Verilog models in Icarus Verilog, and `block/flow.tcl` places and routes it in OpenROAD with the project's SDC, site and Liberty. `block/merge_gds.py` merges the routed DEF with the cells' GDS, and the routed check of the central stage runs DRC and LVS on the result. `doc/block.rst` gives the function, the flow and the figures of the run.
+
 ## Row template
 
 `template/tall16.toml` holds every number of the row once, each with the rule that sets it. The site `portage_tall` is 0.46 um by 5.44 um. Power rails are met1, 0.96 um wide, with an li1 rail and one mcon a site beneath. Pins are li1 shapes that cover a point of the li1 track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k). Logic cells hold no taps. `portage_tap_1` ties both wells and must lie within 15 um of every device. Every cell meets the VGND rail with NSDM and the VPWR rail with PSDM, the tap cell included, so that cells in mirrored rows never leave an implant touching itself at a corner.
@@ -33,16 +37,16 @@ portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.
 
 On a fresh machine, from the repository's root:
 
-    make                  # makes build/venv, then every cell's mag, GDS, LEF, Liberty and Verilog in build/
+    make                  # makes build/venv, every cell's mag, GDS, LEF, Liberty and Verilog, and the routed block in build/
     make check            # runs pytest, then signoff run signoff/central.toml, and prints signoff/pending
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
+`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make block` writes the central block's netlist, runs its function test, places and routes it, and writes its figures (`build/block/report.txt`) and GDS; a failed step leaves no block GDS. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
 
 ## Tools
 
-The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD and `signoff`. The sky130A kit is read from `$PDK_ROOT`. The Makefile and `.ci/run` set it to /opt/pdk when it is unset, while `python -m portage.roundtrip` and the tests run on their own need it in the environment.
+The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD, Icarus Verilog (iverilog and vvp) and `signoff`. The sky130A kit is read from `$PDK_ROOT`. The Makefile and `.ci/run` set it to /opt/pdk when it is unset, while `python -m portage.roundtrip` and the tests run on their own need it in the environment. The block flow reads the sky130hd platform of OpenROAD-flow-scripts (its technology LEF, layer RC values and extraction rules) from `$FLOW_HOME/platforms/sky130hd`, with /opt/orfs/flow when FLOW_HOME is unset.
 
 `signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build, because a failed `make layout` or `make verilog` removes the views of every cell that it was given.
 
@@ -56,10 +60,11 @@ For every cell, Magic loads the generated `.mag` with the kit's magicrc and writ
 
 | path | holds |
 |---|---|
-| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, corner and netlist reader (portage/spice.py), off-state sweep, characteriser (portage/char) |
+| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, corner and netlist reader (portage/spice.py), off-state sweep, characteriser (portage/char), block netlist writer and function test |
+| block/ | the central block's lane table, SDC, OpenROAD scripts, GDS merge and picture |
 | cells/ | one generator and one CDL schematic for each cell; sizing testbenches in cells/sizing/ |
 | template/ | the row template |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | the design review table, the CI time budget, characterisation, and the circuit notes in doc/cells/ |
+| doc/ | the design review table, the CI time budget, characterisation, the central block, and the circuit notes in doc/cells/ |
