@@ -56,7 +56,8 @@ verilog: | $(INSTALLED)
 	$(need_cells)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
-# netlist and its function test, then place and route, figures and the merged GDS; a failed step leaves no GDS
+# netlist and its function test, then place and route, the function test again on the routed netlist, figures
+# and the merged GDS; a failed step leaves no GDS
 block: | $(INSTALLED)
 	rm -f $(BLOCK_GDS) $(BLOCK_ODB) $(BLOCK_DIR)/$(BLOCK).def
 	$(PYTHON) -m portage.block --lanes block/$(BLOCK).lanes.toml --out $(BLOCK_DIR)/$(BLOCK).v
@@ -68,6 +69,8 @@ block: | $(INSTALLED)
 	  SETTINGS=$(BLOCK_DIR)/template.tcl OUT=$(BLOCK_DIR) THREADS=$(THREADS) \
 	  openroad -no_init -no_splash -exit block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
 	  || { grep '^flow:' $(BLOCK_DIR)/flow.log | tail -1; rm -f $(BLOCK_ODB); exit 1; }
+	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).routed.v --top $(BLOCK) --work $(BLOCK_DIR)/functest_routed \
+	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v) || { rm -f $(BLOCK_ODB); exit 1; }
 	BLOCK=$(BLOCK) SDC=block/$(BLOCK).sdc LIBERTY_TT=build/lib/portage_central_tt_025C_1v80.lib \
 	  LIBERTY_SS=build/lib/portage_central_ss_100C_1v60.lib RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
 	  FLOW_LOG=$(BLOCK_DIR)/flow.log OUT=$(BLOCK_DIR) \

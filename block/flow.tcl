@@ -76,6 +76,8 @@ step fill {
   filler_placement $template(tap_cell)
   check_placement -verbose
   check_filled
+  lassign [check_tap_distance $template(tap_cell) $template(tap_distance)] distance where
+  puts [format "flow: farthest cell edge from a tap in its row: %.2f um (%s)" $distance $where]
 }
 
 # no repair_design, buffering or resizing runs: y is a tri-state bus with two drivers on every bit

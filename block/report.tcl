@@ -79,6 +79,10 @@ if {[dict size $lengths] == 0} {
 dict for {layer length} $lengths {
   puts $report "wire_um $layer $length"
 }
+if {![regexp {flow: farthest cell edge from a tap in its row: (\S+) um \((\S+)\)} $text line distance where]} {
+  fail "$::env(FLOW_LOG) holds no tap distance of the fill step"
+}
+puts $report "tap_distance_um $distance $where"
 
 # worst path at each corner, with extracted parasitics
 foreach corner {tt ss} {

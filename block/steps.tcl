@@ -53,3 +53,45 @@ proc check_filled {} {
     error "[llength $gaps] rows not filled: [lrange $gaps 0 4]"
   }
 }
+
+# greatest distance from a cell's far edge to the centre of the nearest tap in its own row; taps in the rows
+# that share its wells are left out, so the figure is an upper bound
+proc check_tap_distance {tap limit} {
+  set block [ord::get_db_block]
+  set dbu [$block getDbUnitsPerMicron]
+  array set taps {}
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $tap} {
+      set box [$inst getBBox]
+      lappend taps([$box yMin]) [expr {([$box xMin] + [$box xMax]) / 2.0}]
+    }
+  }
+
+  set worst 0.0
+  set where ""
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $tap} {
+      continue
+    }
+    set box [$inst getBBox]
+    if {![info exists taps([$box yMin])]} {
+      error "[$inst getName] has no $tap in its row"
+    }
+    set nearest ""
+    foreach centre $taps([$box yMin]) {
+      set far [expr {max(abs([$box xMin] - $centre), abs([$box xMax] - $centre))}]
+      if {$nearest eq "" || $far < $nearest} {
+        set nearest $far
+      }
+    }
+    if {$nearest > $worst} {
+      set worst $nearest
+      set where [$inst getName]
+    }
+  }
+  set worst [expr {$worst / $dbu}]
+  if {$worst > $limit} {
+    error "$where lies [format %.2f $worst] um from a tap, over the limit of $limit um"
+  }
+  return [list $worst $where]
+}

@@ -103,6 +103,46 @@ def test_filled_rows_pass(tmp_path):
     assert "done" in output
 
 
+def one_row(sites):
+    """A tap at the row's first site, and the inverters at the sites given, in one row of 76 sites."""
+    lines = [f"source {STEPS}", f"read_lef {TECH_LEF}"]
+    lines += [f"read_lef {lef}" for lef in CELL_LEFS]
+    lines += [f"read_verilog {CASES / 'two_inverters.v'}", "link_design two_inverters",
+              "initialize_floorplan -site portage_tall -die_area {0 0 40.48 5.44} -core_area {2.76 0 37.72 5.44}",
+              "set block [ord::get_db_block]",
+              "set tap [odb::dbInst_create $block [[ord::get_db] findMaster portage_tap_1] TAP_0]",
+              "$tap setLocation 2760 0",
+              "$tap setPlacementStatus FIRM"]
+    for name, site in sites.items():
+        lines += [f"set inst [$block findInst {name}]",
+                  f"$inst setLocation [expr {{2760 + {site} * 460}}] 0",
+                  "$inst setPlacementStatus PLACED"]
+    return "\n".join(lines) + "\n"
+
+
+# the tap's centre is at 2.99 um, so an inverter at site 30 ends 14.95 um from it and one at site 31, 15.41 um
+@pytest.mark.parametrize("sites, worst", [({"first": 30, "second": 4}, "first"), ({"first": 4, "second": 30}, "second")])
+def test_tap_distance_takes_the_farthest_cell(tmp_path, sites, worst):
+    script = one_row(sites) + "puts [check_tap_distance portage_tap_1 15.0]\n"
+    status, output = openroad(tmp_path, script)
+    assert status == 0, output
+    assert re.search(rf"^14\.95\d* {worst}$", output, re.M), output
+
+
+@pytest.mark.parametrize("sites, worst", [({"first": 31, "second": 4}, "first"), ({"first": 4, "second": 31}, "second")])
+def test_tap_distance_just_past_the_limit_fails(tmp_path, sites, worst):
+    script = one_row(sites) + "step fill {check_tap_distance portage_tap_1 15.0}\n"
+    status, output = openroad(tmp_path, script)
+    assert status == 1
+    assert f"flow: step fill failed: {worst} lies 15.41 um from a tap, over the limit of 15.0 um" in output
+
+
+def test_row_without_a_tap_fails(tmp_path):
+    status, output = openroad(tmp_path, design(placed=True) + "step fill {check_tap_distance portage_tap_1 15.0}\n")
+    assert status == 1
+    assert re.search(r"flow: step fill failed: (first|second) has no portage_tap_1 in its row", output), output
+
+
 @pytest.mark.parametrize("count", [1, 3])
 def test_routing_violations_fail(tmp_path, count):
     # the router's count is stood in for by a proc of the same name, since this small design routes clean

@@ -75,7 +75,8 @@ def test_sign_off_runs_when_every_view_is_there(tmp_path):
 
 
 @pytest.mark.parametrize("failing, word", [("openroad", "flow.tcl"), ("openroad", "report.tcl"),
-                                           ("python", "merge_gds.py"), ("python", "portage.functest")])
+                                           ("python", "merge_gds.py"), ("python", "portage.functest"),
+                                           ("python", "routed.v")])
 def test_failed_block_step_leaves_no_block(tmp_path, failing, word):
     stand_ins = tmp_path / "bin"
     python, python_log = recorder(stand_ins, "python", {word: 1} if failing == "python" else None)
@@ -107,6 +108,7 @@ def test_block_runs_every_step_in_order(tmp_path):
     result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=stand_ins)
     assert result.returncode == 0, result.stderr
     steps = [call.split()[1] if call.startswith("-m ") else call.split()[0] for call in python_log.read_text().splitlines()]
-    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "block/merge_gds.py"]
+    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "portage.functest", "block/merge_gds.py"]
+    assert "routed.v" in python_log.read_text().splitlines()[3]
     scripts = [call.split()[-1] for call in openroad_log.read_text().splitlines()]
     assert scripts == ["block/flow.tcl", "block/report.tcl"]
