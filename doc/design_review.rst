@@ -39,7 +39,7 @@ First review
      - ``set_driving_cell`` on a kit buffer with only the project's Liberty loaded stops OpenSTA and OpenROAD with Error 453, so no routed block is written.
      - blocking
      - The SDC drives inputs with portage_buf_8 (portage_inv_4 in the central block) and names no kit cell.
-     - Not built yet: the block flow and the routed check, listed in ``signoff/pending``.
+     - ``make block`` in CI, whose flow reads only the project's Liberty; the routed check of the central stage, first passed on commit 8145ac1 in CI on 2 cores.
    * - R6
      - The kit's buf_8 drew 114 to 125 fJ on a rising output and 54 to 55 fJ on a falling one against an estimate near 170 to 180 fJ, so a one-edge energy check reads 0.3 to 0.7 on correct cells.
      - serious
@@ -86,8 +86,8 @@ Second review
    * - S1
      - Logic cells hold no taps. With gaps left unfilled in the central block, a two-site gap puts two n-well edges 0.92 um apart (nwell spacing is 1.27 um), and a wider gap can leave cells on an n-well island with no tap. The case holds: Magic's full DRC of two portage_inv_4 with a gap of one, two or three sites between them reports nwell.2a each time, because the wells overhang each side by 0.19 um.
      - serious
-     - The template's n-well overhangs each side by 0.19 um, so a one-site gap would leave two wells 0.08 um apart and no gap may stay open. Every gap of the central block is to be filled with portage_tap_1, which is one site wide and is a central cell, so no core cell is needed.
-     - Not built yet: the central block; the rule stands in ``signoff/pending`` and in the template's tap policy.
+     - The template's n-well overhangs each side by 0.19 um, so a one-site gap would leave two wells 0.08 um apart and no gap may stay open. Every gap of the central block is filled with portage_tap_1, which is one site wide and is a central cell, so no core cell is needed, and the flow then checks that every row is full.
+     - The fill step of ``block/flow.tcl`` and its row check (``tests/test_block_flow.py``, one empty site must fail); Magic's and KLayout's DRC of the block in the routed check, first passed on commit 8145ac1 in CI on 2 cores.
    * - S2
      - All three contention rows require a flag of at least 1 and every case holds contention, so a detector that flags any enabled driver passes all three while it would also flag a healthy bus.
      - serious
@@ -303,3 +303,33 @@ These cases came from running the build and the round trip on bad input, as a ne
      - moderate
      - Before drawing, both generators refuse a schematic whose paired devices differ in width, naming the two devices, their widths and their lines.
      - ``tests/test_mux2_generator.py`` (each pair wider and narrower, with ``tests/cases/mux2/``).
+
+Central block
+-------------
+
+These cases came up while the central block was first written, placed and routed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The S pin of portage_mux2_4 lay on li1 from y = 0.345 um to 0.675 um, beside the VGND rail, where no mcon with its met1 pad keeps the met1 spacing of 0.14 um from the rail's edge at 0.48 um. OpenROAD's detailed router stopped with DRT-0073, no access point for mux_0/S. The cell's lef, drc and lvs checks had passed, because none of them tries a via onto a pin.
+     - blocking
+     - The S contact and pin moved between the bands, to x = 0.32 um and y = 2.55 um, where portage_inv_4 has its input. The cell was characterised again and its views rebuilt.
+     - Detailed routing of ``make block`` in CI, which fails on any violation; the routed check.
+   * - P2
+     - ``python -m portage.block`` with ``--out`` naming its own lane table deleted the table before reading it. A lane table with an entry of the wrong type (a lane, pad or park that is not a table, a library given as a list, a file that is not UTF-8) ended in a traceback.
+     - moderate
+     - The writer refuses an output that is its input, and every such entry is refused with the lane named.
+     - ``tests/test_block_netlist.py``.
+   * - P3
+     - ``python -m portage.functest`` with a relative ``--work`` ran vvp inside the work folder on a path relative to the project, so ``make block`` failed with "Unable to open input file" while every test, which gave an absolute folder, passed.
+     - moderate
+     - The work folder is made absolute before any tool runs.
+     - ``tests/test_functest.py`` (relative work folder).
