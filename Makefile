@@ -65,7 +65,8 @@ block: | $(INSTALLED)
 	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)
 	$(PYTHON) -m portage.flowvars --out $(BLOCK_DIR)/template.tcl
 	BLOCK=$(BLOCK) NETLIST=$(BLOCK_DIR)/$(BLOCK).v SDC=block/$(BLOCK).sdc \
-	  LIBERTY=build/lib/portage_central_tt_025C_1v80.lib TECH_LEF=$(TECH_LEF) CELL_LEFS="$(CELL_LEFS)" \
+	  LIBERTY=build/lib/portage_central_tt_025C_1v80.lib TECH_LEF=$(TECH_LEF) TRACKS=$(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl \
+	  CELL_LEFS="$(CELL_LEFS)" \
 	  SETTINGS=$(BLOCK_DIR)/template.tcl OUT=$(BLOCK_DIR) THREADS=$(THREADS) \
 	  openroad -no_init -no_splash -exit block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
 	  || { grep '^flow:' $(BLOCK_DIR)/flow.log | tail -1; rm -f $(BLOCK_ODB); exit 1; }

@@ -1,5 +1,5 @@
 # openroad -no_init -no_splash -exit block/flow.tcl, from the project's root; the Makefile sets the environment
-foreach name {BLOCK NETLIST SDC LIBERTY TECH_LEF CELL_LEFS SETTINGS OUT THREADS} {
+foreach name {BLOCK NETLIST SDC LIBERTY TECH_LEF TRACKS CELL_LEFS SETTINGS OUT THREADS} {
   if {![info exists ::env($name)]} {
     puts stderr "flow: $name is not set"
     exit 1
@@ -29,13 +29,8 @@ step floorplan {
   # a row's height of space on every side, in whole sites left and right
   set space [list $template(row_height) $template(row_height) [expr {12 * $template(site_width)}] [expr {12 * $template(site_width)}]]
   initialize_floorplan -site $template(site) -utilization 70 -aspect_ratio 1.0 -core_space $space
-  make_tracks li1 -x_offset $template(li1_x_offset) -x_pitch $template(li1_x_pitch) \
-    -y_offset $template(li1_y_offset) -y_pitch $template(li1_y_pitch)
-  make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-  make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
-  make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
-  make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
-  make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+  source $::env(TRACKS)
+  check_li1_grid $template(li1_x_offset) $template(li1_x_pitch) $template(li1_y_offset) $template(li1_y_pitch)
 }
 
 step tapcell {

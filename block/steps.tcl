@@ -95,3 +95,28 @@ proc check_tap_distance {tap limit} {
   }
   return [list $worst $where]
 }
+
+# li1 tracks must fall on the template's pin grid in every placed cell, so the core's corner must lie on it too
+proc check_li1_grid {x_offset x_pitch y_offset y_pitch} {
+  set block [ord::get_db_block]
+  set dbu [$block getDbUnitsPerMicron]
+  set grid [$block findTrackGrid [[ord::get_db_tech] findLayer li1]]
+  if {$grid eq "NULL" || $grid eq ""} {
+    error "no li1 tracks"
+  }
+  foreach axis {X Y} offset [list $x_offset $y_offset] pitch [list $x_pitch $y_pitch] {
+    set want_offset [expr {round($offset * $dbu)}]
+    set want_pitch [expr {round($pitch * $dbu)}]
+    if {[$grid getNumGridPatterns$axis] != 1} {
+      error "li1 has [$grid getNumGridPatterns$axis] track patterns in [string tolower $axis], not one"
+    }
+    lassign [$grid getGridPattern$axis 0] origin count step
+    if {$step != $want_pitch || ($origin - $want_offset) % $want_pitch != 0} {
+      error "li1 tracks in [string tolower $axis] start at $origin with a pitch of $step, off the template's $want_offset + $want_pitch k"
+    }
+  }
+  set core [$block getCoreArea]
+  if {[$core xMin] % round($x_pitch * $dbu) != 0 || [$core yMin] % round($y_pitch * $dbu) != 0} {
+    error "the core's corner ([$core xMin], [$core yMin]) is off the li1 track pitches"
+  }
+}

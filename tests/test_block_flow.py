@@ -16,6 +16,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = FLOW_HOME / "platforms" / "sky130hd"
 TECH_LEF = PLATFORM / "lef" / "sky130_fd_sc_hd.tlef"
+TRACKS = PLATFORM / "make_tracks.tcl"
 # the site comes before the cells that name it
 SITE_LEF = ROOT / "lef" / "portage_tall.lef"
 CELL_LEFS = [SITE_LEF] + sorted(path for path in (ROOT / "lef").glob("*.lef") if path != SITE_LEF)
@@ -103,6 +104,42 @@ def test_filled_rows_pass(tmp_path):
     assert "done" in output
 
 
+# li1 tracks
+
+GRID = "check_li1_grid 0.23 0.46 0.17 0.34"
+
+
+def test_platform_tracks_on_the_pin_grid(tmp_path):
+    status, output = openroad(tmp_path, design() + f"source {TRACKS}\nstep floorplan {{{GRID}}}\nputs done\n")
+    assert status == 0, output
+    assert "done" in output
+
+
+@pytest.mark.parametrize("tracks, message", [
+    ("make_tracks li1 -x_offset 0.0 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34", "li1 tracks in x start at 460 with a pitch of 460"),
+    ("make_tracks li1 -x_offset 0.23 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34", "li1 tracks in x start at 230 with a pitch of 340"),
+    ("make_tracks li1 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.0 -y_pitch 0.34", "li1 tracks in y start at 340 with a pitch of 340"),
+])
+def test_tracks_off_the_pin_grid_fail(tmp_path, tracks, message):
+    status, output = openroad(tmp_path, design() + f"{tracks}\nstep floorplan {{{GRID}}}\n")
+    assert status == 1
+    assert f"flow: step floorplan failed: {message}" in output
+
+
+def test_no_li1_tracks_fail(tmp_path):
+    status, output = openroad(tmp_path, design() + f"step floorplan {{{GRID}}}\n")
+    assert status == 1
+    assert "flow: step floorplan failed: no li1 tracks" in output
+
+
+def test_core_off_the_pin_grid_fails(tmp_path):
+    # initialize_floorplan snaps the core to whole rows and sites, so the corner is moved by hand
+    moved = "[ord::get_db_block] setCoreArea [odb::new_Rect 2760 170 17480 11050]\n"
+    status, output = openroad(tmp_path, design() + moved + f"source {TRACKS}\nstep floorplan {{{GRID}}}\n")
+    assert status == 1
+    assert "flow: step floorplan failed: the core's corner (2760, 170) is off the li1 track pitches" in output
+
+
 def one_row(sites):
     """A tap at the row's first site, and the inverters at the sites given, in one row of 76 sites."""
     lines = [f"source {STEPS}", f"read_lef {TECH_LEF}"]
@@ -166,7 +203,7 @@ def flow_env(tmp_path, netlist):
     settings = tmp_path / "template.tcl"
     settings.write_text(flowvars.settings_text(template_module.load()))
     env = dict(os.environ, BLOCK=netlist.stem, NETLIST=str(netlist), SDC=str(SDC), LIBERTY=str(TYPICAL),
-               TECH_LEF=str(TECH_LEF), CELL_LEFS=" ".join(map(str, CELL_LEFS)), SETTINGS=str(settings),
+               TECH_LEF=str(TECH_LEF), TRACKS=str(TRACKS), CELL_LEFS=" ".join(map(str, CELL_LEFS)), SETTINGS=str(settings),
                OUT=str(tmp_path / "out"), THREADS="1")
     return env
 
