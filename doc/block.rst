@@ -76,7 +76,7 @@ Place and route
    * - routing
      - global and detailed routing on met1 to met5; no violation may be left
 
-No repair_design, buffering or resizing runs, so the bus nets keep their two drivers. A step that raises an error, leaves li1 off the pin grid, leaves an instance unplaced, leaves a row with an empty site, leaves a cell too far from a tap or leaves a routing violation stops the flow with the step named, and ``make block`` then leaves no ODB and no GDS. ``block/steps.tcl`` holds these checks, and ``tests/test_block_flow.py`` runs each one on a failing and a passing design. The tap distance is checked there against a hand calculation in a row of one tap and two inverters: 14.95 um passes and 15.41 um, one site farther, fails. The routing-violation check is tested with the router's count stood in for, because no small design is known that leaves a violation.
+No repair_design, buffering or resizing runs, so the bus nets keep their two drivers. A step that raises an error, leaves li1 off the pin grid, leaves an instance unplaced, leaves a row with an empty site, leaves a cell too far from a tap or leaves a routing violation stops the flow with the step named, and ``make block`` then leaves no ODB and no GDS. ``block/steps.tcl`` holds these checks, and ``tests/test_block_flow.py`` runs each one on a failing and a passing design. The tap distance is checked there against a hand calculation in a row of one tap and two inverters: 14.95 um passes and 15.41 um, one site farther, fails. The routing-violation check is tested with the router's count stood in for, because no small design is known that leaves a violation. The central stage's fault fill_removed takes the fill step and its checks out of a copy of the project, and the routed check must then fail, which it does on Magic's and KLayout's n-well spacing.
 
 ``block/merge_gds.py`` reads the DEF with KLayout's LEF/DEF reader, takes every cell from its own GDS in ``build/gds`` and no cell from LEF geometry, and writes ``build/block/portage_bussel16_central.gds``.
 
