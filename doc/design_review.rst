@@ -87,7 +87,7 @@ Second review
      - Logic cells hold no taps. With gaps left unfilled in the central block, a two-site gap puts two n-well edges 0.92 um apart (nwell spacing is 1.27 um), and a wider gap can leave cells on an n-well island with no tap. The case holds: Magic's full DRC of two portage_inv_4 with a gap of one, two or three sites between them reports nwell.2a each time, because the wells overhang each side by 0.19 um.
      - serious
      - The template's n-well overhangs each side by 0.19 um, so a one-site gap would leave two wells 0.08 um apart and no gap may stay open. Every gap of the central block is filled with portage_tap_1, which is one site wide and is a central cell, so no core cell is needed, and the flow then checks that every row is full.
-     - The fill step of ``block/flow.tcl`` and its row check (``tests/test_block_flow.py``, one empty site must fail); Magic's and KLayout's DRC of the block in the routed check, first passed on commit 8145ac1 in CI on 2 cores. The fault fill_removed of the central stage takes the fill step out of a copy, and the routed check fails it. Run by hand on a copy of commit 9a4db65 without the fill, that check found nwell.2a 19 times, nwell.4 9 times and LU.3 47 times in Magic's rules, nwell.2a, nsdm.1 and nsdm.2 in KLayout's, and three n-well islands that LVS found tied to no supply.
+     - The fill step of ``block/flow.tcl`` and its row check (``tests/test_block_flow.py``, one empty site must fail); Magic's and KLayout's DRC of the block in the routed check, first passed on commit 8145ac1 in CI on 2 cores. The fault fill_removed of the central stage takes the fill step out of a copy, and the routed check fails it. A separate run of that check on a copy of commit 9a4db65 without the fill found nwell.2a 19 times, nwell.4 9 times and LU.3 47 times in Magic's rules, nwell.2a, nsdm.1 and nsdm.2 in KLayout's, and four n-well islands, holding the bodies of 90 pfets, that LVS found tied to no supply.
    * - S2
      - All three contention rows require a flag of at least 1 and every case holds contention, so a detector that flags any enabled driver passes all three while it would also flag a healthy bus.
      - serious
