@@ -83,7 +83,7 @@ No repair_design, buffering or resizing runs, so the bus nets keep their two dri
 Results
 -------
 
-The figures below are from ``bash .ci/run`` on a clean clone of commit 03cdf5d, held to two cores (``build/block/report.txt``, ``build/block/flow.log`` and ``build/block/timing_*.rpt``). A second ``make block`` in the same clone gave the same report, and so did the run on commit 8145ac1, which had no tap distance yet.
+The figures below are from ``bash .ci/run`` on a clean clone of commit 637ba71, held to two cores (``build/block/report.txt``, ``build/block/flow.log`` and ``build/block/timing_*.rpt``). A second ``make block`` in the same clone gave the same report. The CI runs on commits 8145ac1 (which had no tap distance yet) and 03cdf5d gave the same figures, and the DEF of 03cdf5d is byte for byte that of 637ba71.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +152,7 @@ OpenSTA times the routed block with parasitics extracted by OpenRCX from the sky
      - 0.667
      - 0.694 at 0.231 pF
 
-Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). No slew or capacitance limit of the Liberty is exceeded, so ``build/block/electrical.rpt``, which lists violators only, is empty. ``report_check_types`` on that run's ODB and parasitics with the typical Liberty gives the least margins: 0.69 ns of slew on drive_10/Z against the limit of 1.5 ns, and 0.13 pF on sel[0] against the 0.3 pF that its driving cell, portage_inv_4, may drive.
+Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). No slew or capacitance limit of the Liberty is exceeded, so ``build/block/electrical.rpt``, which lists violators only, is empty. ``report_check_types`` on the ODB and parasitics of the run on 03cdf5d, with the typical Liberty, gives the least margins: 0.69 ns of slew on drive_10/Z against the limit of 1.5 ns, and 0.13 pF on sel[0] against the 0.3 pF that its driving cell, portage_inv_4, may drive.
 
 In the same CI run the central stage ended in SIGNOFF PASS with its routed check passing. That check, run again alone in the same clone, reports that the block uses every central cell as drawn, that Magic and KLayout find no DRC violation in its GDS, and that LVS matches 1056 devices. Timing, antennas and density of the block are outside that check. Antennas are not checked anywhere yet, and the library has no antenna diode.
 
