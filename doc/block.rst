@@ -48,7 +48,7 @@ The writer checks every cell of the table against the role it is given, by its f
 Constraints
 -----------
 
-``block/portage_bussel16_central.sdc`` times every path from a virtual clock of 5 ns, with 1.5 ns of input and output delay, and gives its reason. Inputs are driven by portage_inv_4, so no kit cell is named and only the project's Liberty is read. The bus load is the long-bus model: 1 mm of met3 and the Z pins of three more disabled portage_ebufn_8, 0.224 pF in all. The met3 capacitance is the sky130hd platform's typical value (0.215 fF/um, its ``set_layer_rc``), which counts the coupling that a bus bit in a bundle sees. The kit's nominal technology LEF gives 0.086 fF/um for an isolated wire of minimum width. ``tests/test_block_flow.py`` recomputes the load from the platform's file and the Liberty.
+``block/portage_bussel16_central.sdc`` times every path from a virtual clock of 5 ns, with 1.5 ns of input and output delay, and gives its reason. Inputs are driven by portage_inv_4, so no kit cell is named and only the project's Liberty is read. The bus load is the long-bus model: 1 mm of met3 and the Z pins of three more disabled portage_ebufn_8, 0.224 pF in all. The met3 capacitance is the sky130hd platform's typical value (0.215 fF/um, its ``set_layer_rc``), which counts the coupling that a bus bit in a bundle sees. The kit's nominal technology LEF gives 0.086 fF/um for an isolated wire of minimum width. ``tests/test_block_timing.py`` recomputes the load from the platform's file and the Liberty.
 
 Place and route
 ---------------

@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 from portage import flowvars, template as template_module
-from portage.char.liberty import parse
 
 ROOT = Path(__file__).parent.parent
 STEPS = ROOT / "block" / "steps.tcl"
@@ -267,22 +266,3 @@ def test_inputs_driven_by_a_library_cell():
     drivers = [line for line in sdc_commands() if line.startswith("set_driving_cell")]
     assert drivers == ["set_driving_cell -lib_cell portage_inv_4 -pin Y [all_inputs]"]
     assert "sky130_fd_sc" not in SDC.read_text()
-
-
-def test_bus_load_is_the_long_bus_model():
-    """1 mm of met3 at the platform's typical capacitance, and three more disabled drivers' Z pins."""
-    loads = [line for line in sdc_commands() if line.startswith("set_load")]
-    assert len(loads) == 1
-    match = re.fullmatch(r"set_load \[expr \{(.+)\}\] \[get_ports \{y\[\*\]\}\]", loads[0])
-    assert match, loads[0]
-    assert re.fullmatch(r"[\d.e+\-* ]+", match.group(1))
-    written = eval(match.group(1))
-
-    rc = (PLATFORM / "setRC.tcl").read_text()
-    per_um = float(re.search(r"set_layer_rc -layer met3 -capacitance (\S+)", rc).group(1))
-    library = parse(TYPICAL.read_text())
-    cell = next(group for group in library["groups"] if group["type"] == "cell" and group["args"] == ["portage_ebufn_8"])
-    pin = next(group for group in cell["groups"] if group["type"] == "pin" and group["args"] == ["Z"])
-    off = float(pin["attrs"]["capacitance"])
-    assert written == pytest.approx(1000 * per_um + 3 * off, rel=0.005)
-    assert 0.2 < written < 0.25

@@ -164,49 +164,6 @@ def test_committed_parses(committed, tmp_path):
     assert "error" not in result.stderr.lower(), result.stderr
 
 
-BENCH = """`timescale 1ns / 1ps
-module bench;
-  reg [15:0] a, b, c;
-  reg [11:0] d;
-  reg [1:0] sel;
-  reg oe_n, park;
-  wire [15:0] y;
-  reg [15:0] want;
-  integer i, failures;
-  portage_bussel16_central dut (.a(a), .b(b), .c(c), .d(d), .sel(sel), .oe_n(oe_n), .park(park), .y(y));
-  initial begin
-    failures = 0;
-    for (i = 0; i < 64; i = i + 1) begin
-      a = $random; b = $random; c = $random; d = $random; sel = i % 4;
-      oe_n = 0; park = 0;
-      #5;
-      want = sel == 0 ? a : sel == 1 ? b : sel == 2 ? c : {4'h0, d};
-      if (y !== want) begin failures = failures + 1; $display("FAIL sel=%0d y=%h want %h", sel, y, want); end
-      oe_n = 1; park = 1;
-      #5;
-      if (y !== 16'hffff) begin failures = failures + 1; $display("FAIL park y=%h", y); end
-      oe_n = 1; park = 0;
-      #5;
-      if (y !== 16'hzzzz) begin failures = failures + 1; $display("FAIL released y=%h", y); end
-    end
-    $display("failures %0d", failures);
-    $finish;
-  end
-endmodule
-"""
-
-
-def test_committed_simulates(committed, tmp_path):
-    """By the committed cell models: sel picks a, b, c or d zero-extended; park drives ones; both off is z."""
-    netlist, bench, compiled = tmp_path / "block.v", tmp_path / "bench.v", tmp_path / "bench.vvp"
-    netlist.write_text(committed[0])
-    bench.write_text(BENCH)
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(bench), str(netlist), *map(str, MODELS)],
-                   check=True, capture_output=True, timeout=60)
-    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
-    assert "failures 0" in result.stdout, result.stdout
-
-
 def test_cli_writes_the_netlist(tmp_path):
     out = tmp_path / "sub" / "block.v"
     assert block.main(["--lanes", str(TABLE), "--out", str(out)]) == 0

@@ -2,14 +2,17 @@
 
 import importlib.util
 import math
+import os
+import re
 from pathlib import Path
 
 import pytest
 
-from portage.char.liberty import timing_tables
+from portage.char.liberty import parse, timing_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SDC = ROOT / "block" / "portage_bussel16_central.sdc"
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
 REPORTS = {corner: ROOT / "build" / "block" / f"timing_{corner}.rpt" for corner in ("tt", "ss")}
 LIBERTY = {"tt": ROOT / "build" / "lib" / "portage_central_tt_025C_1v80.lib",
            "ss": ROOT / "build" / "lib" / "portage_central_ss_100C_1v60.lib"}
@@ -119,7 +122,18 @@ def test_arrival_and_slack_add_up(corner):
 def test_sdc_figures():
     sdc = timing_check.read_sdc(SDC)
     assert sdc["period"] == 5.0 and sdc["input_delay"] == 1.5 and sdc["output_delay"] == 1.5
-    assert sdc["load"] == {"y[*]": pytest.approx(1000 * 0.214962e-3 + 3 * 0.00310373, rel=1e-12)}
+    assert list(sdc["load"]) == ["y[*]"]
+
+
+def test_bus_load_is_the_long_bus_model():
+    """1 mm of met3 at the platform's typical capacitance, and three more disabled drivers' Z pins."""
+    rc = (PLATFORM / "setRC.tcl").read_text()
+    per_um = float(re.search(r"set_layer_rc -layer met3 -capacitance (\S+)", rc).group(1))
+    library = parse(TYPICAL.read_text())
+    cell = next(group for group in library["groups"] if group["type"] == "cell" and group["args"] == [DRIVER])
+    pin = next(group for group in cell["groups"] if group["type"] == "pin" and group["args"] == ["Z"])
+    off = float(pin["attrs"]["capacitance"])
+    assert timing_check.read_sdc(SDC)["load"]["y[*]"] == pytest.approx(1000 * per_um + 3 * off, rel=0.005)
 
 
 # reports written here
