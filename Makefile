@@ -93,15 +93,26 @@ roundtrip: | $(INSTALLED)
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-signoff:
+# the library stage runs only on a central stage that ended in PASS or OPEN; the energy bench's second methods
+# and open items are read from the library stage's run
+signoff: | $(INSTALLED)
 	$(need_views)
-	signoff run signoff/central.toml
+	@status=0; \
+	signoff run signoff/central.toml > build/central.verdict.txt 2>&1 || status=1; \
+	cat build/central.verdict.txt; \
+	case "$$(tail -n 1 build/central.verdict.txt)" in \
+	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) \
+	    signoff run signoff/portage.toml || status=1; \
+	    $(PYTHON) -m portage.energy_report verify || status=1 ;; \
+	  *) echo "the library stage did not run, because the central stage did not end in SIGNOFF PASS or OPEN"; status=1 ;; \
+	esac; \
+	exit $$status
 
 check: | $(INSTALLED)
 	$(need_views)
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
-	signoff run signoff/central.toml || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -122,12 +122,12 @@ These cases came up while portage_mux2_4 and portage_ebufn_8 were drawn and the 
      - Single standard-Vt output devices leak more than the kit cell's stacked high-Vt ones. The worst off-state current of portage_ebufn_8 is 0.641 nA at tt and 3.618 nA at ss, against 0.038 nA and 0.050 nA for sky130_fd_sc_hd__ebufn_8.
      - moderate
      - None in this release, because the stack would double the gate charged on every transition. The high-Vt variant of the next release is meant for sleep leakage.
-     - Not built yet: the off-leakage row of the energy bench, listed in ``signoff/pending`` as expected to stay unmet.
+     - The off-leakage row of the energy bench (``doc/energy.rst``), unmet at 17 times the kit cell's at tt and 58 times at ss and listed in ``signoff/pending``.
    * - C4
      - With the restoring nfet of portage_mux2_4 at 0.42 um, the select path's rising delay was within 2 % of the kit cell's on the schematic, so the parasitics of the layout could have made it slower.
      - moderate
      - The restoring nfet is 0.55 um. After extraction the select path rises 5 % faster than the kit cell's at 0.05 pF.
-     - ``cells/sizing/mux2_4_extracted.sp``; later the delay row of the energy bench.
+     - ``cells/sizing/mux2_4_extracted.sp``. The delay row of the energy bench times A0 to X, not the select path.
    * - C5
      - The data pin of portage_mux2_4 charges the MUX node through the transmission gate only while it is selected, so its capacitance and the energy it draws from its driver depend on S.
      - moderate
@@ -333,3 +333,33 @@ These cases came up while the central block was first written, placed and routed
      - moderate
      - The work folder is made absolute before any tool runs.
      - ``tests/test_functest.py`` (relative work folder).
+
+Energy bench
+------------
+
+These cases came up while the energy bench was first run beside the kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - With transient steps of 10 ps, the select energy ratio of mux2_4 at tt came out at 0.597, inside its limit of 0.6, while runs at 5 ps and 2 ps gave 0.603 and 0.602, so the row's verdict rested on the time step.
+     - moderate
+     - The deck takes steps of at most 5 ps, which is within 0.1 % of the 2 ps run on every figure.
+     - The library stage's runs of the energy bench.
+   * - E2
+     - Against its own Liberty table at the bench's slew and load, sky130_fd_sc_hd__ebufn_8 as extracted is 18 % faster on the rising edge and 22 % on the falling edge, so a 15 % band for every cell would fail on the kit cell's tables, not on the bench.
+     - moderate
+     - The delay comparison holds the project's cells, characterised on the same extraction, to 15 % and the kit's cells to 25 %. Both bands still fail a factor of two.
+     - ``python -m portage.energy_report verify`` after the library stage; ``tests/test_energy_report.py``.
+   * - E3
+     - A stretch row that misses its limit gates nothing in the sign-off, and a pending row under the stage's name must be removed when nothing fails under it (``signoff help project``), so a missed stretch row could drop from every list.
+     - serious
+     - Missed stretch rows are listed as ``stretch:ROW`` in ``signoff/pending``, and ``python -m portage.energy_report verify`` fails when that list differs from the rows that the run missed.
+     - ``tests/test_energy_report.py``; ``make check``.

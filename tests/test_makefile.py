@@ -65,13 +65,62 @@ def test_sign_off_does_not_run_on_missing_views(target, tmp_path):
     assert not log.exists()
 
 
-def test_sign_off_runs_when_every_view_is_there(tmp_path):
-    _, log = recorder(tmp_path, "signoff")
+def staged_signoff(folder, central_last, central_status, library_status=0):
+    """A stand-in signoff whose central stage ends in the given line and status."""
+    folder.mkdir(exist_ok=True)
+    log = folder / "signoff.calls"
+    script = folder / "signoff"
+    script.write_text(f'#!/bin/sh\necho "$*" >> {log}\ncase "$*" in\n'
+                      f'  *central.toml*) echo "PASS  lvs"; echo "{central_last}"; exit {central_status} ;;\n'
+                      f'  *portage.toml*) echo "SIGNOFF OPEN portage"; exit {library_status} ;;\n'
+                      f'esac\nexit 0\n')
+    script.chmod(0o755)
+    return log
+
+
+def sign_off(tmp_path, *arguments):
+    python, python_log = recorder(tmp_path, "python")
     present = tmp_path / "portage_tiehi_1.gds"
     present.write_text("")
-    result = make("signoff", f"SIGNOFF_VIEWS={present}", path=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert log.read_text().split() == ["run", "signoff/central.toml"]
+    result = make("signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", *arguments, path=tmp_path)
+    return result, python_log
+
+
+@pytest.mark.parametrize("verdict", ["SIGNOFF PASS central", "SIGNOFF OPEN central (not signed off): 13 passed"])
+def test_library_stage_follows_a_central_pass_or_open(tmp_path, verdict):
+    log = staged_signoff(tmp_path, verdict, 0)
+    result, python_log = sign_off(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert log.read_text().splitlines() == ["run signoff/central.toml", "run signoff/portage.toml"]
+    assert python_log.read_text().split() == ["-m", "portage.energy_report", "verify"]
+
+
+@pytest.mark.parametrize("verdict, status", [("SIGNOFF FAIL central (not signed off): failed: lvs", 1),
+                                             ("SIGNOFF ERROR central: no such key", 2),
+                                             ("SIGNOFF PARTIAL central", 0), ("", 0)])
+def test_library_stage_waits_for_the_central_stage(tmp_path, verdict, status):
+    log = staged_signoff(tmp_path, verdict, status)
+    result, python_log = sign_off(tmp_path)
+    assert result.returncode != 0
+    assert log.read_text().splitlines() == ["run signoff/central.toml"]
+    assert not python_log.exists()
+    assert "library stage did not run" in result.stdout
+
+
+def test_failed_library_stage_fails_sign_off(tmp_path):
+    staged_signoff(tmp_path, "SIGNOFF PASS central", 0, library_status=1)
+    result, python_log = sign_off(tmp_path)
+    assert result.returncode != 0
+    assert python_log.exists()
+
+
+def test_failed_energy_verify_fails_sign_off(tmp_path):
+    staged_signoff(tmp_path, "SIGNOFF PASS central", 0)
+    python, _ = recorder(tmp_path, "python", {"energy_report": 1})
+    present = tmp_path / "portage_tiehi_1.gds"
+    present.write_text("")
+    result = make("signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", path=tmp_path)
+    assert result.returncode != 0
 
 
 @pytest.mark.parametrize("failing, word", [("openroad", "flow.tcl"), ("openroad", "report.tcl"),

@@ -1,0 +1,388 @@
+"""Second methods, measured rows and open items of the energy bench, read from a finished library stage.
+
+`verify` runs after `signoff run signoff/portage.toml`. It fails when a row of a cell that the bench measures has
+no value at a corner, when the operating point and the transient disagree on the off-state leakage, when a delay is
+far from its Liberty table at the typical corner, when the energy of portage_inv_4 is far from its hand
+calculation, or when signoff/pending does not list exactly the stretch rows that miss their limit.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from portage.char.liberty import LibertyError, parse, timing_tables
+from portage.energy import PAIRS, EnergyError, read_log
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "portage.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+RUN = ROOT / "build" / "signoff" / "portage" / "spec"
+OWN_LIBERTY = ROOT / "build" / "lib" / "portage_central_{corner}.lib"
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+STRETCH_KEY = "stretch:"
+
+LEAKAGE_TOLERANCE = 0.01     # a static circuit: the transient's average is its operating point
+# A real edge against Liberty's ramp of the same 20-80 % time. The kit's tables come from its own netlists and
+# characterisation, not from the extraction that the bench simulates, so they get a wider band.
+DELAY_TOLERANCE = {"own": 0.15, "kit": 0.25}
+HAND_BAND = (0.8, 1.25)      # short-circuit charge and bias-dependent capacitance on one side, zero-bias junctions on the other
+
+# the switching pin and output of each pair, and whether the output falls on the rising pin
+ARCS = {"inv_4": ("A", "Y", True), "mux2_4": ("A0", "X", False), "ebufn_8": ("A", "Z", False)}
+
+# sky130_fd_pr model cards at tt (sky130_fd_pr__nfet_01v8__tt.pm3.spice, sky130_fd_pr__pfet_01v8__tt.pm3.spice):
+# oxide thickness toxe, overlap cgdo per metre of width, and zero-bias junction cj, cjsw and cjswg
+EPSILON_OX = 3.9 * 8.854e-12
+MODEL_CARDS = {
+    "sky130_fd_pr__nfet_01v8": {"toxe": 4.148e-9, "cgdo": 2.449068e-10, "cj": 1.339749237e-3, "cjsw": 3.67354204e-11,
+                                "cjswg": 2.38232788e-10},
+    "sky130_fd_pr__pfet_01v8": {"toxe": 4.23e-9, "cgdo": 5.248925e-11, "cj": 7.380194454e-4, "cjsw": 9.888892e-11,
+                                "cjswg": 2.39155046e-10},
+}
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+class Measures(dict):
+    """The figures of one log, where a missing one is an error that names it and the log."""
+
+    def __init__(self, values, source):
+        super().__init__(values)
+        self.source = source
+
+    def __missing__(self, name):
+        raise ReportError(f"{name} is missing from {self.source}")
+
+
+def limits(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    corners = [entry["name"] for entry in data.get("corner", [])]
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    if not corners or not rows:
+        raise ReportError(f"{path}: no [[corner]] or no [[spec]]")
+    return corners, rows
+
+
+def bench_rows(rows):
+    """The rows of the energy bench that are about a cell that the deck measures."""
+    cells = [pair.cell for pair in PAIRS]
+    found = {}
+    for name, row in rows.items():
+        figure = row.get("figure", "")
+        if figure.startswith("energy.") and any(figure.startswith(f"energy.{cell}_") for cell in cells):
+            found[name] = row
+    return found
+
+
+def read_values(path):
+    """{row: {corner: value}} from signoff's spec/values.csv."""
+    try:
+        with open(path, newline="") as stream:
+            table = list(csv.DictReader(stream))
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror or error}") from None
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"{path}: {error}") from None
+    found = {}
+    for number, line in enumerate(table, 2):
+        try:
+            value = float(line["value"])
+            row, where = line["row"], line["where"]
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"{path}:{number}: not a row, corner and number: {line}") from None
+        if row in found and where in found[row]:
+            raise ReportError(f"{path}:{number}: {row} at {where} twice")
+        found.setdefault(row, {})[where] = value
+    return found
+
+
+def check_measured(values, rows, corners):
+    """Every bench row of a measured cell has a finite value at every corner."""
+    for name in bench_rows(rows):
+        for corner in corners:
+            value = values.get(name, {}).get(corner)
+            if value is None or not math.isfinite(value):
+                raise ReportError(f"{name} at {corner}: not measured ({value})")
+
+
+def missed(row, numbers):
+    """Whether any value lies outside the row's bounds."""
+    return any(("max" in row and value > row["max"]) or ("min" in row and value < row["min"]) for value in numbers)
+
+
+def stretch_misses(values, rows):
+    return sorted(name for name, row in bench_rows(rows).items()
+                  if row.get("stretch") and missed(row, values.get(name, {}).values()))
+
+
+def pending_stretch(path=PENDING):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    keys = [line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    return sorted(key.removeprefix(STRETCH_KEY) for key in keys if key.startswith(STRETCH_KEY))
+
+
+def check_pending(values, rows, listed):
+    """signoff/pending lists exactly the stretch rows that miss."""
+    misses = stretch_misses(values, rows)
+    if unlisted := [name for name in misses if name not in listed]:
+        raise ReportError(f"stretch rows missed but not in signoff/pending as {STRETCH_KEY}ROW: {', '.join(unlisted)}")
+    if stale := [name for name in listed if name not in misses]:
+        raise ReportError(f"signoff/pending lists {', '.join(STRETCH_KEY + name for name in stale)}, which no run missed")
+    return misses
+
+
+def check_leakage(raw, corner):
+    """The transient's average against the operating point at t = 0, for each side and bus level."""
+    for side in ("own", "kit"):
+        for level in (0, 1):
+            name = f"ileak{level}_buf_{side}"
+            if name not in raw or f"{name}_op" not in raw:
+                raise ReportError(f"ebufn_8 off leakage at {corner}: {name} or {name}_op is missing")
+            average, point = raw[name], raw[f"{name}_op"]
+            if not (math.isfinite(average) and math.isfinite(point)) or point == 0:
+                raise ReportError(f"ebufn_8 off leakage at {corner}: {name} {average} against {point}")
+            # Round off the division's last bits, so that exactly 1 % in the log's digits is within the limit.
+            if round(abs(average / point - 1), 12) > LEAKAGE_TOLERANCE:
+                raise ReportError(f"ebufn_8 off leakage ({side}, bus at {level}) at {corner}: transient average "
+                                  f"{average:.4g} A against operating point {point:.4g} A")
+
+
+def _cell_text(text, cell, source):
+    """One cell's group with the library's header, since the kit's whole file holds far more than is read."""
+    match = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    head = re.search(r'(?m)^\s*cell\s*\(', text)
+    if not match or not head:
+        raise ReportError(f"{source}: no cell {cell}")
+    depth = 0
+    for index in range(match.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[:head.start()] + text[match.start():index + 1] + "\n}\n"
+    raise ReportError(f"{source}: cell {cell} has no closing brace")
+
+
+def _interpolate(indices, table, slew, load):
+    """Bilinear in (input slew, load), extrapolating from the nearest two points."""
+
+    def bracket(points, value):
+        if len(points) < 2:
+            raise ReportError("a table with fewer than two points on an axis")
+        k = max(0, min(len(points) - 2, sum(point <= value for point in points) - 1))
+        return k, (value - points[k]) / (points[k + 1] - points[k])
+
+    i, u = bracket(indices[0], slew)
+    j, v = bracket(indices[1], load)
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j] + (1 - u) * v * table[i][j + 1]
+            + u * v * table[i + 1][j + 1])
+
+
+def liberty_delays(path, cell, pin, output, slews, load):
+    """(rising output, falling output) delays in s from the cell's one arc pin -> output."""
+    try:
+        text = _cell_text(Path(path).read_text(), cell, path)
+        arcs = [arc for arc in timing_tables(text, str(path))[cell]
+                if arc["related"] == pin and arc["pin"] == output and arc["type"] == "combinational"]
+    except (OSError, LibertyError) as error:
+        raise ReportError(f"{cell}: {error}") from None
+    if len(arcs) != 1:
+        raise ReportError(f"{path}: {cell} has {len(arcs)} combinational arcs {pin} -> {output}, not one")
+    arc = arcs[0]
+    # Liberty in ns and pF
+    rise = _interpolate(arc["indices"]["cell_rise"], arc["cell_rise"], slews["rise"] * 1e9, load * 1e12) * 1e-9
+    fall = _interpolate(arc["indices"]["cell_fall"], arc["cell_fall"], slews["fall"] * 1e9, load * 1e12) * 1e-9
+    return rise, fall
+
+
+def pin_capacitance(path, cell, pin):
+    try:
+        library = parse(_cell_text(Path(path).read_text(), cell, path))
+    except (OSError, LibertyError) as error:
+        raise ReportError(f"{cell}: {error}") from None
+    for group in library["groups"]:
+        for member in group["groups"]:
+            if member["type"] == "pin" and member["args"] and member["args"][0].strip('"') == pin \
+                    and "capacitance" in member["attrs"]:
+                return float(member["attrs"]["capacitance"]) * 1e-12
+    raise ReportError(f"{path}: {cell} has no pin {pin} with a capacitance")
+
+
+def check_delays(raw, corner, own_liberty, kit_liberty):
+    """Each edge of each cell against its Liberty table at the bench's input slew and load."""
+    found = []
+    for pair in PAIRS:
+        pin, output, inverting = ARCS[pair.cell]
+        for side, liberty, name in (("own", own_liberty, f"portage_{pair.cell}"), ("kit", kit_liberty, KIT_PREFIX + pair.cell)):
+            slews = {"rise": raw[f"slewr_{pair.key}_{side}"], "fall": raw[f"slewf_{pair.key}_{side}"]}
+            load = raw[pair.load]
+            if pair.cell == "ebufn_8":
+                load += 3 * pin_capacitance(liberty, name, output)
+            # an inverting arc's rising output follows the falling pin
+            pin_slews = {"rise": slews["fall"], "fall": slews["rise"]} if inverting else slews
+            rise, fall = liberty_delays(liberty, name, pin, output, pin_slews, load)
+            for edge, table in (("rise", rise), ("fall", fall)):
+                bench = raw[f"t{edge}_{pair.key}_{side}"]
+                if not (math.isfinite(bench) and bench > 0 and table > 0):
+                    raise ReportError(f"{name} {edge} delay at {corner}: bench {bench}, Liberty {table}")
+                found.append((name, edge, bench, table))
+                if abs(bench / table - 1) > DELAY_TOLERANCE[side]:
+                    raise ReportError(f"{name} {edge} delay at {corner}: bench {bench * 1e12:.1f} ps, Liberty "
+                                      f"{table * 1e12:.1f} ps at {pin_slews[edge] * 1e12:.1f} ps and {load * 1e15:.1f} fF")
+    return found
+
+
+DEVICE_PARAMS = ("w", "l", "ad", "pd", "as", "ps")
+
+
+def read_subckt(text, cell):
+    """(devices, capacitors) of one .subckt: devices as (drain, gate, source, model, {param: value})."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text)
+    if not match:
+        raise ReportError(f"no .subckt {cell} in the bench's netlist")
+    devices, capacitors = [], []
+    for line in match[0].splitlines()[1:-1]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0][0] in "Xx" and len(words) >= 6:
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            try:
+                values = {key: float(value) for key, value in params.items()}
+            except ValueError:
+                raise ReportError(f"{cell}: unreadable device line: {line}") from None
+            if any(key not in values for key in DEVICE_PARAMS):
+                raise ReportError(f"{cell}: unreadable device line: {line}")
+            devices.append((words[1], words[2], words[3], words[5], values))
+        elif words[0][0] in "Cc" and len(words) == 4:
+            try:
+                capacitors.append((words[1], words[2], float(words[3])))
+            except ValueError:
+                raise ReportError(f"{cell}: unreadable capacitor line: {line}") from None
+        else:
+            raise ReportError(f"{cell}: a line that is neither a device nor a capacitor: {line}")
+    return devices, capacitors
+
+
+def hand_capacitances(devices, capacitors, pin, output):
+    """(C of the pin, C of the output) in F, each with the coupling between them counted twice."""
+    pin_c = output_c = 0.0
+    for first, second, value in capacitors:
+        nodes = {first, second}
+        if nodes == {pin, output}:
+            pin_c += 2 * value
+            output_c += 2 * value
+        elif pin in nodes:
+            pin_c += value
+        elif output in nodes:
+            output_c += value
+    for drain, gate, source, model, params in devices:
+        card = MODEL_CARDS.get(model)
+        if card is None:
+            raise ReportError(f"no model card values for {model}")
+        width, length = params["w"] * 1e-6, params["l"] * 1e-6
+        cox = EPSILON_OX / card["toxe"]
+        if gate == pin:
+            pin_c += cox * width * length
+            for end in (drain, source):
+                pin_c += card["cgdo"] * width * (2 if end == output else 1)
+        for end, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if end != output:
+                continue
+            output_c += (params[area] * 1e-12 * card["cj"] + (params[perimeter] - params["w"]) * 1e-6 * card["cjsw"]
+                         + width * card["cjswg"])
+            if gate == pin:
+                output_c += 2 * card["cgdo"] * width
+    return pin_c, output_c
+
+
+def hand_own_energy(devices, capacitors, vdd, pin="A", output="Y"):
+    """Energy per transition beyond the load's C V^2/2, without short-circuit charge."""
+    pin_c, output_c = hand_capacitances(devices, capacitors, pin, output)
+    return (pin_c + output_c) * vdd * vdd / 2
+
+
+def check_hand(netlist_text, bench_fj, vdd, corner):
+    devices, capacitors = read_subckt(netlist_text, "portage_inv_4")
+    hand = hand_own_energy(devices, capacitors, vdd) * 1e15
+    ratio = bench_fj / hand
+    if not HAND_BAND[0] <= ratio <= HAND_BAND[1]:
+        raise ReportError(f"portage_inv_4 own energy at {corner}: bench {bench_fj:.2f} fJ, hand calculation "
+                          f"{hand:.2f} fJ, ratio {ratio:.3f} outside {HAND_BAND[0]} to {HAND_BAND[1]}")
+    return hand, ratio
+
+
+def read_figures(path):
+    path = Path(path)
+    try:
+        values = read_log(path.read_text(), path.parent.name)
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    except EnergyError as error:
+        raise ReportError(str(error)) from None
+    return Measures(values, f"{path.parent.name}/{path.name}")
+
+
+def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own_liberty=None, log=print):
+    corners, rows = limits(limits_path)
+    values = read_values(Path(run) / "values.csv")
+    check_measured(values, rows, corners)
+    for corner in corners:
+        check_leakage(read_figures(Path(run) / "energy" / corner / "run.log"), corner)
+        log(f"leakage at {corner}: transient average and operating point agree within {LEAKAGE_TOLERANCE:.0%}")
+
+    # second methods at the typical corner, the first of the limits file
+    typical = corners[0]
+    folder = Path(run) / "energy" / typical
+    raw = read_figures(folder / "run.log")
+    figures = read_figures(folder / "post.log")
+    kit = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY.format(corner=typical)
+    own = Path(own_liberty or str(OWN_LIBERTY).format(corner=typical))
+    for name, edge, bench, table in check_delays(raw, typical, own, kit):
+        log(f"{name} {edge} delay at {typical}: bench {bench * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
+    try:
+        netlist = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise ReportError(f"{folder / 'cells.spice'}: {error.strerror or error}") from None
+    except UnicodeDecodeError as error:
+        raise ReportError(f"{folder / 'cells.spice'}: {error}") from None
+    hand, ratio = check_hand(netlist, figures["inv_4_energy_fj"], raw["supply"], typical)
+    log(f"portage_inv_4 own energy at {typical}: bench {figures['inv_4_energy_fj']:.2f} fJ, hand {hand:.2f} fJ, "
+        f"ratio {ratio:.3f}")
+
+    misses = check_pending(values, rows, pending_stretch(pending_path))
+    log(f"stretch rows missed, each listed in signoff/pending: {', '.join(misses) or 'none'}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m portage.energy_report")
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("verify", help="second methods and open items after the library stage")
+    check.add_argument("--run", default=str(RUN), help="the stage's spec folder")
+    args = parser.parse_args(argv)
+    try:
+        verify(args.run)
+    except (ReportError, KeyError) as error:
+        print(f"energy_report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

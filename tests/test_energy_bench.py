@@ -1,0 +1,76 @@
+"""The energy bench's deck against the wire values that the block's SDC uses and the pairs that it must hold."""
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "energy.sp"
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
+
+
+def number(word):
+    match = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", word)
+    assert match, f"not a number: {word}"
+    return float(match[1]) * SCALE[match[2]]
+
+
+def params(text):
+    return {name: number(value) for name, value in re.findall(r"(?m)^\.param (\w+)=(\S+)$", text)}
+
+
+def subckt(text, name):
+    match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+    assert match, f"no .subckt {name}"
+    return match[0].splitlines()[1:-1]
+
+
+def test_long_bus_is_one_millimetre_of_platform_met3():
+    text = DECK.read_text()
+    values = params(text)
+    lines = subckt(text, "longbus")
+    resistors = [line for line in lines if line.startswith("r")]
+    capacitors = [line for line in lines if line.startswith("c")]
+    assert len(resistors) == len(capacitors) == 10
+    assert all(line.split()[-1] == "{rsection}" for line in resistors)
+    assert all(line.split()[-1] == "{csection}" and line.split()[2] == "0" for line in capacitors)
+
+    # set_layer_rc gives pF/um and kohm/um
+    rc = (PLATFORM / "setRC.tcl").read_text()
+    layer = re.search(r"set_layer_rc -layer met3 -capacitance (\S+) -resistance (\S+)", rc)
+    capacitance_per_um, resistance_per_um = float(layer[1]) * 1e-12, float(layer[2]) * 1e3
+    assert 10 * values["csection"] == pytest.approx(1000 * capacitance_per_um, rel=1e-4)
+    assert 10 * values["rsection"] == pytest.approx(1000 * resistance_per_um, rel=1e-4)
+
+
+@pytest.mark.parametrize("key, own, kit", [
+    ("inv", "portage_inv_4", "sky130_fd_sc_hd__inv_4"),
+    ("mux", "portage_mux2_4", "sky130_fd_sc_hd__mux2_4"),
+    ("buf", "portage_ebufn_8", "sky130_fd_sc_hd__ebufn_8"),
+])
+def test_pairs_side_by_side_on_own_supplies(key, own, kit):
+    text = DECK.read_text()
+    for side, cell in (("own", own), ("kit", kit)):
+        instance = re.search(rf"(?m)^x{key}_{side} (.*) {cell}$", text)
+        assert instance, f"no x{key}_{side} of {cell}"
+        assert f"s{key}_{side}" in instance[1].split(), "the cell is not on its own supply"
+        assert re.search(rf"(?m)^v{key}_{side} s{key}_{side} 0 {{vdd}}$", text)
+    if key == "buf":
+        for side, cell in (("own", own), ("kit", kit)):
+            assert len(re.findall(rf"(?m)^xoff_{side}\d+ 0 sbuf_{side} .* bus_{side}\d+ {cell}$", text)) == 3
+    else:
+        loads = re.findall(rf"(?m)^c{key}_(own|kit) {key}_\1_\w+ 0 (\S+)$", text)
+        assert sorted(loads) == [("kit", "{cload}"), ("own", "{cload}")]
+    assert params(text)["cload"] == pytest.approx(20e-15)
+
+
+def test_every_pin_edge_comes_from_a_kit_inverter():
+    text = DECK.read_text()
+    edge = subckt(text, "edge")
+    assert any(line.split()[-1] == "sky130_fd_sc_hd__inv_2" for line in edge)
+    assert re.search(r"(?m)^vdrv vdrv 0 \{vdd\}$", text)
+    for line in re.findall(r"(?m)^xe\w+ .*$", text):
+        assert line.split()[-2:] == ["vdrv", "edge"], line

@@ -29,6 +29,10 @@ portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.
 
 `portage_bussel16_central` is the specification's 16-bit bus select built from the six central cells alone. `python -m portage.block` writes its structural Verilog from the lane table in `block/`, `python -m portage.functest` simulates it with the cells' Verilog models in Icarus Verilog, and `block/flow.tcl` places and routes it in OpenROAD with the project's SDC, site and Liberty. `block/merge_gds.py` merges the routed DEF with the cells' GDS, and the routed check of the central stage runs DRC and LVS on the result. `doc/block.rst` gives the function, the flow and the figures of the run.
 
+## Energy bench
+
+`benches/energy.sp` measures portage_inv_4, portage_mux2_4 and portage_ebufn_8 beside sky130_fd_sc_hd__inv_4, __mux2_4 and __ebufn_8 in one ngspice session, each cell on its own supply, with input edges from a kit inverter. The library stage runs it at both corners, and `python -m portage.energy` turns its log into the figures that the limits file names: own energy per output transition, delay, energy per select or enable toggle and the off-state leakage of a disabled driver, each as a ratio to the kit cell's. These rows are reported and not gated. `python -m portage.energy_report verify` then holds the figures to a second method (operating point, Liberty tables, a hand calculation for portage_inv_4) and checks that `signoff/pending` lists exactly the rows that miss. `doc/energy.rst` gives the method and the figures.
+
 ## Row template
 
 `template/tall16.toml` holds every number of the row once, each with the rule that sets it. The site `portage_tall` is 0.46 um by 5.44 um. Power rails are met1, 0.96 um wide, with an li1 rail and one mcon a site beneath. Pins are li1 shapes that cover a point of the li1 track grid (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k). Logic cells hold no taps. `portage_tap_1` ties both wells and must lie within 15 um of every device. Every cell meets the VGND rail with NSDM and the VPWR rail with PSDM, the tap cell included, so that cells in mirrored rows never leave an implant touching itself at a corner.
@@ -38,7 +42,7 @@ portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.
 On a fresh machine, from the repository's root:
 
     make                  # makes build/venv, every cell's mag, GDS, LEF, Liberty and Verilog, and the routed block in build/
-    make check            # runs pytest, then signoff run signoff/central.toml, and prints signoff/pending
+    make check            # runs pytest, then the central and library sign-off stages, and prints signoff/pending
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
@@ -48,7 +52,7 @@ On a fresh machine, from the repository's root:
 
 The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD, Icarus Verilog (iverilog and vvp) and `signoff`. The sky130A kit is read from `$PDK_ROOT`. The Makefile and `.ci/run` set it to /opt/pdk when it is unset, while `python -m portage.roundtrip` and the tests run on their own need it in the environment. The block flow reads the sky130hd platform of OpenROAD-flow-scripts (its technology LEF, layer RC values and extraction rules) from `$FLOW_HOME/platforms/sky130hd`, with /opt/orfs/flow when FLOW_HOME is unset.
 
-`signoff` is the project's sign-off. It is configured in `signoff/central.toml`, which includes the locked limits `signoff/central.limits.toml`. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build, because a failed `make layout` or `make verilog` removes the views of every cell that it was given.
+`signoff` is the project's sign-off. It runs in two stages. The central stage, `signoff/central.toml`, includes the locked limits `signoff/central.limits.toml` and holds the planted faults. The library stage, `signoff/portage.toml`, includes `signoff/portage.limits.toml`, holds the benches, and runs only when the central stage ends in SIGNOFF PASS or SIGNOFF OPEN. Until portage_bussel16 is routed, its routed check takes the central block. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build, because a failed `make layout` or `make verilog` removes the views of every cell that it was given.
 
 Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF, Liberty and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
 
@@ -60,11 +64,12 @@ For every cell, Magic loads the generated `.mag` with the kit's magicrc and writ
 
 | path | holds |
 |---|---|
-| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, corner and netlist reader (portage/spice.py), off-state sweep, characteriser (portage/char), block netlist writer and function test |
+| portage/ | geometry core, SKY130 layer tables, writers, cell builder, round trip, corner and netlist reader (portage/spice.py), off-state sweep, characteriser (portage/char), block netlist writer and function test, energy bench post-processing and its second methods |
 | block/ | the central block's lane table, SDC, OpenROAD scripts, GDS merge and picture |
 | cells/ | one generator and one CDL schematic for each cell; sizing testbenches in cells/sizing/ |
+| benches/ | ngspice decks that the library stage runs at every corner |
 | template/ | the row template |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest, with cases/, fixtures/ and faults/ |
-| doc/ | the design review table, the CI time budget, characterisation, the central block, and the circuit notes in doc/cells/ |
+| doc/ | the design review table, the CI time budget, characterisation, the central block, the energy bench, and the circuit notes in doc/cells/ |
