@@ -65,7 +65,7 @@ A log in which a measurement is missing, printed twice, failed or not a finite n
 Results
 -------
 
-From the library stage run on RUN. Areas are from the Liberty files.
+From the library stage of ``bash .ci/run`` on a clean clone of commit 6498c44, held to two cores. Areas are from the typical Liberty files, the project's and the kit's.
 
 .. list-table::
    :header-rows: 1

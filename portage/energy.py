@@ -1,8 +1,7 @@
-"""Figures of the energy bench (benches/energy.sp) from its ngspice log.
+"""Figures of the energy bench (benches/energy.sp) from its ngspice log, printed for signoff as 'name = number'.
 
-signoff runs `python -m portage.energy post` after each run of the deck, in the project's root, and judges the
-lines 'name = number' that it prints. Any measurement that is missing, failed or not finite stops the post with
-the cell, the figure and the corner named, so no figure stands in for one that was not measured.
+A measurement that is missing, failed or not finite stops the post-processing with the cell, the figure and the
+corner named, so that no figure stands in for one that was not measured.
 """
 
 import argparse

@@ -1,13 +1,8 @@
-"""Second methods, measured rows and open items of the energy bench, read from a finished library stage.
-
-`verify` runs after `signoff run signoff/portage.toml`. It fails when a row of a cell that the bench measures has
-no value at a corner, when the operating point and the transient disagree on the off-state leakage, when a delay is
-far from its Liberty table at the typical corner, when the energy of portage_inv_4 is far from its hand
-calculation, or when signoff/pending does not list exactly the stretch rows that miss their limit.
-"""
+"""Second methods and open items of the energy bench, read from the spec folder of a finished library stage."""
 
 import argparse
 import csv
+import functools
 import math
 import os
 import re
@@ -31,7 +26,8 @@ LEAKAGE_TOLERANCE = 0.01     # a static circuit: the transient's average is its 
 # A real edge against Liberty's ramp of the same 20-80 % time. The kit's tables come from its own netlists and
 # characterisation, not from the extraction that the bench simulates, so they get a wider band.
 DELAY_TOLERANCE = {"own": 0.15, "kit": 0.25}
-HAND_BAND = (0.8, 1.25)      # short-circuit charge and bias-dependent capacitance on one side, zero-bias junctions on the other
+# short-circuit charge lifts the bench, zero-bias junctions and full gate capacitance lift the hand calculation
+HAND_BAND = (0.8, 1.25)
 
 # the switching pin and output of each pair, and whether the output falls on the rising pin
 ARCS = {"inv_4": ("A", "Y", True), "mux2_4": ("A0", "X", False), "ebufn_8": ("A", "Z", False)}
@@ -177,6 +173,22 @@ def _cell_text(text, cell, source):
     raise ReportError(f"{source}: cell {cell} has no closing brace")
 
 
+@functools.lru_cache(maxsize=8)
+def _stamped_text(path, stamp):
+    return Path(path).read_text()
+
+
+def liberty_text(path):
+    """A Liberty file's text in ns and pF; the kit's files are read once for every cell and pin."""
+    status = os.stat(path)
+    text = _stamped_text(str(path), (status.st_mtime_ns, status.st_size))
+    units = (re.search(r'(?m)^\s*time_unit\s*:\s*"1ns"\s*;', text),
+             re.search(r'(?m)^\s*capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)', text, re.IGNORECASE))
+    if not all(units):
+        raise ReportError(f"{path}: time_unit is not 1ns or capacitive_load_unit is not 1 pF")
+    return text
+
+
 def _interpolate(indices, table, slew, load):
     """Bilinear in (input slew, load), extrapolating from the nearest two points."""
 
@@ -195,7 +207,7 @@ def _interpolate(indices, table, slew, load):
 def liberty_delays(path, cell, pin, output, slews, load):
     """(rising output, falling output) delays in s from the cell's one arc pin -> output."""
     try:
-        text = _cell_text(Path(path).read_text(), cell, path)
+        text = _cell_text(liberty_text(path), cell, path)
         arcs = [arc for arc in timing_tables(text, str(path))[cell]
                 if arc["related"] == pin and arc["pin"] == output and arc["type"] == "combinational"]
     except (OSError, LibertyError) as error:
@@ -203,7 +215,6 @@ def liberty_delays(path, cell, pin, output, slews, load):
     if len(arcs) != 1:
         raise ReportError(f"{path}: {cell} has {len(arcs)} combinational arcs {pin} -> {output}, not one")
     arc = arcs[0]
-    # Liberty in ns and pF
     rise = _interpolate(arc["indices"]["cell_rise"], arc["cell_rise"], slews["rise"] * 1e9, load * 1e12) * 1e-9
     fall = _interpolate(arc["indices"]["cell_fall"], arc["cell_fall"], slews["fall"] * 1e9, load * 1e12) * 1e-9
     return rise, fall
@@ -211,7 +222,7 @@ def liberty_delays(path, cell, pin, output, slews, load):
 
 def pin_capacitance(path, cell, pin):
     try:
-        library = parse(_cell_text(Path(path).read_text(), cell, path))
+        library = parse(_cell_text(liberty_text(path), cell, path))
     except (OSError, LibertyError) as error:
         raise ReportError(f"{cell}: {error}") from None
     for group in library["groups"]:

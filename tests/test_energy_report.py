@@ -379,3 +379,14 @@ def test_liberty_output_without_capacitance_fails(spec, tmp_path):
     liberty.write_text(text)
     with pytest.raises(ReportError, match="portage_ebufn_8 has no pin Z with a capacitance"):
         run(spec, liberty=liberty)
+
+
+@pytest.mark.parametrize("old, new", [('time_unit : "1ns"', 'time_unit : "1ps"'),
+                                      ('capacitive_load_unit (1.0, "pf")', 'capacitive_load_unit (1.0, "ff")')])
+def test_liberty_in_other_units_fails(spec, tmp_path, old, new):
+    liberty = tmp_path / "own.lib"
+    text = OWN_LIBERTY.read_text()
+    assert old in text
+    liberty.write_text(text.replace(old, new))
+    with pytest.raises(ReportError, match="own.lib: time_unit is not 1ns or capacitive_load_unit is not 1 pF"):
+        run(spec, liberty=liberty)
