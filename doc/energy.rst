@@ -204,10 +204,10 @@ Second methods
      - second method
      - limit and result at tt
    * - off-state leakage
-     - the operating point at t = 0 against the transient average, at both corners
+     - the operating point at t = 0 against the transient average of each bus level, and the printed figure against the operating points' worse level, at both corners
      - within 1 %; equal to four digits
    * - delays
-     - each edge of each cell, ours and the kit's, against its Liberty table at the bench's 20-80 % pin slew and load (for ebufn_8, the wire and three off-state Z capacitances from the same Liberty)
+     - each edge of each cell, ours and the kit's, against its Liberty table at the bench's 20-80 % pin slew and load (for ebufn_8, the wire and three off-state Z capacitances from the same Liberty), and each printed delay against the mean of the two tables
      - within 15 % for the project's cells, whose tables come from the same extraction, and 25 % for the kit's. The project's cells are 1 to 9 % off. The kit's ebufn_8 is 18 % (rise) and 22 % (fall) faster than the kit's own table.
    * - own energy of portage_inv_4
      - a hand calculation from the extracted netlist: gate capacitance from the oxide thickness, overlap, zero-bias junction capacitance from the drawn areas and perimeters, and the wiring capacitors, with the capacitance between A and Y counted twice on each side

@@ -159,6 +159,15 @@ def check_leakage(raw, corner):
                                   f"{average:.4g} A against operating point {point:.4g} A")
 
 
+def check_leakage_figure(figures, raw, corner):
+    """The printed off-state leakage, the worse bus level in pA, against the operating points' worse magnitude."""
+    for side, name in (("own", "ebufn_8_off_leakage_pa"), ("kit", "ebufn_8_kit_off_leakage_pa")):
+        point = max(abs(raw[f"ileak{level}_buf_{side}_op"]) for level in (0, 1)) * 1e12
+        printed = figures[name]
+        if not (math.isfinite(printed) and point > 0) or round(abs(printed / point - 1), 12) > LEAKAGE_TOLERANCE:
+            raise ReportError(f"{name} at {corner}: printed {printed:.4g} pA, operating point {point:.4g} pA")
+
+
 def _cell_text(text, cell, source):
     """One cell's group with the library's header, since the kit's whole file holds far more than is read."""
     match = re.search(rf'(?m)^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
@@ -233,8 +242,9 @@ def pin_capacitance(path, cell, pin):
     raise ReportError(f"{path}: {cell} has no pin {pin} with a capacitance")
 
 
-def check_delays(raw, corner, own_liberty, kit_liberty):
-    """Each edge of each cell against its Liberty table at the bench's input slew and load."""
+def check_delays(raw, corner, own_liberty, kit_liberty, figures=None):
+    """Each edge of each cell against its Liberty table at the bench's input slew and load, and each printed
+    delay, the mean of the two edges in ps, against the mean of the two tables."""
     found = []
     for pair in PAIRS:
         pin, output, inverting = ARCS[pair.cell]
@@ -246,6 +256,11 @@ def check_delays(raw, corner, own_liberty, kit_liberty):
             # an inverting arc's rising output follows the falling pin
             pin_slews = {"rise": slews["fall"], "fall": slews["rise"]} if inverting else slews
             rise, fall = liberty_delays(liberty, name, pin, output, pin_slews, load)
+            if figures is not None:
+                printed = figures[f"{pair.cell}_{'kit_' * (side == 'kit')}delay_ps"]
+                mean = (rise + fall) / 2 * 1e12
+                if not math.isfinite(printed) or abs(printed / mean - 1) > DELAY_TOLERANCE[side]:
+                    raise ReportError(f"{name} printed delay at {corner}: {printed:.1f} ps, Liberty's mean {mean:.1f} ps")
             for edge, table in (("rise", rise), ("fall", fall)):
                 bench = raw[f"t{edge}_{pair.key}_{side}"]
                 if not (math.isfinite(bench) and bench > 0 and table > 0):
@@ -355,8 +370,11 @@ def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own
     values = read_values(Path(run) / "values.csv")
     check_measured(values, rows, corners)
     for corner in corners:
-        check_leakage(read_figures(Path(run) / "energy" / corner / "run.log"), corner)
-        log(f"leakage at {corner}: transient average and operating point agree within {LEAKAGE_TOLERANCE:.0%}")
+        raw = read_figures(Path(run) / "energy" / corner / "run.log")
+        check_leakage(raw, corner)
+        check_leakage_figure(read_figures(Path(run) / "energy" / corner / "post.log"), raw, corner)
+        log(f"leakage at {corner}: transient average, operating point and printed figure agree within "
+            f"{LEAKAGE_TOLERANCE:.0%}")
 
     # second methods at the typical corner, the first of the limits file
     typical = corners[0]
@@ -365,7 +383,7 @@ def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own
     figures = read_figures(folder / "post.log")
     kit = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBERTY.format(corner=typical)
     own = Path(own_liberty or str(OWN_LIBERTY).format(corner=typical))
-    for name, edge, bench, table in check_delays(raw, typical, own, kit):
+    for name, edge, bench, table in check_delays(raw, typical, own, kit, figures):
         log(f"{name} {edge} delay at {typical}: bench {bench * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
     try:
         netlist = (folder / "cells.spice").read_text()

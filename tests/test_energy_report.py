@@ -169,6 +169,48 @@ def test_leakage_without_operating_point_fails(spec):
         run(spec)
 
 
+def set_printed(folder, corner, name, value):
+    path = folder / "energy" / corner / "post.log"
+    text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.6g}", path.read_text())
+    assert count == 1
+    path.write_text(text)
+
+
+def worse_operating_point_pa(folder, corner, side):
+    raw = measures(folder, corner)
+    return max(abs(raw[f"ileak{level}_buf_{side}_op"]) for level in (0, 1)) * 1e12
+
+
+@pytest.mark.parametrize("corner, side, name", [(TT, "own", "ebufn_8_off_leakage_pa"),
+                                                (SS, "kit", "ebufn_8_kit_off_leakage_pa")])
+@pytest.mark.parametrize("factor, passes", [(1.0099, True), (0.9901, True), (1.011, False), (0.989, False),
+                                            (1000, False), (2, False)])
+def test_printed_leakage_against_operating_point(spec, corner, side, name, factor, passes):
+    set_printed(spec, corner, name, worse_operating_point_pa(spec, corner, side) * factor)
+    if passes:
+        run(spec)
+    else:
+        with pytest.raises(ReportError, match=f"{name} at {corner}: printed"):
+            run(spec)
+
+
+@pytest.mark.parametrize("side", ["own", "kit"])
+def test_printed_leakage_of_the_better_level_fails(spec, side):
+    raw = measures(spec, SS)
+    better = min(abs(raw[f"ileak{level}_buf_{side}_op"]) for level in (0, 1)) * 1e12
+    name = f"ebufn_8_{'kit_' * (side == 'kit')}off_leakage_pa"
+    set_printed(spec, SS, name, better)
+    with pytest.raises(ReportError, match=f"{name} at {SS}: printed"):
+        run(spec)
+
+
+def test_printed_leakage_missing_fails(spec):
+    path = spec / "energy" / SS / "post.log"
+    path.write_text(re.sub(r"(?m)^ebufn_8_off_leakage_pa = .*\n", "", path.read_text()))
+    with pytest.raises(ReportError, match=f"ebufn_8_off_leakage_pa is missing from {SS}/post.log"):
+        run(spec)
+
+
 # delays against Liberty
 
 def liberty_edge(folder, liberty, cell, key, side, edge):
@@ -390,3 +432,14 @@ def test_liberty_in_other_units_fails(spec, tmp_path, old, new):
     liberty.write_text(text.replace(old, new))
     with pytest.raises(ReportError, match="own.lib: time_unit is not 1ns or capacitive_load_unit is not 1 pF"):
         run(spec, liberty=liberty)
+
+
+@pytest.mark.parametrize("name, cell", [("ebufn_8_delay_ps", "portage_ebufn_8"),
+                                        ("mux2_4_kit_delay_ps", "sky130_fd_sc_hd__mux2_4"),
+                                        ("inv_4_delay_ps", "portage_inv_4")])
+@pytest.mark.parametrize("factor", [2, 0.5, 1000])
+def test_printed_delay_far_from_liberty_fails(spec, name, cell, factor):
+    printed = measures(spec, TT, "post.log")[name]
+    set_printed(spec, TT, name, printed * factor)
+    with pytest.raises(ReportError, match=f"{cell} printed delay at {TT}"):
+        run(spec)
