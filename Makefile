@@ -25,6 +25,10 @@ BLOCK_GDS = $(BLOCK_DIR)/$(BLOCK).gds
 BLOCK_ODB = $(BLOCK_DIR)/$(BLOCK).odb
 TECH_LEF = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 CELL_LEFS = build/lef/portage_tall.lef $(foreach cell,$(CENTRAL),build/lef/$(cell).lef)
+# everything that a run of the block writes, removed before the next run starts so that no report outlives its ODB
+BLOCK_OUTPUTS = $(BLOCK_GDS) $(BLOCK_ODB) $(addprefix $(BLOCK_DIR)/,$(BLOCK).def $(BLOCK).v $(BLOCK).routed.v \
+	$(BLOCK).spef template.tcl flow.log report.log report.txt timing_tt.rpt timing_ss.rpt electrical.rpt route_drc.rpt)
+BLOCK_WORK = $(addprefix $(BLOCK_DIR)/,functest functest_routed merge)
 THREADS ?= $(shell nproc)
 
 .PHONY: all layout extract lib verilog site block roundtrip check test signoff views clean
@@ -56,10 +60,11 @@ verilog: | $(INSTALLED)
 	$(need_cells)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
-# netlist and its function test, then place and route, the function test again on the routed netlist, figures
-# and the merged GDS; a failed step leaves no GDS
+# netlist and its function test, then place and route, the function test again on the routed netlist, figures,
+# the electrical limits and the merged GDS; a failed step leaves no ODB or GDS
 block: | $(INSTALLED)
-	rm -f $(BLOCK_GDS) $(BLOCK_ODB) $(BLOCK_DIR)/$(BLOCK).def
+	rm -f $(BLOCK_OUTPUTS)
+	rm -rf $(BLOCK_WORK)
 	$(PYTHON) -m portage.block --lanes block/$(BLOCK).lanes.toml --out $(BLOCK_DIR)/$(BLOCK).v
 	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).v --top $(BLOCK) --work $(BLOCK_DIR)/functest \
 	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)
@@ -72,11 +77,12 @@ block: | $(INSTALLED)
 	  || { grep '^flow:' $(BLOCK_DIR)/flow.log | tail -1; rm -f $(BLOCK_ODB); exit 1; }
 	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).routed.v --top $(BLOCK) --work $(BLOCK_DIR)/functest_routed \
 	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v) || { rm -f $(BLOCK_ODB); exit 1; }
-	BLOCK=$(BLOCK) SDC=block/$(BLOCK).sdc LIBERTY_TT=build/lib/portage_central_tt_025C_1v80.lib \
-	  LIBERTY_SS=build/lib/portage_central_ss_100C_1v60.lib RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules \
-	  FLOW_LOG=$(BLOCK_DIR)/flow.log OUT=$(BLOCK_DIR) \
+	odb=$$(sha256sum $(BLOCK_ODB)) && BLOCK=$(BLOCK) ODB_SHA256=$${odb%% *} SDC=block/$(BLOCK).sdc \
+	  LIBERTY_TT=build/lib/portage_central_tt_025C_1v80.lib LIBERTY_SS=build/lib/portage_central_ss_100C_1v60.lib \
+	  RCX_RULES=$(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules FLOW_LOG=$(BLOCK_DIR)/flow.log OUT=$(BLOCK_DIR) \
 	  openroad -no_init -no_splash -exit block/report.tcl > $(BLOCK_DIR)/report.log 2>&1 \
 	  || { tail -3 $(BLOCK_DIR)/report.log; rm -f $(BLOCK_ODB); exit 1; }
+	$(PYTHON) block/electrical_check.py --report $(BLOCK_DIR)/electrical.rpt --odb $(BLOCK_ODB) || { rm -f $(BLOCK_ODB); exit 1; }
 	$(PYTHON) block/merge_gds.py --def $(BLOCK_DIR)/$(BLOCK).def --lef $(TECH_LEF) $(CELL_LEFS) \
 	  --gds $(foreach cell,$(CENTRAL),build/gds/$(cell).gds) --top $(BLOCK) --out $(BLOCK_GDS) --work $(BLOCK_DIR)/merge \
 	  || { rm -f $(BLOCK_ODB); exit 1; }

@@ -192,4 +192,8 @@ vz1_kit leak1_kit 0 {vdd}
 .meas tran ileak0_buf_kit_op find i(vz0_kit) at=0
 .meas tran ileak1_buf_kit_op find i(vz1_kit) at=0
 
+* the last measure, the run's last time point: the post refuses a log that stops before it, and a run that
+* ends before a window
+.meas tran run_end max time
+
 .end

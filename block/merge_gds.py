@@ -36,16 +36,171 @@ class MergeError(RuntimeError):
     pass
 
 
-def merge(def_path, lefs, gds_files, top, out, work):
+def def_tokens(path):
+    tokens = []
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        tokens += [(token, number) for token in line.split("#", 1)[0].split()]
+    return tokens
+
+
+def def_sections(path):
+    """{section: [statements]} for the DEF's counted sections, each statement a list of (token, line)."""
+    tokens = def_tokens(path)
+    sections = {}
+    index = 0
+    while index < len(tokens):
+        word, number = tokens[index]
+        if word not in ("VIAS", "COMPONENTS", "PINS", "SPECIALNETS", "NETS") or index + 2 >= len(tokens) \
+                or tokens[index + 2][0] != ";":
+            index += 1
+            continue
+        if word in sections:
+            raise MergeError(f"{path}:{number}: a second {word} section")
+        try:
+            count = int(tokens[index + 1][0])
+        except ValueError:
+            raise MergeError(f"{path}:{number}: {word} has no count") from None
+        statements = []
+        index += 3
+        while index < len(tokens) and tokens[index][0] != "END":
+            end = next((at for at in range(index, len(tokens)) if tokens[at][0] == ";"), None)
+            if tokens[index][0] != "-" or end is None:
+                raise MergeError(f"{path}:{tokens[index][1]}: unparsed {word} statement at {tokens[index][0]}")
+            statements.append(tokens[index:end])
+            index = end + 1
+        if index + 1 >= len(tokens) or tokens[index + 1][0] != word:
+            raise MergeError(f"{path}:{number}: {word} section without its END {word}")
+        if len(statements) != count:
+            raise MergeError(f"{path}:{number}: {word} {count} lists {len(statements)}")
+        sections[word] = statements
+        index += 2
+    return sections
+
+
+def def_masters(path, sections):
+    if "COMPONENTS" not in sections:
+        raise MergeError(f"{path}: no COMPONENTS section")
+    masters = {}
+    for statement in sections["COMPONENTS"]:
+        if len(statement) < 3:
+            raise MergeError(f"{path}:{statement[0][1]}: component without a master")
+        masters.setdefault(statement[2][0], []).append(statement[1][0])
+    return masters
+
+
+def def_vias(sections):
+    """({via defined in the DEF}, {via used by a net or pin: first line})."""
+    defined = {statement[1][0] for statement in sections.get("VIAS", []) if len(statement) > 1}
+    used = {}
+    for word in ("PINS", "SPECIALNETS", "NETS"):
+        for statement in sections.get(word, []):
+            words = [token for token, _ in statement]
+            opening = 0
+            for at, token in enumerate(words):
+                if token == "(":
+                    opening = at
+                    continue
+                if token == "VIA" and words[at - 1] == "+":
+                    after = at + 1
+                elif token == ")" and words[opening - 1] not in ("PLACED", "FIXED", "COVER"):
+                    # a path's point may be followed by a via, a placed pin's point by its orientation
+                    after = at + 1
+                else:
+                    continue
+                if after < len(words) and words[after] == "MASK":
+                    after += 2
+                if after < len(words) and words[after] not in ("(", "NEW", "+", "RECT", "VIRTUAL"):
+                    used.setdefault(words[after], statement[after][1])
+    return defined, used
+
+
+def lef_names(path, pattern):
+    text = "\n".join(line.split("#", 1)[0] for line in Path(path).read_text(errors="replace").splitlines())
+    return re.findall(pattern, text, re.MULTILINE)
+
+
+def gds_cells(path):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MergeError(f"{path}: not readable as GDS ({error})") from None
+    return [cell.name for cell in layout.each_cell()]
+
+
+def check_paths(def_path, lefs, gds_files, out, work):
+    out, work = Path(out), Path(work)
+    if out.is_dir():
+        raise MergeError(f"{out}: is a folder, not a GDS file")
+    if not out.parent.is_dir():
+        raise MergeError(f"{out}: no folder {out.parent}")
+    if work.exists() and not work.is_dir():
+        raise MergeError(f"{work}: is a file, not a work folder")
+    seen = set()
+    for path in [def_path, *lefs, *gds_files]:
+        path = Path(path)
+        if out.exists() and path.exists() and os.path.samefile(out, path):
+            raise MergeError(f"{out}: is the input {path}")
+        if path.resolve() in seen:
+            raise MergeError(f"{path}: given twice")
+        seen.add(path.resolve())
+
+
+def check_inputs(def_path, lefs, gds_files):
+    """The DEF's masters each with exactly one LEF macro and one GDS, and its vias all defined."""
     for path in [def_path, *lefs, *gds_files]:
         if not Path(path).is_file():
             raise MergeError(f"{path}: no such file")
+
+    layers = set()
+    for path in lefs:
+        layers |= set(lef_names(path, r"^\s*LAYER\s+(\S+)\s*$"))
+    missing = [name for name in [*METALS, *CUTS] if name not in layers]
+    if missing:
+        raise MergeError(f"no technology LEF among the LEFs: no layer {', '.join(missing)}")
+
+    sections = def_sections(def_path)
+    masters = def_masters(def_path, sections)
+    macros = {}
+    for path in lefs:
+        for name in lef_names(path, r"^\s*MACRO\s+(\S+)"):
+            macros.setdefault(name, []).append(str(path))
+    sources = {}
+    for path in gds_files:
+        for name in gds_cells(path):
+            sources.setdefault(name, []).append(str(path))
+    for name, paths in sorted(sources.items()):
+        if len(paths) > 1:
+            raise MergeError(f"cell {name} is in {' and '.join(paths)}")
+    for name, instances in sorted(masters.items()):
+        if name not in macros:
+            raise MergeError(f"{def_path}: no LEF macro for {name}, the master of {instances[0]}")
+        if len(macros[name]) > 1:
+            raise MergeError(f"{def_path}: {name} has a LEF macro in {' and '.join(macros[name])}")
+        if name not in sources:
+            raise MergeError(f"{def_path}: no GDS for {name}, the master of {instances[0]}")
+
+    defined, used = def_vias(sections)
+    for path in lefs:
+        defined |= set(lef_names(path, r"^\s*VIA\s+(\S+)(?:\s+DEFAULT)?\s*$"))
+    undefined = sorted(name for name in used if name not in defined)
+    if undefined:
+        raise MergeError(f"{def_path}: vias defined in no LEF and not in the DEF: "
+                         + ", ".join(f"{name} (line {used[name]})" for name in undefined))
+    return sorted(masters)
+
+
+def merge(def_path, lefs, gds_files, top, out, work):
+    # an output that names an input is refused before any stale output is removed
+    check_paths(def_path, lefs, gds_files, out, work)
+    out = Path(out)
+    out.unlink(missing_ok=True)
+    used = check_inputs(def_path, lefs, gds_files)
 
     # every cell of the block comes from its own GDS; no LEF geometry stands in for one
     cells = db.Layout()
     for path in gds_files:
         cells.read(str(path))
-    names = {cell.name for cell in cells.each_cell()}
 
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -64,24 +219,15 @@ def merge(def_path, lefs, gds_files, top, out, work):
     tops = [cell for cell in layout.top_cells()]
     if len(tops) != 1 or tops[0].name != top:
         raise MergeError(f"{def_path}: top cells {[cell.name for cell in tops]}, not {top} alone")
-    macros = set()
-    for path in lefs:
-        macros |= set(re.findall(r"^MACRO\s+(\S+)", Path(path).read_text(), re.MULTILINE))
-    used = {layout.cell(index).name for index in tops[0].called_cells()} & macros
-    missing = sorted(name for name in used if name not in names)
-    if missing:
-        raise MergeError(f"{def_path}: cells with no GDS: {', '.join(missing)}")
     for name in used:
         cell = layout.cell(name)
-        if cell.is_empty() or cell.bbox().empty():
+        if cell is None or cell.is_empty() or cell.bbox().empty():
             raise MergeError(f"{def_path}: cell {name} came out empty")
 
-    out = Path(out)
-    out.unlink(missing_ok=True)
     partial = out.with_name(f".partial.{out.name}")
     layout.write(str(partial))
     os.replace(partial, out)
-    return sorted(used)
+    return used
 
 
 def main(argv=None):
@@ -93,9 +239,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--work", required=True)
     args = parser.parse_args(argv)
-    Path(args.out).unlink(missing_ok=True)
     try:
         used = merge(args.def_path, args.lef, args.gds, args.top, args.out, args.work)
+    except OSError as error:
+        print(f"merge_gds: {error.filename or args.out}: {error.strerror or error}", file=sys.stderr)
+        return 1
     except (MergeError, RuntimeError) as error:
         print(f"merge_gds: {error}", file=sys.stderr)
         return 1

@@ -94,6 +94,11 @@ def save(view, out, width, height, target):
 
 
 def draw(gds, out, width=WIDTH):
+    out = Path(out)
+    if out.is_dir():
+        raise PictureError(f"{out}: is a folder, not a PNG file")
+    if out.exists() and Path(gds).exists() and os.path.samefile(out, gds):
+        raise PictureError(f"{out}: is the GDS drawn")
     layout = read(gds)
     die = layout.top_cell().dbbox()
     if die.empty() or die.width() <= 0 or die.height() <= 0:
@@ -104,7 +109,6 @@ def draw(gds, out, width=WIDTH):
     target = die.enlarged(margin, margin)
     height = round(width * target.height() / target.width())
 
-    out = Path(out)
     partial = out.with_name(f".partial.{out.name}")
     partial.unlink(missing_ok=True)
     try:
@@ -125,7 +129,6 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        Path(args.out).unlink(missing_ok=True)
         width, height = draw(args.gds, args.out)
     except (PictureError, OSError) as error:
         print(f"picture: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 # openroad -no_init -no_splash -exit block/report.tcl, after block/flow.tcl; the Makefile sets the environment
-foreach name {BLOCK SDC LIBERTY_TT LIBERTY_SS RCX_RULES FLOW_LOG OUT} {
+foreach name {BLOCK ODB_SHA256 SDC LIBERTY_TT LIBERTY_SS RCX_RULES FLOW_LOG OUT} {
   if {![info exists ::env($name)]} {
     puts stderr "report: $name is not set"
     exit 1
@@ -11,6 +11,23 @@ set out $::env(OUT)
 proc fail {message} {
   puts stderr "report: $message"
   exit 1
+}
+
+if {![regexp {^[0-9a-f]{64}$} $::env(ODB_SHA256)]} {
+  fail "ODB_SHA256 is not a sha256 digest: $::env(ODB_SHA256)"
+}
+set stamp "odb_sha256 $::env(ODB_SHA256)"
+
+# the reports of one run carry the digest of the ODB that they were made from, so a report of an earlier run is
+# told from the current one
+proc stamp_report {path} {
+  set stream [open $path]
+  set text [read $stream]
+  close $stream
+  set stream [open $path w]
+  puts $stream $::stamp
+  puts -nonewline $stream $text
+  close $stream
 }
 
 read_db $out/$block_name.odb
@@ -25,6 +42,7 @@ set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set report [open $out/report.txt w]
 puts $report "# block figures of $block_name, written by block/report.tcl"
+puts $report $stamp
 
 # areas
 set die [$block getDieArea]
@@ -101,6 +119,11 @@ close $report
 
 foreach corner {tt ss} {
   report_checks -path_delay max -corner $corner -fields {slew cap input_pins} -digits 3 > $out/timing_$corner.rpt
+  stamp_report $out/timing_$corner.rpt
 }
-report_check_types -max_slew -max_capacitance -violators > $out/electrical.rpt
+
+# the least margin of each limit, then every pin past one; block/electrical_check.py reads both
+report_check_types -max_slew -max_capacitance -digits 3 > $out/electrical.rpt
+report_check_types -max_slew -max_capacitance -violators -digits 3 >> $out/electrical.rpt
+stamp_report $out/electrical.rpt
 puts "report: wrote $out/report.txt"

@@ -1,7 +1,6 @@
 """Readers of the block's timing report (OpenSTA report_checks) and of the figures in its SDC."""
 
-import ast
-import operator
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -157,26 +156,112 @@ def read_report(path):
 
 # sdc figures
 
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+# an expr token: the power operator, + - * / or a parenthesis, a decimal number that no word character follows,
+# or a run of anything else. The number is an atomic group, so that a long run of digits costs no backtracking.
+TOKEN = re.compile(r"\s*(\*\*|[-+*/()]|(?>(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.$])|[^\s()*/+-]+)")
+DECIMAL = re.compile(r"(\d+(?:\.\d*)?|\.\d+)([eE][-+]?\d+)?")
+WIDE = 2 ** 63
+NESTING = 32
+FIGURE = r"(\[expr\b.*?\]|\S+)"
 
 
 def arithmetic(text, where):
-    """The value of a Tcl expr body that holds numbers and + - * / ** alone."""
-    def value(node):
-        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
-            return node.value
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](value(node.left), value(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](value(node.operand))
-        raise TimingCheckError(f"{where}: {text!r} is not plain arithmetic")
+    """The value of a Tcl expr body of decimal numbers, + - * / and parentheses, worked as Tcl 8.6 works it: two
+    integers give an integer, so 7 / 2 is 3 and -7 / 2 is -4. Every other form is refused."""
+    def refuse(reason):
+        return TimingCheckError(f"{where}: {text!r} {reason}")
 
-    try:
-        tree = ast.parse(text.strip(), mode="eval")
-    except SyntaxError:
-        raise TimingCheckError(f"{where}: {text!r} is not plain arithmetic") from None
-    return float(value(tree.body))
+    def unread(reason):
+        return refuse(f"is not plain arithmetic: {reason}")
+
+    def number(token):
+        if re.match(r"0\d", token):
+            raise unread(f"{token} has a leading zero, which Tcl 8.6 reads as octal")
+        if re.search(r"[.eE]", token):
+            return checked(float(token))
+        if len(token) > 19:
+            raise refuse("leaves the 64-bit integer range")
+        return checked(int(token))
+
+    def checked(value):
+        # Tcl goes on in bignums past 64 bits, which this reader does not follow
+        if isinstance(value, int) and not -WIDE <= value < WIDE:
+            raise refuse("leaves the 64-bit integer range")
+        if isinstance(value, float) and not math.isfinite(value):
+            raise refuse("is not a finite number")
+        return value
+
+    tokens = TOKEN.findall(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def unexpected(token):
+        if token is None:
+            return unread("it ends where a number is due")
+        if token == "**":
+            return unread("** (power) is not read here")
+        if token in ("+", "-", "*", "/", "(", ")") or DECIMAL.fullmatch(token):
+            return unread(f"{token!r} is out of place")
+        if re.match(r"[\d.]", token):
+            return unread(f"{token} is not a decimal number")
+        return unread(f"{token!r} is not a number, + - * / or a parenthesis")
+
+    def operand(depth):
+        signs = []
+        while peek() in ("+", "-"):
+            signs.append(take())
+        token = peek()
+        if token == "(":
+            if depth == NESTING:
+                raise unread(f"more than {NESTING} parentheses deep")
+            take()
+            value = expression(depth + 1)
+            if peek() != ")":
+                raise unread("a parenthesis is not closed")
+            take()
+        elif token is not None and DECIMAL.fullmatch(token):
+            value = number(take())
+        else:
+            raise unexpected(token)
+        for sign in reversed(signs):
+            if sign == "-":
+                value = checked(-value)
+        return value
+
+    def term(depth):
+        value = operand(depth)
+        while peek() in ("*", "/"):
+            operation = take()
+            right = operand(depth)
+            if operation == "*":
+                value = checked(value * right)
+            elif right == 0:
+                raise refuse("divides by zero")
+            elif isinstance(value, int) and isinstance(right, int):
+                value = checked(value // right)
+            else:
+                value = checked(value / right)
+        return value
+
+    def expression(depth):
+        value = term(depth)
+        while peek() in ("+", "-"):
+            operation = take()
+            right = term(depth)
+            value = checked(value + right if operation == "+" else value - right)
+        return value
+
+    value = expression(0)
+    if peek() is not None:
+        raise unexpected(peek())
+    return float(value)
 
 
 def _value(text, where):
@@ -185,15 +270,15 @@ def _value(text, where):
     if expr:
         return arithmetic(expr.group(1), where)
     if NUMBER.fullmatch(text):
-        return float(text)
+        return arithmetic(text, where)
     raise TimingCheckError(f"{where}: {text!r} is neither a number nor an [expr {{...}}]")
 
 
 SDC_COMMANDS = {
-    "period": re.compile(r"create_clock\b.*-period\s+(\S+)"),
-    "input_delay": re.compile(r"set_input_delay\s+(\S+)"),
-    "output_delay": re.compile(r"set_output_delay\s+(\S+)"),
-    "load": re.compile(r"set_load\s+(\[expr \{.*?\}\]|\S+)\s+\[get_ports\s+(\{[^{}]*\}|[^\s\]]+)\]"),
+    "period": ("create_clock", re.compile(rf"create_clock\s.*-period\s+{FIGURE}")),
+    "input_delay": ("set_input_delay", re.compile(rf"set_input_delay\s+{FIGURE}")),
+    "output_delay": ("set_output_delay", re.compile(rf"set_output_delay\s+{FIGURE}")),
+    "load": ("set_load", re.compile(rf"set_load\s+{FIGURE}\s+\[get_ports\s+(\{{[^{{}}]*\}}|[^\s\]]+)\]")),
 }
 
 
@@ -201,15 +286,32 @@ def read_sdc(path):
     """{"period", "input_delay", "output_delay": value, "load": {port pattern: value}} of the SDC at path; each
     command must be there exactly once."""
     source = str(path)
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise TimingCheckError(f"{source}: the SDC is not UTF-8 (byte {error.start})") from None
+    except OSError as error:
+        raise TimingCheckError(f"{source}: cannot read the SDC: {error.strerror or error}") from None
     figures, seen = {"load": {}}, {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if line.lstrip().startswith("#"):
-            continue
+    for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
-        for name, pattern in SDC_COMMANDS.items():
-            match = pattern.match(line.strip())
-            if not match:
+        command = line.strip()
+
+        # lines that Tcl reads otherwise than line by line
+        if command.endswith("\\"):
+            raise TimingCheckError(f"{where}: the line ends in a backslash, so Tcl reads the next line into it")
+        if not command or command.startswith("#"):
+            continue
+        if ";" in command:
+            raise TimingCheckError(f"{where}: two commands on one line: {command!r}")
+
+        first = command.split()[0]
+        for name, (word, pattern) in SDC_COMMANDS.items():
+            if first != word:
                 continue
+            match = pattern.match(command)
+            if not match:
+                raise TimingCheckError(f"{where}: {word} is not in the form read here: {command!r}")
             if name in seen:
                 raise TimingCheckError(f"{where}: a second {name.replace('_', ' ')}, after line {seen[name]}")
             seen[name] = number

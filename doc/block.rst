@@ -43,7 +43,7 @@ Netlist
 
 The writer checks every cell of the table against the role it is given, by its function and pins, before it writes anything. A lane that names a cell outside the library, leaves a bit without a driver, gives a bit to two lanes, or needs a source bit that the port does not have is refused with the lane and bit named, and no netlist is written. ``tests/test_block_netlist.py`` holds these cases.
 
-``python -m portage.functest`` simulates the netlist with the cells' Verilog models in Icarus Verilog. It applies a fixed list of 104 vectors: a walking one on each source at each select, six vectors of random data from a fixed seed at each select, park alone, both drivers off (every bit must read z), and both on, where every bit whose selected value is 0 must read x. The expected bus is worked out from the function above, never from the netlist. ``make block`` runs it before placement and again on the netlist that OpenROAD writes after routing, and ``tests/test_functest.py`` shows that a netlist with two bus bits, two data bits or the two selects crossed fails it.
+``python -m portage.functest`` simulates the netlist with the cells' Verilog models in Icarus Verilog. It applies a fixed list of 104 vectors: a walking one on each source at each select, six vectors of random data from a fixed seed at each select, park alone, both drivers off (every bit must read z), and both on, where every bit whose selected value is 0 must read x. The expected bus is worked out from the function above, never from the netlist. The models are compiled with their specify delays, so a loop in the netlist moves simulated time. Each vector lasts 20 ns and is sampled at its end, and every bus bit must hold still over the last 10 ns, so an oscillating loop fails the vector. The run must reach ``$finish`` exactly at the end of the last vector. It holds its work folder while it runs, and a second run on the same folder is refused. ``make block`` runs it before placement and again on the netlist that OpenROAD writes after routing, and ``tests/test_functest.py`` shows that a netlist with two bus bits, two data bits or the two selects crossed fails it, as does a loop that reaches the bus, while a loop that does not reach it passes.
 
 Constraints
 -----------
@@ -78,7 +78,9 @@ Place and route
 
 No repair_design, buffering or resizing runs, so the bus nets keep their two drivers. A step that raises an error, leaves li1 off the pin grid, leaves an instance unplaced, leaves a row with an empty site, leaves a cell too far from a tap or leaves a routing violation stops the flow with the step named, and ``make block`` then leaves no ODB and no GDS. ``block/steps.tcl`` holds these checks, and ``tests/test_block_flow.py`` runs each one on a failing and a passing design. The tap distance is checked there against a hand calculation in a row of one tap and two inverters: 14.95 um passes and 15.41 um, one site farther, fails. The routing-violation check is tested with the router's count stood in for, because no small design is known that leaves a violation. The central stage's fault fill_removed takes the fill step and its checks out of a copy of the project, and the routed check must then fail, which it does on Magic's and KLayout's n-well spacing.
 
-``block/merge_gds.py`` reads the DEF with KLayout's LEF/DEF reader, takes every cell from its own GDS in ``build/gds`` and no cell from LEF geometry, and writes ``build/block/portage_bussel16_central.gds``.
+``block/merge_gds.py`` reads the DEF with KLayout's LEF/DEF reader, takes every cell from its own GDS in ``build/gds`` and no cell from LEF geometry, and writes ``build/block/portage_bussel16_central.gds``. Before it reads the DEF, it requires the technology LEF's routing and cut layers, exactly one LEF macro and one GDS for every master that the DEF places, and a definition of every via that the DEF uses. An output path that is one of its inputs is refused.
+
+Each run of ``make block`` first removes everything that the last run wrote. The Makefile gives ``block/report.tcl`` the sha256 digest of the routed ODB, which is written as the first line of ``report.txt``, the timing reports and ``electrical.rpt``. ``tests/test_block_timing.py`` reads a timing report only when its digest is that of the ODB in ``build/block``.
 
 Results
 -------

@@ -94,6 +94,31 @@ Second review
      - The contention bench also runs one enabled driver and a clean handover; if either is flagged, all three flagged figures are reported as 0.
      - Not built yet: the contention bench; the rule stands in ``signoff/pending``.
 
+Third review
+------------
+
+The plan for the work after the central block was reviewed in the same way. Two of its findings are met by the repairs of the block flow and the energy bench. The others concern work that is not built yet and are added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A count in the testbench cannot stop a zero-delay loop. With the cell models compiled without their specify delays, a mux fed back through an inverter spins at one simulated instant, and a counter on the bus called ``$finish`` while vvp kept spinning.
+     - moderate
+     - The function test is compiled with the cells' specify delays, each vector ends on a bound of simulated time, and the wall clock is only an outer guard that can only fail (B30).
+     - ``tests/test_functest.py``: a loop that reaches the bus and one that does not.
+   * - T4
+     - The kit's largest loads, 0.537 pF for mux2_4 and 0.563 pF for inv_4, lie past the ends of the project's tables at 0.2 and 0.3 pF, and the energy report's interpolation extrapolated without a word.
+     - moderate
+     - The interpolation refuses a point outside its table, with the cell, table, arc, point and range named. Every point that ``energy_report verify`` reads today lies inside both the project's and the kit's tables. The comparison of drive at the kit's largest loads, simulated on the extracted netlist, is not built yet.
+     - ``tests/test_energy_report.py``: a load one step past the last index of each table, and the kit's largest loads on portage_mux2_4 and portage_inv_4.
+
 Central cells
 -------------
 
@@ -182,7 +207,7 @@ These cases came up while the characteriser was written and its Liberty files we
 Bad input
 ---------
 
-These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived. B11 to B22 came from a later probe of 33 inputs given to ``python -m portage.char``, ``python -m portage.offstate`` and the view writers, of which twelve gave a wrong, stale or mixed output, a traceback or an error that named nothing, and from a second draw of eight planted faults (seed 20261220), of which one hung the build.
+These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived. B11 to B22 came from a later probe of 33 inputs given to ``python -m portage.char``, ``python -m portage.offstate`` and the view writers, of which twelve gave a wrong, stale or mixed output, a traceback or an error that named nothing, and from a second draw of eight planted faults (seed 20261220), of which one hung the build. B23 to B32 came from a probe of 53 inputs given to the energy bench's post-processing and report, the central block's netlist writer, function test and flow, the GDS merge and the picture, of which eight gave a wrong figure or GDS with exit status 0, deleted an input or hung.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +328,56 @@ These cases came from running the build and the round trip on bad input, as a ne
      - moderate
      - Before drawing, both generators refuse a schematic whose paired devices differ in width, naming the two devices, their widths and their lines.
      - ``tests/test_mux2_generator.py`` (each pair wider and narrower, with ``tests/cases/mux2/``).
+   * - B23
+     - A run log of the energy bench whose last line was ``ileak1_buf_kit = -3.758261e-1``, cut from ``-3.758261e-11``, gave ``ebufn_8_kit_off_leakage_pa = 3.76e11`` and an off-leakage ratio of 1.7e-9 with exit status 0. A log cut before the four operating-point lines was read too.
+     - serious
+     - The deck ends with the measure ``run_end``, the run's last time point. ``python -m portage.energy post`` refuses a log without it, or with its line cut, and names the corner and the last line that it read.
+     - ``tests/test_energy.py`` (the tt log cut in a number, before the operating points, before the half-cycle charges and in the end line), ``tests/test_energy_bench.py`` (the end line is the deck's last measure).
+   * - B24
+     - With the deck's ``.tran`` ending at 25.2 ns, ngspice clipped the windows that ran past the end without an error, and the enable ratio of ebufn_8 moved from 0.595 to 0.626 with exit status 0. A ``qsel1_mux_own`` line printed with another window was read as well.
+     - serious
+     - The post reads the deck that signoff writes beside the log and holds the window of every integral and average, as ngspice prints it, to the deck's. The run must end no earlier than the last window. A mismatch names the measure, the window printed and the window asked.
+     - ``tests/test_energy.py`` (``tests/cases/energy/tt_clipped.log`` from a real run cut to 25.2 ns, each end of a window one 5 ps step early and late, a run that ends one step before the last window, with that window first or last).
+   * - B25
+     - Two function tests on one ``--work`` folder shared the compiled image. While a first run with y[3] and y[4] crossed was held in vvp, a second run on the same folder was not refused, and the crossed netlist then passed 104 of 104 vectors with exit status 0.
+     - serious
+     - The function test holds its work folder for the whole run with the characteriser's flock helper, now ``portage/workfolder.py``. A second run on a folder in use is refused with the folder named, and a folder that is a file is reported.
+     - ``tests/test_functest.py`` (a stand-in vvp, ``tests/cases/functest/vvp_standin.sh``, holds the first run while the second is tried; a folder that is a file; two runs in a row).
+   * - B26
+     - ``block/merge_gds.py`` without the technology LEF exited 0 and dropped all 606 vias (met2 fell from 385 to 30 um²). Without the tap's LEF it placed the 247 taps of the flipped rows one row low, and without the tap's LEF and GDS it wrote the taps as an empty cell. The same cell GDS given twice doubled its shapes.
+     - serious
+     - The LEFs must define every routing and cut layer, every master of the DEF needs exactly one LEF macro and exactly one GDS, no cell may be in two GDS files or a path given twice, every via that the DEF uses must be defined in the DEF or a LEF, and every counted DEF section must hold its count. On the routed central block the merge gives the same GDS as before, layer by layer.
+     - ``tests/test_block_merge.py``, each input left out in turn on a small DEF in ``tests/cases/block/merge/``, and a merge that passes with its vias and a flipped-row cell checked in place.
+   * - B27
+     - ``merge_gds.py --out`` equal to ``--def`` or to a cell GDS, and ``block/picture.py --out`` equal to ``--gds``, deleted that input and then failed with "no such file". The picture script removed the committed PNG before drawing, so a failed run lost it.
+     - serious
+     - An output that is one of the inputs, or a link to one, is refused before anything is removed. The picture is written under a temporary name and renamed when done, so a failed run keeps the earlier PNG.
+     - ``tests/test_block_merge.py`` (out equal to the DEF, a cell GDS or a LEF, and a link to one), ``tests/test_block_picture.py`` (out equal to the GDS, drawing or saving failed).
+   * - B28
+     - A failed ``make block`` removed only the ODB, DEF and GDS. ``routed.v``, the SPEF, ``report.txt``, both timing reports, ``electrical.rpt`` and ``route_drc.rpt`` of the last run stayed, and ``tests/test_block_timing.py`` passed 30 tests on those stale reports.
+     - serious
+     - ``make block`` removes everything that a run writes before it starts. ``block/report.tcl`` writes the sha256 digest of the ODB, which the Makefile passes to it, as the first line of each report, and the tests that read a report refuse one whose digest is not that of the ODB in ``build/block``.
+     - ``tests/test_makefile.py`` (an earlier run's outputs after each step fails, the digest given to the report step), ``tests/test_block_timing.py`` (a report of another ODB, with no digest, or with no ODB), ``tests/test_block_electrical.py``.
+   * - B29
+     - ``block/timing_check.py`` read ``[expr {224273 / 1000000}]`` as 0.224273 where Tcl gives 0, gave a traceback on a division by zero, read ``1e308 * 10`` as infinite and hung on ``9**9**9``. A load after a ``;`` or inside a continued comment was read where Tcl reads another value.
+     - moderate
+     - The SDC's arithmetic is worked as Tcl 8.6 works it (integers divide rounding down), in time linear in the line. Every other form is refused with the line named: ``**``, hexadecimal, octal and underscored numbers, names and functions, division by zero, values that are not finite, integers past 64 bits, more than 32 nested parentheses, continued lines and ``;``.
+     - ``tests/test_block_sdc.py``, which reads every case it accepts and the committed SDC through tclsh as well and requires the same figures.
+   * - B30
+     - The function test compiled the cell models without their specify delays, so a mux fed back through an inverter spun at one simulated instant. A counter in the testbench could not stop it, and only the 120 s wall clock ended the run (finding T1).
+     - moderate
+     - The models are compiled with ``-gspecify``. Each vector lasts 20 ns, and every bus bit must hold still over its last 10 ns. ``$finish`` must come exactly at the end of the last vector. The wall clock stays as an outer guard that can only fail.
+     - ``tests/test_functest.py`` (a loop that reaches the bus, which fails in seconds, and one that does not, which passes; a driver that settles 9.4 ns and 10 ns into a vector; ``$finish`` a step early or late).
+   * - B31
+     - Tracebacks or a wrong output with exit status 0: ``python -m portage.block`` with bits "99999999999999999999:12" (OverflowError) or "3000000000:12" (24 GB, then MemoryError), ``block = true`` written as ``module True`` and ``block = "module"`` as a keyword, ``flowvars --out`` naming a folder or lying under a file, ``merge_gds.py --out`` naming a folder or ``--work`` a file, and ``python -m portage.energy_report`` with lower-case ports in cells.spice, a ``[[corner]]`` without a name, a Liberty mean of zero or a repeated index point. ``verify`` took the limits file's first corner as the typical one, so with ss listed first it held ss figures to the typical Liberty.
+     - moderate
+     - Bits are checked against y before any list is made. Block and lane names must be quoted strings, and a block name must be no IEEE 1800-2017 keyword and no cell of the library. Paths are checked before anything is removed, and each error names its path, corner, cell or table. SPICE names are compared without case, index points must increase, and the typical corner is the one corner with process tt.
+     - ``tests/test_block_netlist.py`` (each case under a memory limit, and every keyword refused by Icarus as a module name), ``tests/test_block_flow.py``, ``tests/test_block_merge.py``, ``tests/test_energy_report.py``.
+   * - B32
+     - ``block/report.tcl`` wrote the slew and capacitance violators to ``build/block/electrical.rpt``, but no step or test read it, so a block with a pin past its limit passed ``make block``.
+     - serious
+     - The report holds the least margin of each limit and then every violator. ``block/electrical_check.py`` reads it after the report step, and ``make block`` fails when any pin is past its limit, naming each pin, its value and the limit. A report without both limits, with a line it cannot read, or made from another ODB fails too.
+     - ``tests/test_block_electrical.py`` (a report of the routed central block, the same block with tightened limits, a slack of zero and one of -0.001, both limits missing in turn), ``tests/test_makefile.py`` (a failed check leaves no ODB or GDS).
 
 Central block
 -------------

@@ -60,7 +60,7 @@ Each figure is printed for the project's cell (``CELL_...``) and the kit's (``CE
 
 Leakage is not subtracted from the energies. At ss it adds at most about 0.1 fJ to a transition or a toggle, under 1 % of every energy figure.
 
-A log in which a measurement is missing, printed twice, failed or not a finite number, or an energy, delay or leakage that is not above zero, stops the post-processing with the cell, the figure and the corner named, and ``signoff`` then has no value for that row. ``tests/test_energy.py`` works every figure by hand from a small log and runs the reader on a log cut from a real run.
+A log in which a measurement is missing, printed twice, failed or not a finite number, or an energy, delay or leakage that is not above zero, stops the post-processing with the cell, the figure and the corner named, and ``signoff`` then has no value for that row. The deck's last measure, ``run_end``, is the run's last time point, so a log that stops before it was cut short and is refused with its last line named. The post also reads the deck that ``signoff`` writes beside the log and holds the window of every integral and average, as ngspice prints it, to the deck's, because ngspice clips a window that runs past the end of the run without an error. A run that ends before the last window is refused as well. ``tests/test_energy.py`` works every figure by hand from a small log and runs the reader on a log cut from a real run.
 
 Results
 -------
@@ -194,7 +194,7 @@ portage_ebufn_8 takes 0.35 of the kit cell's own energy on the bus. Its Z pin ha
 Second methods
 --------------
 
-``python -m portage.energy_report verify`` runs after the library stage and fails when a figure is far from its second method. ``tests/test_energy_report.py`` holds each limit to a case on each side of it.
+``python -m portage.energy_report verify`` runs after the library stage and fails when a figure is far from its second method. The second methods run at the typical corner, which is the one corner of the limits file with process tt. A Liberty table is read only inside its indices, and a slew or load outside them is refused rather than extrapolated. Every point read today lies inside both the project's and the kit's tables. ``tests/test_energy_report.py`` holds each limit to a case on each side of it.
 
 .. list-table::
    :header-rows: 1

@@ -55,6 +55,28 @@ CONSTANT = re.compile(r"^\s*(\d*\s*'\s*[sS]?[bBoOdDhH]\s*[0-9a-fA-FxXzZ_?]+|'\s*
 # what a pin may be connected to: a net, or one bit of a port
 NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[\d+\])?")
 
+# reserved keywords of IEEE Std 1800-2017 (SystemVerilog), Annex B, which include those of IEEE Std 1364; the
+# netlist is read by Icarus with -g2012, by Yosys and by OpenROAD
+KEYWORDS = frozenset("""
+accept_on alias always always_comb always_ff always_latch and assert assign assume automatic before begin bind bins
+binsof bit break buf bufif0 bufif1 byte case casex casez cell chandle checker class clocking cmos config const
+constraint context continue cover covergroup coverpoint cross deassign default defparam design disable dist do edge
+else end endcase endchecker endclass endclocking endconfig endfunction endgenerate endgroup endinterface endmodule
+endpackage endprimitive endprogram endproperty endspecify endsequence endtable endtask enum event eventually expect
+export extends extern final first_match for force foreach forever fork forkjoin function generate genvar global
+highz0 highz1 if iff ifnone ignore_bins illegal_bins implements implies import incdir include initial inout input
+inside instance int integer interconnect interface intersect join join_any join_none large let liblist library local
+localparam logic longint macromodule matches medium modport module nand negedge nettype new nexttime nmos nor
+noshowcancelled not notif0 notif1 null or output package packed parameter pmos posedge primitive priority program
+property protected pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent pure rand randc randcase
+randsequence rcmos real realtime ref reg reject_on release repeat restrict return rnmos rpmos rtran rtranif0 rtranif1
+s_always s_eventually s_nexttime s_until s_until_with scalared sequence shortint shortreal showcancelled signed small
+soft solve specify specparam static string strong strong0 strong1 struct super supply0 supply1 sync_accept_on
+sync_reject_on table tagged task this throughout time timeprecision timeunit tran tranif0 tranif1 tri tri0 tri1
+triand trior trireg type typedef union unique unique0 unsigned until until_with untyped use uwire var vectored virtual
+void wait wait_order wand weak weak0 weak1 while wildcard wire with within wor xnor xor
+""".split())
+
 
 @dataclass
 class Lane:
@@ -88,10 +110,15 @@ def _bits(text, where):
     match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", str(text))
     if not match:
         raise BlockError(f"{where}: bits {text!r} is not MSB:LSB")
+    # int() may refuse a number of more than 640 digits, the least limit that Python can be set to
+    digits = max(len(number) for number in match.groups())
+    if digits > 640:
+        raise BlockError(f"{where}: bits holds a number of {digits} digits")
     high, low = int(match.group(1)), int(match.group(2))
     if high < low:
         raise BlockError(f"{where}: bits {text!r} run upwards; write the MSB first")
-    return tuple(range(low, high + 1))
+    # a range, so that the bits are checked against the bus before any list of them is built
+    return range(low, high + 1)
 
 
 def _check_role(cell, role, library, where):
@@ -147,9 +174,15 @@ def lane_table(data, source="lane table"):
     library = data["library"]
     if not isinstance(library, str) or library not in LIBRARIES:
         raise BlockError(f"{source}: library {library!r} is not one of {', '.join(LIBRARIES)}")
-    block = str(data["block"])
+    block = data["block"]
+    if not isinstance(block, str):
+        raise BlockError(f"{source}: block is {block!r}, not a name in quotes")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", block):
         raise BlockError(f"{source}: block name {block!r} is not a Verilog identifier")
+    if block in KEYWORDS:
+        raise BlockError(f"{source}: block name {block!r} is a Verilog keyword")
+    if block in LIBRARIES[library]:
+        raise BlockError(f"{source}: block name {block!r} is a cell of the {library} library")
 
     park = data["park"]
     if not isinstance(park, dict):
@@ -169,7 +202,9 @@ def lane_table(data, source="lane table"):
     for index, entry in enumerate(data["lane"]):
         if "name" not in entry:
             raise BlockError(f"{source}: [[lane]] number {index + 1}: no name")
-        name = str(entry["name"])
+        name = entry["name"]
+        if not isinstance(name, str):
+            raise BlockError(f"{source}: [[lane]] number {index + 1}: name is {name!r}, not a name in quotes")
         where = f"{source}: {name}"
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
             raise BlockError(f"{where}: lane name is not a Verilog identifier")
@@ -216,7 +251,7 @@ def lane_table(data, source="lane table"):
                 if bit < size and source_name in pad:
                     raise BlockError(f"{where} bit {bit}: pad {source_name} would cover {source_name}[{bit}], "
                                      f"which the port has")
-        lanes.append(Lane(name, bits, entry["pair"], entry["final"], entry["driver"], pad))
+        lanes.append(Lane(name, tuple(bits), entry["pair"], entry["final"], entry["driver"], pad))
 
     for bit in range(width):
         if bit not in owner:

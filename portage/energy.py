@@ -1,7 +1,8 @@
 """Figures of the energy bench (benches/energy.sp) from its ngspice log, printed for signoff as 'name = number'.
 
 A measurement that is missing, failed or not finite stops the post-processing with the cell, the figure and the
-corner named, so that no figure stands in for one that was not measured.
+corner named, so that no figure stands in for one that was not measured. So does a log that stops before the deck's
+end line, or a window that ngspice printed other than the deck's own.
 """
 
 import argparse
@@ -18,6 +19,12 @@ BAD_LINE = re.compile(r"\berror\b|\bfailed\b|\bfail\b", re.IGNORECASE)
 # the measure that a bad line is about: 'name = failed', or ngspice's 'Error: measure  name ...' and its
 # echo ' .meas tran name ... failed!'
 NAMED = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.meas\w*\s+\w+\s+(\w+)|(\w+)\s*=)", re.IGNORECASE)
+PRINTED_WINDOW = re.compile(r"\bfrom=\s*(\S+)\s+to=\s*(\S+)")
+PRINTED_AT = re.compile(r"\bat=\s*(\S+)")
+DECK_MEASURE = re.compile(r"(?im)^\.meas\w*\s+tran\s+(\w+)\s+(\w+)\b(.*)$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+# the deck's last measure, the run's last time point
+END = "run_end"
 
 
 class EnergyError(RuntimeError):
@@ -49,12 +56,16 @@ class Log:
     values: dict       # {name: value} of the lines 'name = number'
     faults: dict       # {name or None: what is wrong}, fatal whether or not the name is read
     unreadable: dict   # {name: what is wrong}, fatal only where the name is read
+    lines: dict        # {name: its line}
+    last: tuple = (0, "")
 
 
 def scan_log(text):
-    log = Log({}, {}, {})
+    log = Log({}, {}, {}, {})
     lines = {}
     for number, line in enumerate(text.splitlines(), 1):
+        if line.strip():
+            log.last = (number, line.strip())
         if BAD_LINE.search(line) and not line.lstrip().startswith("*"):
             named = NAMED.match(line)
             name = next((group.lower() for group in named.groups() if group), None) if named else None
@@ -68,6 +79,7 @@ def scan_log(text):
             log.faults.setdefault(name, f"the measure {name} is printed twice (lines {lines[name]} and {number})")
             continue
         lines[name] = number
+        log.lines[name] = line.strip()
         try:
             value = float(word)
         except ValueError:
@@ -182,10 +194,79 @@ def pair_figures(figures, pair):
     return out
 
 
-def figures_of(text, corner):
+def seconds(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)s?", word.lower())
+    return float(match[1]) * SCALE[match[2]] if match else None
+
+
+def deck_windows(deck, corner):
+    """{measure: (from, to)} in s of the deck's measures over a window. An integral or average must have one."""
+    windows = {}
+    for name, kind, rest in DECK_MEASURE.findall(deck):
+        name = name.lower()
+        start = re.search(r"\bfrom\s*=\s*(\S+)", rest, re.IGNORECASE)
+        stop = re.search(r"\bto\s*=\s*(\S+)", rest, re.IGNORECASE)
+        if not (start and stop):
+            if kind.lower().startswith(("integ", "avg")):
+                raise EnergyError(f"{corner}: the deck's measure {name} has no window (from= and to=)")
+            continue
+        window = (seconds(start[1]), seconds(stop[1]))
+        if None in window:
+            raise EnergyError(f"{corner}: the deck's measure {name} has the window from={start[1]} to={stop[1]}, "
+                              f"which is not two times")
+        windows[name] = window
+    return windows
+
+
+def ns(value):
+    return f"{value * 1e9:.6g}"
+
+
+def check_end(log, corner):
+    """The deck's end line is in the log and whole. A log without it was cut short or comes from another deck."""
+    if END not in log.values or END in log.faults or END in log.unreadable:
+        number, line = log.last
+        raise EnergyError(f"{corner}: the log stops before its end line {END}; its last line, {number}, reads: {line}")
+    # a line cut in its time would still read as a number, so its at= must repeat it
+    at = PRINTED_AT.search(log.lines[END])
+    try:
+        whole = at is not None and float(at[1]) == log.values[END]
+    except ValueError:
+        whole = False
+    if not whole or not math.isfinite(log.values[END]):
+        raise EnergyError(f"{corner}: the end line is not whole: {log.lines[END]}")
+
+
+def check_windows(log, windows, corner):
+    """Each window as ngspice printed it is the deck's, and the run ends after the last one."""
+    for name, (start, stop) in windows.items():
+        if name not in log.values or name in log.faults or name in log.unreadable:
+            continue
+        asked = f"{ns(start)} to {ns(stop)} ns"
+        printed = PRINTED_WINDOW.search(log.lines[name])
+        if not printed:
+            raise EnergyError(f"{corner}: the measure {name} prints no window in the log; the deck asks {asked}")
+        try:
+            got = (float(printed[1]), float(printed[2]))
+        except ValueError:
+            raise EnergyError(f"{corner}: the measure {name} prints the window {printed[0]}, which is not two "
+                              f"numbers") from None
+        if not all(math.isclose(value, want, rel_tol=1e-6) for value, want in zip(got, (start, stop))):
+            raise EnergyError(f"{corner}: the measure {name} has the window {ns(got[0])} to {ns(got[1])} ns in the "
+                              f"log, not the deck's {asked}")
+    end = log.values[END]
+    last = max(windows, key=lambda name: windows[name][1], default=None)
+    if last and end < windows[last][1] and not math.isclose(end, windows[last][1], rel_tol=1e-6):
+        raise EnergyError(f"{corner}: the run ends at {ns(end)} ns, before the window of {last} ends at "
+                          f"{ns(windows[last][1])} ns")
+
+
+def figures_of(text, deck, corner):
     log = scan_log(text)
     if None in log.faults:
         raise EnergyError(f"{corner}: {log.faults[None]}")
+    check_end(log, corner)
+    check_windows(log, deck_windows(deck, corner), corner)
     figures = Figures(log, corner)
     out = {}
     for pair in PAIRS:
@@ -197,12 +278,14 @@ def figures_of(text, corner):
 
 
 def post(folder, corner):
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnergyError(f"{corner}: can't read {log}: {error}") from None
-    return figures_of(text, corner)
+    """The figures of the run in folder, from its log and the deck that signoff wrote beside it."""
+    texts = []
+    for path in (Path(folder) / "run.log", Path(folder) / "run.sp"):
+        try:
+            texts.append(path.read_text())
+        except (OSError, UnicodeDecodeError) as error:
+            raise EnergyError(f"{corner}: can't read {path}: {error}") from None
+    return figures_of(*texts, corner)
 
 
 def main(argv=None):

@@ -63,11 +63,25 @@ def limits(path=LIMITS):
         data = tomllib.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise ReportError(f"{path}: {error}") from None
-    corners = [entry["name"] for entry in data.get("corner", [])]
+    corners = {}
+    for entry in data.get("corner", []):
+        if not isinstance(entry.get("name"), str):
+            raise ReportError(f"{path}: the [[corner]] with process {entry.get('process')} has no name")
+        corners[entry["name"]] = entry.get("process")
     rows = {row["name"]: row for row in data.get("spec", [])}
     if not corners or not rows:
         raise ReportError(f"{path}: no [[corner]] or no [[spec]]")
     return corners, rows
+
+
+def typical_corner(corners, path=LIMITS):
+    """The one corner whose process is tt."""
+    typical = [name for name, process in corners.items() if process == "tt"]
+    if not typical:
+        raise ReportError(f"{path}: no [[corner]] has process tt")
+    if len(typical) > 1:
+        raise ReportError(f"{path}: {len(typical)} [[corner]]s have process tt: {', '.join(typical)}")
+    return typical[0]
 
 
 def bench_rows(rows):
@@ -199,16 +213,23 @@ def liberty_text(path):
 
 
 def _interpolate(indices, table, slew, load):
-    """Bilinear in (input slew, load), extrapolating from the nearest two points."""
+    """Bilinear in (input slew, load) inside the table. A point outside it is refused, not extrapolated."""
 
-    def bracket(points, value):
+    def bracket(points, value, axis, unit):
         if len(points) < 2:
             raise ReportError("a table with fewer than two points on an axis")
+        if any(second <= first for first, second in zip(points, points[1:])):
+            raise ReportError(f"index {', '.join(f'{point:g}' for point in points)} of {axis} is not increasing")
+        # a point at an end may differ from the index in its last bits after the change of unit
+        inside = [points[0] <= value or math.isclose(value, points[0], rel_tol=1e-9),
+                  value <= points[-1] or math.isclose(value, points[-1], rel_tol=1e-9)]
+        if not all(inside):
+            raise ReportError(f"{axis} {value:g} {unit} lies outside the table's {points[0]:g} to {points[-1]:g} {unit}")
         k = max(0, min(len(points) - 2, sum(point <= value for point in points) - 1))
         return k, (value - points[k]) / (points[k + 1] - points[k])
 
-    i, u = bracket(indices[0], slew)
-    j, v = bracket(indices[1], load)
+    i, u = bracket(indices[0], slew, "slew", "ns")
+    j, v = bracket(indices[1], load, "load", "pF")
     return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j] + (1 - u) * v * table[i][j + 1]
             + u * v * table[i + 1][j + 1])
 
@@ -223,10 +244,14 @@ def liberty_delays(path, cell, pin, output, slews, load):
         raise ReportError(f"{cell}: {error}") from None
     if len(arcs) != 1:
         raise ReportError(f"{path}: {cell} has {len(arcs)} combinational arcs {pin} -> {output}, not one")
-    arc = arcs[0]
-    rise = _interpolate(arc["indices"]["cell_rise"], arc["cell_rise"], slews["rise"] * 1e9, load * 1e12) * 1e-9
-    fall = _interpolate(arc["indices"]["cell_fall"], arc["cell_fall"], slews["fall"] * 1e9, load * 1e12) * 1e-9
-    return rise, fall
+    delays = []
+    for edge in ("rise", "fall"):
+        table = f"cell_{edge}"
+        try:
+            delays.append(_interpolate(arcs[0]["indices"][table], arcs[0][table], slews[edge] * 1e9, load * 1e12) * 1e-9)
+        except ReportError as error:
+            raise ReportError(f"{cell}: {table} {pin} -> {output}: {error}") from None
+    return tuple(delays)
 
 
 def pin_capacitance(path, cell, pin):
@@ -256,6 +281,9 @@ def check_delays(raw, corner, own_liberty, kit_liberty, figures=None):
             # an inverting arc's rising output follows the falling pin
             pin_slews = {"rise": slews["fall"], "fall": slews["rise"]} if inverting else slews
             rise, fall = liberty_delays(liberty, name, pin, output, pin_slews, load)
+            if not (math.isfinite(rise) and math.isfinite(fall) and rise > 0 and fall > 0):
+                raise ReportError(f"{name} delay at {corner}: Liberty gives {rise * 1e12:.1f} ps rising and "
+                                  f"{fall * 1e12:.1f} ps falling, at {load * 1e15:.1f} fF")
             if figures is not None:
                 printed = figures[f"{pair.cell}_{'kit_' * (side == 'kit')}delay_ps"]
                 mean = (rise + fall) / 2 * 1e12
@@ -263,7 +291,7 @@ def check_delays(raw, corner, own_liberty, kit_liberty, figures=None):
                     raise ReportError(f"{name} printed delay at {corner}: {printed:.1f} ps, Liberty's mean {mean:.1f} ps")
             for edge, table in (("rise", rise), ("fall", fall)):
                 bench = raw[f"t{edge}_{pair.key}_{side}"]
-                if not (math.isfinite(bench) and bench > 0 and table > 0):
+                if not (math.isfinite(bench) and bench > 0):
                     raise ReportError(f"{name} {edge} delay at {corner}: bench {bench}, Liberty {table}")
                 found.append((name, edge, bench, table))
                 if abs(bench / table - 1) > DELAY_TOLERANCE[side]:
@@ -305,10 +333,12 @@ def read_subckt(text, cell):
 
 
 def hand_capacitances(devices, capacitors, pin, output):
-    """(C of the pin, C of the output) in F, each with the coupling between them counted twice."""
+    """(C of the pin, C of the output) in F, each with the coupling between them counted twice. SPICE names are
+    compared without case."""
+    pin, output = pin.lower(), output.lower()
     pin_c = output_c = 0.0
     for first, second, value in capacitors:
-        nodes = {first, second}
+        nodes = {first.lower(), second.lower()}
         if nodes == {pin, output}:
             pin_c += 2 * value
             output_c += 2 * value
@@ -317,7 +347,8 @@ def hand_capacitances(devices, capacitors, pin, output):
         elif output in nodes:
             output_c += value
     for drain, gate, source, model, params in devices:
-        card = MODEL_CARDS.get(model)
+        drain, gate, source = drain.lower(), gate.lower(), source.lower()
+        card = MODEL_CARDS.get(model.lower())
         if card is None:
             raise ReportError(f"no model card values for {model}")
         width, length = params["w"] * 1e-6, params["l"] * 1e-6
@@ -344,6 +375,10 @@ def hand_own_energy(devices, capacitors, vdd, pin="A", output="Y"):
 
 def check_hand(netlist_text, bench_fj, vdd, corner):
     devices, capacitors = read_subckt(netlist_text, "portage_inv_4")
+    if not any(gate.lower() == "a" for _, gate, _, _, _ in devices):
+        raise ReportError("portage_inv_4: no device has its gate on A")
+    if not any("y" in (drain.lower(), source.lower()) for drain, _, source, _, _ in devices):
+        raise ReportError("portage_inv_4: no device has its drain or source on Y")
     hand = hand_own_energy(devices, capacitors, vdd) * 1e15
     ratio = bench_fj / hand
     if not HAND_BAND[0] <= ratio <= HAND_BAND[1]:
@@ -367,6 +402,7 @@ def read_figures(path):
 
 def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own_liberty=None, log=print):
     corners, rows = limits(limits_path)
+    typical = typical_corner(corners, limits_path)
     values = read_values(Path(run) / "values.csv")
     check_measured(values, rows, corners)
     for corner in corners:
@@ -376,8 +412,7 @@ def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own
         log(f"leakage at {corner}: transient average, operating point and printed figure agree within "
             f"{LEAKAGE_TOLERANCE:.0%}")
 
-    # second methods at the typical corner, the first of the limits file
-    typical = corners[0]
+    # second methods at the typical corner
     folder = Path(run) / "energy" / typical
     raw = read_figures(folder / "run.log")
     figures = read_figures(folder / "post.log")

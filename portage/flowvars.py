@@ -39,16 +39,28 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     out = Path(args.out)
-    out.unlink(missing_ok=True)
+    if out.is_dir():
+        print(f"flowvars: {out} is a directory; --out names the settings file", file=sys.stderr)
+        return 1
+    above = next(parent for parent in out.parents if parent.exists())
+    if not above.is_dir():
+        print(f"flowvars: {out} lies under {above}, which is a file", file=sys.stderr)
+        return 1
+    partial = out.with_name(f".{out.name}.partial")
     try:
+        out.unlink(missing_ok=True)
         text = settings_text(template_module.load())
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        os.replace(partial, out)
     except ValueError as error:
         print(f"flowvars: {error}", file=sys.stderr)
         return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(f".{out.name}.partial")
-    partial.write_text(text)
-    os.replace(partial, out)
+    except OSError as error:
+        print(f"flowvars: cannot write {out}: {error.strerror or error}", file=sys.stderr)
+        return 1
+    finally:
+        partial.unlink(missing_ok=True)
     return 0
 
 

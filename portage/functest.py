@@ -10,19 +10,22 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from portage.block import BUS, PORTS, SOURCES, port
+from portage.workfolder import owned
 
 SEED = 1601
 RANDOM_VECTORS = 6
 FIGHT_VECTORS = 3
 STEP_NS = 20
+SETTLE_NS = 10
 TIMEOUT_SECONDS = 120
 TESTBENCH = "portage_functest_tb"
 WIDTH = port(BUS).width
 
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
-VECTOR_LINE = re.compile(rf"vector (0|[1-9][0-9]*) y ([01xz]{{{WIDTH}}})")
+VECTOR_LINE = re.compile(rf"vector (0|[1-9][0-9]*) y ([01xz]{{{WIDTH}}}) moved ([01]{{{WIDTH}}})")
 DONE_LINE = re.compile(r"done (0|[1-9][0-9]*)")
-FINISH_LINE = re.compile(r"\S+:[0-9]+: \$finish called at [0-9]+ \([0-9]+[munpf]?s\)")
+FINISH_LINE = re.compile(r"\S+:[0-9]+: \$finish called at ([0-9]+) \((1|10|100)(s|ms|us|ns|ps|fs)\)")
+FEMTOSECONDS = {"s": 10**15, "ms": 10**12, "us": 10**9, "ns": 10**6, "ps": 10**3, "fs": 1}
 
 
 class FunctestError(RuntimeError):
@@ -108,8 +111,13 @@ def testbench(chosen, top):
         span = f"[{entry.width - 1}:0] " if entry.width > 1 else ""
         kind = "reg" if entry.direction == "input" else "wire"
         lines.append(f"  {kind} {span}{entry.name};")
+    lines.append(f"  reg [{WIDTH - 1}:0] moved;")
     connections = ", ".join(f".{entry.name}({entry.name})" for entry in PORTS)
-    lines += ["", f"  {top} dut ({connections});", "", "  initial begin"]
+    lines += ["", f"  {top} dut ({connections});", ""]
+
+    # bits that change in the last part of a vector
+    lines += ["  genvar place;", f"  for (place = 0; place < {WIDTH}; place = place + 1) begin : watch",
+              f"    always @({BUS}[place]) moved[place] = 1'b1;", "  end", "", "  initial begin"]
 
     for index, vector in enumerate(chosen):
         values = {name: vector.source(name) for name in SOURCES}
@@ -117,16 +125,18 @@ def testbench(chosen, top):
         assignments = " ".join(f"{entry.name} = {entry.width}'h{values[entry.name]:x};"
                                for entry in PORTS if entry.direction == "input")
         lines.append(f"    {assignments}")
-        lines.append(f'    #{STEP_NS} $display("vector %0d y %b", {index}, {BUS});')
+        lines.append(f"    #{STEP_NS - SETTLE_NS} moved = 0;")
+        lines.append(f'    #{SETTLE_NS} $display("vector %0d y %b moved %b", {index}, {BUS}, moved);')
 
     lines += [f'    $display("done %0d", {len(chosen)});', "    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
 def parse_output(text, count):
-    """y of every vector from the testbench's output, in vector order."""
+    """(y, moved) of every vector from the testbench's output, in vector order."""
     got = {}
     done = None
+    finish = None
     for number, line in enumerate(text.splitlines(), 1):
         vector_line = VECTOR_LINE.fullmatch(line)
         done_line = DONE_LINE.fullmatch(line)
@@ -137,12 +147,17 @@ def parse_output(text, count):
                                     f"only {count} vectors")
             if index in got:
                 raise FunctestError(f"output line {number}: vector {index} is repeated")
-            got[index] = vector_line.group(2)
+            got[index] = (vector_line.group(2), vector_line.group(3))
         elif done_line and done is None:
             done = int(done_line.group(1))
-        elif FINISH_LINE.fullmatch(line):
+        elif (finish_line := FINISH_LINE.fullmatch(line)) and finish is None:
             if done is None:
                 raise FunctestError(f"output line {number}: $finish came before the 'done {count}' line")
+            value, scale, unit = finish_line.groups()
+            finish = int(value) * int(scale) * FEMTOSECONDS[unit]
+            if finish != count * STEP_NS * FEMTOSECONDS["ns"]:
+                raise FunctestError(f"output line {number}: $finish came at {finish / FEMTOSECONDS['ns']:g} ns, "
+                                    f"not at the end of the last vector ({count * STEP_NS} ns)")
         else:
             raise FunctestError(f"garbled output at line {number}: {line!r}")
 
@@ -151,15 +166,19 @@ def parse_output(text, count):
         raise FunctestError(f"vector {missing[0]}: output line missing ({len(missing)} of {count} missing)")
     if done != count:
         raise FunctestError(f"the testbench did not print 'done {count}' before $finish")
+    if finish is None:
+        raise FunctestError("the testbench did not reach $finish")
     return [got[index] for index in range(count)]
 
 
 def compare(chosen, got):
     failures = []
-    for index, (vector, value) in enumerate(zip(chosen, got, strict=True)):
+    for index, (vector, (value, moved)) in enumerate(zip(chosen, got, strict=True)):
         want = expected(vector)
         wrong = [f"{BUS}[{WIDTH - 1 - place}] expected {want[place]}, got {value[place]}"
                  for place in range(WIDTH) if want[place] != value[place]]
+        wrong += [f"{BUS}[{WIDTH - 1 - place}] changed within {SETTLE_NS} ns of the sample"
+                  for place in range(WIDTH) if moved[place] == "1"]
         if wrong:
             failures.append(f"vector {index} ({vector.label}, sel {vector.sel}, oe_n {vector.oe_n}, "
                             f"park {vector.park}): {'; '.join(wrong)}")
@@ -195,18 +214,18 @@ def run(netlist, models, top, work, timeout=TIMEOUT_SECONDS):
         if tools[tool] is None:
             raise FunctestError(f"{tool} is not on PATH")
 
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    bench = work / f"{TESTBENCH}.v"
-    image = work / f"{TESTBENCH}.vvp"
-    image.unlink(missing_ok=True)
     chosen = vectors()
-    bench.write_text(testbench(chosen, top))
+    with owned(Path(work).resolve(), FunctestError) as work:
+        bench = work / f"{TESTBENCH}.v"
+        image = work / f"{TESTBENCH}.vvp"
+        image.unlink(missing_ok=True)
+        bench.write_text(testbench(chosen, top))
 
-    # the testbench goes first so that its timescale also covers the netlist, which has none
-    _call([tools["iverilog"], "-g2012", "-s", TESTBENCH, "-o", str(image), str(bench),
-           *map(str, models), str(netlist)], timeout)
-    output = _call([tools["vvp"], "-n", str(image)], timeout, cwd=work)
+        # the testbench goes first so that its timescale also covers the netlist, which has none; the cells keep
+        # their specify delays, so a loop in the netlist moves simulated time instead of spinning at one instant
+        _call([tools["iverilog"], "-g2012", "-gspecify", "-s", TESTBENCH, "-o", str(image), str(bench),
+               *map(str, models), str(netlist)], timeout)
+        output = _call([tools["vvp"], "-n", str(image)], timeout, cwd=work)
     return Report(len(chosen), compare(chosen, parse_output(output, len(chosen))))
 
 

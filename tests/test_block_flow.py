@@ -256,6 +256,33 @@ def test_settings_cli_leaves_nothing_on_failure(tmp_path, monkeypatch):
     assert not out.exists()
 
 
+def test_settings_cli_writes_the_file(tmp_path):
+    out = tmp_path / "sub" / "template.tcl"
+    assert flowvars.main(["--out", str(out)]) == 0
+    assert out.read_text() == flowvars.settings_text(template_module.load())
+    assert sorted(path.name for path in out.parent.iterdir()) == ["template.tcl"]
+
+
+def test_settings_cli_refuses_a_directory(tmp_path, capsys):
+    out = tmp_path / "template.tcl"
+    out.mkdir()
+    (out / "kept").write_text("kept")
+    assert flowvars.main(["--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"flowvars: {out} is a directory") and "Traceback" not in error, error
+    assert (out / "kept").read_text() == "kept"
+
+
+@pytest.mark.parametrize("under", ["template.tcl", "template.tcl/block"])
+def test_settings_cli_refuses_a_path_under_a_file(tmp_path, capsys, under):
+    file = tmp_path / "block"
+    file.write_text("kept")
+    assert flowvars.main(["--out", str(file / under)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"flowvars: {file / under} lies under {file}, which is a file"), error
+    assert file.read_text() == "kept"
+
+
 # constraints
 
 def sdc_commands():

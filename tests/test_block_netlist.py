@@ -1,6 +1,7 @@
 """The bus-select block's netlist writer: the committed lane table, and lane tables that it must refuse."""
 
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -206,7 +207,29 @@ BAD = {
     "park_not_table.toml": (["park", "table"], [], None),
     "name_missing.toml": (["no name"], ["[[lane]] number 2"], None),
     "name_twice.toml": (["two lanes are named lane1"], ["lane1"], None),
+    "bits_huge.toml": (["y has bits 15:0"], ["lane3"], 16),
+    "bits_3000000000.toml": (["y has bits 15:0"], ["lane3"], 16),
+    "bits_digits.toml": (["bits holds a number of 5000 digits"], ["lane3"], None),
+    "block_true.toml": (["block is True, not a name in quotes"], [], None),
+    "block_keyword.toml": (["block name 'module' is a Verilog keyword"], [], None),
+    "block_keyword_sv.toml": (["block name 'logic' is a Verilog keyword"], [], None),
+    "block_cell.toml": (["block name 'portage_mux2_4' is a cell of the central library"], [], None),
+    "name_true.toml": (["[[lane]] number 3: name is True, not a name in quotes"], [], None),
 }
+
+
+@pytest.fixture
+def bounded_memory():
+    """Holds the address space to a gigabyte past its present size, so that a writer that lists every bit of a huge
+    range fails with MemoryError rather than filling the machine."""
+    soft, hard = resource.getrlimit(resource.RLIMIT_AS)
+    size = int(Path("/proc/self/statm").read_text().split()[0]) * resource.getpagesize()
+    limit = size + (1 << 30)
+    if hard != resource.RLIM_INFINITY:
+        limit = min(limit, hard)
+    resource.setrlimit(resource.RLIMIT_AS, (limit, hard))
+    yield
+    resource.setrlimit(resource.RLIMIT_AS, (soft, hard))
 
 
 def refused(case):
@@ -219,7 +242,7 @@ def refused(case):
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
-def test_refused(case):
+def test_refused(case, bounded_memory):
     fragments, lanes, bit = BAD[case]
     message = refused(case)
     for fragment in fragments:
@@ -248,7 +271,7 @@ def test_overlap_names_the_lane_already_there():
 
 
 @pytest.mark.parametrize("case", sorted(BAD))
-def test_cli_refuses_and_leaves_no_netlist(case, tmp_path, capsys):
+def test_cli_refuses_and_leaves_no_netlist(case, tmp_path, capsys, bounded_memory):
     out = tmp_path / "block.v"
     out.write_text("// an older netlist\nmodule portage_bussel16_central; endmodule\n")
     assert block.main(["--lanes", str(CASES / case), "--out", str(out)]) == 1
@@ -274,6 +297,24 @@ def test_cli_out_on_the_lane_table_keeps_the_table(tmp_path):
     assert lanes.read_text() == TABLE.read_text()
     assert block.main(["--lanes", str(lanes), "--out", str(tmp_path / "." / "lanes.toml")]) == 1
     assert lanes.read_text() == TABLE.read_text()
+
+
+def test_keywords_are_keywords_to_icarus(tmp_path):
+    """Every name that the writer refuses as a keyword is one that Icarus -g2012 will not take as a module name."""
+    netlist = tmp_path / "block.v"
+    netlist.write_text("module portage_plain (a);\n  input a;\nendmodule\n")
+    result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(netlist)], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert len(block.KEYWORDS) == 248
+    taken = []
+    for keyword in sorted(block.KEYWORDS):
+        netlist.write_text(f"module {keyword} (a);\n  input a;\nendmodule\n")
+        result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(netlist)], capture_output=True,
+                                text=True, timeout=60)
+        if result.returncode == 0:
+            taken.append(keyword)
+    assert taken == []
 
 
 @pytest.mark.parametrize("net", ["1'b0", "1'b1", "1'bz", "0", "1", "2", "'0", "'1", "'b1", "4'hF", "16'd0",

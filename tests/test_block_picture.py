@@ -102,15 +102,46 @@ def test_empty_top_cell_fails(picture, capsys, tmp_path):
     assert not (tmp_path / "block.png").exists()
 
 
-def test_stale_png_is_removed_when_drawing_fails(picture, capsys, tmp_path):
+def test_earlier_png_is_kept_when_drawing_fails(picture, capsys, tmp_path):
     out = tmp_path / "block.png"
-    out.write_bytes(b"stale")
+    out.write_bytes(b"earlier")
     status, _ = draw(picture, capsys, tmp_path / "absent.gds", out)
     assert status != 0
-    assert not out.exists()
+    assert out.read_bytes() == b"earlier"
+    assert [path.name for path in tmp_path.iterdir()] == ["block.png"]
+
+
+def test_earlier_png_is_kept_when_saving_fails(picture, capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(picture, "save", lambda view, out, *args: Path(out).write_bytes(b""))
+    gds = write_gds(tmp_path / "one.gds", ["portage_one"])
+    out = tmp_path / "block.png"
+    out.write_bytes(b"earlier")
+    status, _ = draw(picture, capsys, gds, out)
+    assert status != 0
+    assert out.read_bytes() == b"earlier"
 
 
 # outputs that must fail
+
+def test_png_naming_the_gds_fails(picture, capsys, tmp_path):
+    gds = write_gds(tmp_path / "one.gds", ["portage_one"])
+    before = gds.read_bytes()
+    status, error = draw(picture, capsys, gds, gds)
+    assert status != 0
+    assert "one.gds" in error
+    assert gds.read_bytes() == before
+
+
+def test_png_linked_to_the_gds_fails(picture, capsys, tmp_path):
+    gds = write_gds(tmp_path / "one.gds", ["portage_one"])
+    before = gds.read_bytes()
+    link = tmp_path / "block.png"
+    link.symlink_to(gds)
+    status, error = draw(picture, capsys, gds, link)
+    assert status != 0
+    assert "block.png" in error
+    assert gds.read_bytes() == before
+
 
 def test_png_in_missing_folder_fails(picture, capsys, tmp_path):
     gds = write_gds(tmp_path / "one.gds", ["portage_one"])
@@ -125,6 +156,7 @@ def test_png_named_as_a_folder_fails(picture, capsys, tmp_path):
     status, error = draw(picture, capsys, gds, tmp_path / "block.png")
     assert status != 0
     assert "block.png" in error
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["block.png", "one.gds"]
 
 
 def test_empty_png_fails(picture, capsys, tmp_path, monkeypatch):
@@ -158,3 +190,13 @@ def test_one_cell_gives_a_png(picture, capsys, tmp_path):
     corner = image.pixel(0, 0)
     middle = image.pixel(image.width() // 2, image.height() // 2)
     assert middle != corner
+
+
+def test_earlier_png_is_replaced(picture, capsys, tmp_path):
+    gds = write_gds(tmp_path / "one.gds", ["portage_one"])
+    out = tmp_path / "block.png"
+    out.write_bytes(b"earlier")
+    status, error = draw(picture, capsys, gds, out)
+    assert status == 0, error
+    assert lay.PixelBuffer.read_png(str(out)).width() == 900
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["block.png", "one.gds"]

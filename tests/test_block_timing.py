@@ -1,5 +1,6 @@
 """The block's worst path at each corner against a hand calculation from the Liberty tables and the SDC."""
 
+import hashlib
 import importlib.util
 import math
 import os
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SDC = ROOT / "block" / "portage_bussel16_central.sdc"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
 REPORTS = {corner: ROOT / "build" / "block" / f"timing_{corner}.rpt" for corner in ("tt", "ss")}
+ODB = ROOT / "build" / "block" / "portage_bussel16_central.odb"
 LIBERTY = {"tt": ROOT / "build" / "lib" / "portage_central_tt_025C_1v80.lib",
            "ss": ROOT / "build" / "lib" / "portage_central_ss_100C_1v60.lib"}
 # the committed copy, so that the tests of the reader need no build
@@ -24,14 +26,29 @@ RELATIVE = 0.02
 ABSOLUTE_NS = 0.002
 WIRE_PF = 0.020
 
-spec = importlib.util.spec_from_file_location("timing_check", ROOT / "block" / "timing_check.py")
-timing_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(timing_check)
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "block" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+timing_check = script("timing_check")
+electrical_check = script("electrical_check")
 TimingCheckError = timing_check.TimingCheckError
 
 
 def built(path, target):
     assert path.exists(), f"{path} is missing: {target} writes it"
+    return path
+
+
+def routed(path, odb=ODB):
+    """A report of the block, which must have been made from the ODB that is there now."""
+    built(path, "make block")
+    electrical_check.check_stamp(path, odb)
     return path
 
 
@@ -101,20 +118,20 @@ def check_sums(path, sdc):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_driver_matches_liberty(corner):
-    path = timing_check.read_report(built(REPORTS[corner], "make block"))
+    path = timing_check.read_report(routed(REPORTS[corner]))
     assert path.corner == corner
     check_driver(path, driver_arc(built(LIBERTY[corner], "make lib")))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_load_on_bus_is_model_and_wire(corner):
-    path = timing_check.read_report(built(REPORTS[corner], "make block"))
+    path = timing_check.read_report(routed(REPORTS[corner]))
     check_load(path, timing_check.read_sdc(SDC))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_arrival_and_slack_add_up(corner):
-    path = timing_check.read_report(built(REPORTS[corner], "make block"))
+    path = timing_check.read_report(routed(REPORTS[corner]))
     assert path.external == timing_check.read_sdc(SDC)["input_delay"]
     check_sums(path, timing_check.read_sdc(SDC))
 
@@ -209,6 +226,39 @@ def test_reader_takes_every_field(tmp_path):
     assert (pin.pin, pin.slew, pin.cap) == ("drive_0/A", 0.027, None)
     assert (out.pin, out.edge, out.cap, out.slew, out.delay, out.time) == ("drive_0/Z", "^", 0.23, 0.651, 0.52, 2.362)
     assert (path.arrival, path.slack) == (2.362, 1.138)
+
+
+def stamped_report(tmp_path, odb_bytes):
+    odb = tmp_path / "block.odb"
+    odb.write_bytes(b"routed block")
+    digest = hashlib.sha256(odb_bytes).hexdigest()
+    return written(tmp_path, f"odb_sha256 {digest}\n" + report_text(sample_stages())), odb
+
+
+def test_report_of_the_odb_there_is_read(tmp_path):
+    report, odb = stamped_report(tmp_path, b"routed block")
+    path = timing_check.read_report(routed(report, odb))
+    assert path.slack == 1.138
+
+
+def test_report_of_an_earlier_run_fails(tmp_path):
+    report, odb = stamped_report(tmp_path, b"routed block, an earlier run")
+    with pytest.raises(electrical_check.ElectricalError, match="from another run"):
+        routed(report, odb)
+
+
+def test_report_without_a_stamp_fails(tmp_path):
+    odb = tmp_path / "block.odb"
+    odb.write_bytes(b"routed block")
+    with pytest.raises(electrical_check.ElectricalError, match="no odb_sha256 line"):
+        routed(written(tmp_path, report_text(sample_stages())), odb)
+
+
+def test_report_without_its_odb_fails(tmp_path):
+    report, odb = stamped_report(tmp_path, b"routed block")
+    odb.unlink()
+    with pytest.raises(electrical_check.ElectricalError, match="block.odb"):
+        routed(report, odb)
 
 
 def test_bilinear_on_points_and_between():

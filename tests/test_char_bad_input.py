@@ -1,9 +1,7 @@
 import dataclasses
 import math
-import os
 import re
 import shutil
-import threading
 from pathlib import Path
 
 import pytest
@@ -13,6 +11,7 @@ from portage.char import __main__ as char_main, cellspec, characterise
 from portage.char.deck import Bench, DeckError, transient
 from portage.char.run import CharError, Job, combinational_run, execute, owned, run_all
 from portage.spice import Corner
+from tests.standin import WAIT, hold, in_thread, wait_for
 from tests.test_char_units import inv_data
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +20,6 @@ LEAKAGE = Path(__file__).parent / "fixtures" / "char" / "inv_4_leakage.txt"
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 SS = Corner("ss_100C_1v60", "ss", 1.6, 100.0)
 LIMITS = ROOT / "signoff" / "central.limits.toml"
-WAIT = 60       # seconds a test waits for a stand-in run before it fails
 
 
 # a stand-in ngspice that waits for the test
@@ -29,43 +27,12 @@ WAIT = 60       # seconds a test waits for a stand-in run before it fails
 @pytest.fixture
 def standin(tmp_path, monkeypatch):
     """PATH with a stand-in ngspice; returns (go file, file listing each start's folder)."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    shutil.copy(CASES / "ngspice_standin.sh", folder / "ngspice")
-    (folder / "ngspice").chmod(0o755)
-    go, started = tmp_path / "go", tmp_path / "started"
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PORTAGE_STANDIN_GO", str(go))
-    monkeypatch.setenv("PORTAGE_STANDIN_STARTED", str(started))
     monkeypatch.setenv("PORTAGE_STANDIN_ANSWER", str(LEAKAGE))
-    return go, started
-
-
-def wait_for(path):
-    event = threading.Event()
-    for _ in range(WAIT * 100):
-        if path.exists() and path.read_text():
-            return
-        event.wait(0.01)
-    pytest.fail(f"the stand-in ngspice did not start ({path})")
+    return hold(tmp_path, monkeypatch, "ngspice", CASES / "ngspice_standin.sh")
 
 
 def leakage_job(folder, name="portage_inv_4 leakage tt_025C_1v80"):
     return Job(name, "portage_inv_4", TT, "* stand-in deck\n", ["state !A", "state A"], ["ip", "ib"], folder)
-
-
-def in_thread(call):
-    outcome = {}
-
-    def target():
-        try:
-            outcome["value"] = call()
-        except Exception as error:
-            outcome["error"] = error
-
-    thread = threading.Thread(target=target, daemon=True)
-    thread.start()
-    return thread, outcome
 
 
 # two runs in one work folder
@@ -74,7 +41,7 @@ def test_second_run_on_a_folder_in_use_refused(tmp_path, standin):
     go, started = standin
     folder = tmp_path / "job"
     thread, outcome = in_thread(lambda: execute(leakage_job(folder)))
-    wait_for(started)
+    wait_for(started, "ngspice")
     with pytest.raises(CharError, match=f"work folder {folder} is in use by another run"):
         execute(leakage_job(folder, "portage_inv_4 other job"))
     go.touch()
@@ -88,7 +55,7 @@ def test_job_reads_only_the_log_it_wrote(tmp_path, standin):
     go, started = standin
     folder = tmp_path / "job"
     thread, outcome = in_thread(lambda: execute(leakage_job(folder)))
-    wait_for(started)
+    wait_for(started, "ngspice")
     # another writer puts a log of other figures at the same path while the run is going
     (folder / "run.log").unlink()
     (folder / "run.log").write_text("RESULT 0 ip=1 ib=1 END\nRESULT 1 ip=1 ib=1 END\n")
@@ -144,7 +111,7 @@ def test_second_characterisation_on_one_work_folder_refused(tmp_path, standin, c
         (tmp_path / run).mkdir()
     first, outcome = in_thread(lambda: cli(tmp_path / "first", "--cells", "portage_inv_4", "--library", "one",
                                            work=work))
-    wait_for(started)
+    wait_for(started, "ngspice")
     deck = work / "tt_025C_1v80" / "portage_inv_4" / "leakage" / "deck.sp"
     assert deck.exists()
     status = cli(tmp_path / "second", "--cells", "portage_inv_4", "--library", "two", work=work)

@@ -7,7 +7,9 @@ from portage import energy
 from portage.energy import EnergyError
 
 CASES = Path(__file__).parent / "cases" / "energy"
+DECK = Path(__file__).resolve().parent.parent / "benches" / "energy.sp"
 HAND = (CASES / "hand.log").read_text()
+TT_RUN = (CASES / "tt_run.log").read_text()
 
 # figures of hand.log: vdd 1.8 V, load 20 fF, bus 200 fF, charges in fC, times in ps, currents in pA
 HAND_FIGURES = {
@@ -54,21 +56,24 @@ HAND_FIGURES = {
 
 # figures printed by the post of the tt run that tt_run.log was cut from
 TT_FIGURES = {
-    "inv_4_energy_fj": 23.9025,
-    "inv_4_kit_energy_fj": 25.8545,
-    "inv_4_delay_ps": 46.5652,
-    "inv_4_falling_fj": -6.21401,
-    "mux2_4_select_fj": 9.04123,
-    "mux2_4_select_ratio": 0.596821,
-    "ebufn_8_own_ratio": 0.34721,
-    "ebufn_8_enable_fj": 21.6562,
+    "inv_4_energy_fj": 23.9337,
+    "inv_4_kit_energy_fj": 25.9385,
+    "inv_4_delay_ps": 46.5414,
+    "inv_4_falling_fj": -6.37288,
+    "mux2_4_select_fj": 9.12566,
+    "mux2_4_select_ratio": 0.602644,
+    "ebufn_8_own_ratio": 0.347653,
+    "ebufn_8_enable_fj": 21.6978,
+    "ebufn_8_enable_ratio": 0.595346,
     "ebufn_8_off_leakage_pa": 641.149,
     "ebufn_8_kit_off_leakage_pa": 37.5826,
 }
 
 
-def run_folder(tmp_path, text):
+def run_folder(tmp_path, text, deck=None):
+    """A run folder as signoff leaves it: the deck that it ran, as run.sp, and its log."""
     (tmp_path / "run.log").write_text(text)
+    (tmp_path / "run.sp").write_text(DECK.read_text() if deck is None else deck)
     return tmp_path
 
 
@@ -80,7 +85,21 @@ def replaced(text, name, *lines):
 
 
 def measure(text, name, value):
-    return replaced(text, name, f"{name:<20}=  {value}")
+    """The log with the value of `name` set, and the rest of its line (its window) kept."""
+    line = re.search(rf"(?m)^{name}\s*=\s*\S+(.*)$", text)
+    return replaced(text, name, f"{name:<20}=  {value}{line[1]}")
+
+
+def window(text, name, start, stop):
+    """The log with the window that `name` prints set, and its value kept."""
+    line = re.search(rf"(?m)^({name}\s*=\s*\S+) from=.*$", text)
+    return replaced(text, name, f"{line[1]} from=  {start} to=  {stop}")
+
+
+def cut(text, name, keep=None):
+    """The log cut at the line of `name`: before it, or after its first `keep` characters."""
+    start = re.search(rf"(?m)^{name}\s*=", text).start()
+    return text[:start] if keep is None else text[:start + keep]
 
 
 def printed(out):
@@ -92,8 +111,8 @@ def printed(out):
     return figures
 
 
-def post(tmp_path, text):
-    return energy.post(run_folder(tmp_path, text), "tt")
+def post(tmp_path, text, deck=None):
+    return energy.post(run_folder(tmp_path, text, deck), "tt")
 
 
 # figures worked by hand
@@ -148,8 +167,139 @@ def test_tt_run(tmp_path):
 
 def test_log_cut_before_the_half_cycle_charges(tmp_path):
     text = HAND[:HAND.index("qhigh_inv_own")]
-    with pytest.raises(EnergyError, match=r"^inv_4 falling energy at tt: the measure qhigh_inv_own is missing"):
+    with pytest.raises(EnergyError, match=r"^tt: the log stops before its end line run_end; its last line, 51, "
+                                          r"reads: tfall_buf_kit += +3\.600000e-10 targ="):
         post(tmp_path, text)
+
+
+# a log cut mid-number
+
+def test_log_cut_mid_number(tmp_path, capsys):
+    # the tt run's log as a full disk or a killed run leaves it: -3.758261e-11 cut to -3.758261e-1
+    text = cut(TT_RUN, "ileak1_buf_kit", 35)
+    assert text.endswith("=  -3.758261e-1")
+    assert energy.main(["post", "--dir", str(run_folder(tmp_path, text)), "--corner", "tt_025C_1v80"]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert re.fullmatch(r"energy: tt_025C_1v80: the log stops before its end line run_end; its last line, \d+, "
+                        r"reads: ileak1_buf_kit += +-3\.758261e-1\n", err)
+
+
+def test_log_cut_before_the_operating_points(tmp_path):
+    text = cut(TT_RUN, "ileak0_buf_own_op")
+    with pytest.raises(EnergyError, match=r"^tt: the log stops before its end line run_end; its last line, \d+, "
+                                          r"reads: ileak1_buf_kit += +-3\.758261e-11 from="):
+        post(tmp_path, text)
+
+
+def test_log_without_end_line(tmp_path):
+    text = replaced(TT_RUN, "run_end")
+    with pytest.raises(EnergyError, match=r"^tt: the log stops before its end line run_end; its last line, \d+, "
+                                          r"reads: Library pages = "):
+        post(tmp_path, text)
+
+
+def test_end_line_cut(tmp_path):
+    text = cut(TT_RUN, "run_end", 44)
+    assert text.endswith("at=  3.3")
+    with pytest.raises(EnergyError, match=r"^tt: the end line is not whole: run_end += +3\.300000e-08 at= +3\.3$"):
+        post(tmp_path, text)
+
+
+# a window clipped by the run or not the deck's
+
+def test_run_clipped_at_25_ns(tmp_path):
+    # the tt run's deck with its .tran cut to 25.2 ns: ngspice clips every window that runs past the end
+    text = (CASES / "tt_clipped.log").read_text()
+    with pytest.raises(EnergyError, match=r"^tt: the measure qsel1_mux_own has the window 21 to 25\.2 ns in the "
+                                          r"log, not the deck's 21 to 29 ns$"):
+        post(tmp_path, text)
+
+
+def test_window_that_is_not_the_decks(tmp_path):
+    clipped = re.search(r"(?m)^qsel1_mux_own .*$", (CASES / "tt_clipped.log").read_text())[0]
+    text = replaced(TT_RUN, "qsel1_mux_own", clipped)
+    with pytest.raises(EnergyError, match=r"^tt: the measure qsel1_mux_own has the window 21 to 25\.2 ns in the "
+                                          r"log, not the deck's 21 to 29 ns$"):
+        post(tmp_path, text)
+
+
+@pytest.mark.parametrize("start, stop, printed", [
+    ("2.09950e-08", "2.90000e-08", "20.995 to 29"),
+    ("2.10050e-08", "2.90000e-08", "21.005 to 29"),
+    ("2.10000e-08", "2.89950e-08", "21 to 28.995"),
+    ("2.10000e-08", "2.90050e-08", "21 to 29.005"),
+], ids=["start_one_step_early", "start_one_step_late", "end_one_step_short", "end_one_step_long"])
+def test_window_one_step_off(tmp_path, start, stop, printed):
+    text = window(TT_RUN, "qsel1_mux_own", start, stop)
+    with pytest.raises(EnergyError, match=rf"^tt: the measure qsel1_mux_own has the window {re.escape(printed)} "
+                                          rf"ns in the log, not the deck's 21 to 29 ns$"):
+        post(tmp_path, text)
+
+
+def test_leakage_window_one_step_short(tmp_path):
+    text = window(TT_RUN, "ileak1_buf_own", "2.000000e-09", "3.299500e-08")
+    with pytest.raises(EnergyError, match=r"^tt: the measure ileak1_buf_own has the window 2 to 32\.995 ns"):
+        post(tmp_path, text)
+
+
+def test_run_ends_one_step_before_the_last_window(tmp_path):
+    text = replaced(TT_RUN, "run_end", "run_end             =  3.299500e-08 at=  3.299500e-08")
+    with pytest.raises(EnergyError, match=r"^tt: the run ends at 32\.995 ns, before the window of ileak0_buf_own "
+                                          r"ends at 33 ns$"):
+        post(tmp_path, text)
+
+
+@pytest.mark.parametrize("name, start, asked", [
+    ("q_inv_own", "1.00000e-09", "from=1n to=9n"),
+    ("ileak1_buf_kit", "2.000000e-09", "from=2n to=33n"),
+], ids=["first_measure", "last_window"])
+def test_run_ends_before_the_latest_window_in_either_place(tmp_path, name, start, asked):
+    deck = DECK.read_text()
+    assert deck.count(f"{name} ") == 1 and asked in deck.split(f"{name} ")[1].splitlines()[0]
+    deck = re.sub(rf"(?m)^(\.meas tran {name} .*){asked}$", rf"\g<1>{asked.split()[0]} to=34n", deck)
+    text = window(TT_RUN, name, start, "3.400000e-08")
+    with pytest.raises(EnergyError, match=rf"^tt: the run ends at 33 ns, before the window of {name} ends at 34 ns$"):
+        post(tmp_path, text, deck)
+
+
+def test_run_ends_with_the_last_window(tmp_path):
+    text = replaced(TT_RUN, "run_end", "run_end             =  3.300000e-08 at=  3.300000e-08")
+    assert post(tmp_path, text)["ebufn_8_enable_ratio"] == pytest.approx(TT_FIGURES["ebufn_8_enable_ratio"], rel=1e-5)
+
+
+def test_window_not_printed(tmp_path):
+    text = replaced(TT_RUN, "qen1_buf_kit", "qen1_buf_kit        =   -1.97147e-14")
+    with pytest.raises(EnergyError, match=r"^tt: the measure qen1_buf_kit prints no window in the log; the deck "
+                                          r"asks 21 to 29 ns$"):
+        post(tmp_path, text)
+
+
+def test_window_garbled(tmp_path):
+    text = window(TT_RUN, "q_inv_kit", "1.00000e-09", "9.0x000e-09")
+    with pytest.raises(EnergyError, match=r"^tt: the measure q_inv_kit prints the window from=  1\.00000e-09 to=  "
+                                          r"9\.0x000e-09, which is not two numbers$"):
+        post(tmp_path, text)
+
+
+def test_deck_missing(tmp_path):
+    folder = run_folder(tmp_path, TT_RUN)
+    (folder / "run.sp").unlink()
+    with pytest.raises(EnergyError, match=r"^tt: can't read .*run\.sp"):
+        energy.post(folder, "tt")
+
+
+def test_deck_window_unreadable(tmp_path):
+    deck = DECK.read_text().replace("qen1_buf_kit integ i(vbuf_kit) from=21n", "qen1_buf_kit integ i(vbuf_kit) from={t1}")
+    with pytest.raises(EnergyError, match=r"^tt: the deck's measure qen1_buf_kit has the window from=\{t1\} to=29n, "
+                                          r"which is not two times$"):
+        post(tmp_path, TT_RUN, deck)
+
+
+def test_deck_integral_without_window(tmp_path):
+    deck = DECK.read_text().replace("q_mux_kit integ i(vmux_kit) from=1n to=9n", "q_mux_kit integ i(vmux_kit)")
+    with pytest.raises(EnergyError, match=r"^tt: the deck's measure q_mux_kit has no window"):
+        post(tmp_path, TT_RUN, deck)
 
 
 def test_bus_missing(tmp_path):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from portage import energy
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "energy.sp"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "sky130hd"
@@ -74,3 +76,17 @@ def test_every_pin_edge_comes_from_a_kit_inverter():
     assert re.search(r"(?m)^vdrv vdrv 0 \{vdd\}$", text)
     for line in re.findall(r"(?m)^xe\w+ .*$", text):
         assert line.split()[-2:] == ["vdrv", "edge"], line
+
+
+def test_end_line_is_the_last_measure():
+    text = DECK.read_text()
+    measures = re.findall(r"(?m)^\.meas tran (\w+) (.*)$", text)
+    assert measures[-1] == (energy.END, "max time")
+
+
+def test_every_window_lies_inside_the_run():
+    text = DECK.read_text()
+    stop = number(re.search(r"(?m)^\.tran \S+ (\S+)$", text)[1])
+    windows = energy.deck_windows(text, "the deck")
+    assert len(windows) == 38
+    assert all(0 < start < end <= stop for start, end in windows.values())

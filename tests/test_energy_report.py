@@ -443,3 +443,122 @@ def test_printed_delay_far_from_liberty_fails(spec, name, cell, factor):
     set_printed(spec, TT, name, printed * factor)
     with pytest.raises(ReportError, match=f"{cell} printed delay at {TT}"):
         run(spec)
+
+
+# bad input that must give a message
+
+def test_lower_case_ports_in_cells(spec):
+    path = spec / "energy" / TT / "cells.spice"
+    hand = next(line for line in run(spec) if line.startswith("portage_inv_4 own energy"))
+    text = path.read_text()
+    path.write_text(text.splitlines(keepends=True)[0] + "".join(text.splitlines(keepends=True)[1:]).lower())
+    assert hand in run(spec)
+
+
+def test_cells_with_other_pin_names_fails(spec):
+    path = spec / "energy" / TT / "cells.spice"
+    path.write_text(re.sub(r"\bA\b", "IN", re.sub(r"\bY\b", "OUT", path.read_text())))
+    with pytest.raises(ReportError, match=r"^portage_inv_4: no device has its gate on A$"):
+        run(spec)
+
+
+def write_limits(folder, text):
+    path = folder.parent / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_corner_without_name_fails(spec):
+    limits_path = write_limits(spec, LIMITS.read_text().replace('name = "ss_100C_1v60"\n', "", 1))
+    with pytest.raises(ReportError, match=r"limits\.toml: the \[\[corner\]\] with process ss has no name$"):
+        verify(spec, limits_path=limits_path, pending_path=write_pending(spec.parent / "pending", MISSED),
+               pdk_root=PDK_ROOT, own_liberty=OWN_LIBERTY, log=lambda line: None)
+
+
+def corners_swapped(text):
+    tt = re.search(r'(?ms)^\[\[corner\]\]\nname = "tt_025C_1v80".*?\n\n', text)[0]
+    ss = re.search(r'(?ms)^\[\[corner\]\]\nname = "ss_100C_1v60".*?\n\n', text)[0]
+    return text.replace(tt, "@").replace(ss, tt).replace("@", ss)
+
+
+def test_typical_corner_is_chosen_by_process(spec):
+    text = corners_swapped(LIMITS.read_text())
+    assert text.index("ss_100C_1v60") < text.index("tt_025C_1v80")
+    lines = []
+    verify(spec, limits_path=write_limits(spec, text), pending_path=write_pending(spec.parent / "pending", MISSED),
+           pdk_root=PDK_ROOT, own_liberty=OWN_LIBERTY, log=lines.append)
+    assert len([line for line in lines if f" delay at {TT}: " in line]) == 12
+
+
+@pytest.mark.parametrize("process, message", [("ss", "no [[corner]] has process tt"),
+                                              ("tt", "2 [[corner]]s have process tt: tt_025C_1v80, ss_100C_1v60")])
+def test_typical_corner_not_one_fails(spec, process, message):
+    text = LIMITS.read_text().replace('process = "tt"', f'process = "{process}"').replace('process = "ss"',
+                                                                                          f'process = "{process}"')
+    with pytest.raises(ReportError, match=re.escape(message)):
+        verify(spec, limits_path=write_limits(spec, text), pending_path=write_pending(spec.parent / "pending", MISSED),
+               pdk_root=PDK_ROOT, own_liberty=OWN_LIBERTY, log=lambda line: None)
+
+
+def test_liberty_mean_of_zero_fails(spec, tmp_path):
+    liberty = tmp_path / "own.lib"
+    text = OWN_LIBERTY.read_text()
+    cell = re.search(r'(?ms)^    cell \("portage_inv_4"\) \{.*?^    \}', text)[0]
+    zeroed = re.sub(r'(cell_(?:rise|fall) \("delay_portage_inv_4"\) \{\s*values \()([^;]*)',
+                    lambda match: match[1] + re.sub(r"[-\d.e]+(?=[,\"])", "0", match[2]), cell)
+    assert zeroed.count("0, 0, 0") >= 14
+    liberty.write_text(text.replace(cell, zeroed))
+    with pytest.raises(ReportError, match=f"^portage_inv_4 delay at {TT}: Liberty gives 0.0 ps rising and 0.0 ps "
+                                          f"falling"):
+        run(spec, liberty=liberty)
+
+
+# points of a Liberty table
+
+SQUARE = ([0.01, 0.1], [0.001, 0.2])
+VALUES = [[0.1, 0.3], [0.2, 0.5]]
+
+
+def test_interpolate_at_the_corners_of_the_table():
+    for i, slew in enumerate(SQUARE[0]):
+        for j, load in enumerate(SQUARE[1]):
+            assert energy_report._interpolate(SQUARE, VALUES, slew, load) == pytest.approx(VALUES[i][j], rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.1001, 0.1, "slew 0.1001 ns lies outside the table's 0.01 to 0.1 ns"),
+    (0.0099, 0.1, "slew 0.0099 ns lies outside the table's 0.01 to 0.1 ns"),
+    (0.05, 0.201, "load 0.201 pF lies outside the table's 0.001 to 0.2 pF"),
+    (0.05, 0.0009, "load 0.0009 pF lies outside the table's 0.001 to 0.2 pF"),
+], ids=["slew_past_last", "slew_before_first", "load_past_last", "load_before_first"])
+def test_interpolate_outside_the_table_fails(slew, load, message):
+    with pytest.raises(ReportError, match=re.escape(message)):
+        energy_report._interpolate(SQUARE, VALUES, slew, load)
+
+
+def test_interpolate_repeated_index_fails():
+    with pytest.raises(ReportError, match=r"index 0\.001, 0\.001 of load is not increasing"):
+        energy_report._interpolate((SQUARE[0], [0.001, 0.001]), VALUES, 0.05, 0.001)
+
+
+@pytest.mark.parametrize("cell, pin, output, liberty, load", [
+    ("portage_mux2_4", "A0", "X", OWN_LIBERTY, 0.2),
+    ("portage_inv_4", "A", "Y", OWN_LIBERTY, 0.3),
+    ("sky130_fd_sc_hd__mux2_4", "A0", "X", KIT_LIBERTY, 0.536509),
+], ids=["own_mux2_4", "own_inv_4", "kit_mux2_4"])
+def test_liberty_one_step_past_the_last_load(cell, pin, output, liberty, load):
+    slews = {"rise": 50e-12, "fall": 50e-12}
+    rise, fall = liberty_delays(liberty, cell, pin, output, slews, load * 1e-12)
+    assert rise > 0 and fall > 0
+    with pytest.raises(ReportError, match=rf"^{cell}: cell_rise {pin} -> {output}: load {load + 0.001:g} pF lies "
+                                          rf"outside the table's"):
+        liberty_delays(liberty, cell, pin, output, slews, (load + 0.001) * 1e-12)
+
+
+@pytest.mark.parametrize("cell, pin, output, load", [("portage_mux2_4", "A0", "X", 0.536509),
+                                                     ("portage_inv_4", "A", "Y", 0.563059)])
+def test_liberty_at_the_kits_largest_load_fails(cell, pin, output, load):
+    # design review finding T4: the kit's largest loads lie past the ends of the project's tables
+    with pytest.raises(ReportError, match=rf"^{cell}: cell_rise {pin} -> {output}: load {load:g} pF lies outside"):
+        liberty_delays(OWN_LIBERTY, cell, pin, output, {"rise": 50e-12, "fall": 50e-12}, load * 1e-12)
+

@@ -7,13 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from portage import functest
+from portage import functest, workfolder
 from portage.functest import FunctestError, Vector
+from tests.standin import WAIT, hold, in_thread, wait_for
 
 ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "functest"
 LANES = ROOT / "block" / "portage_bussel16_central.lanes.toml"
 MODELS = sorted((ROOT / "verilog").glob("portage_*.v"))
 TOP = "portage_bussel16_central"
+GUARD = 30      # seconds a simulation may take before a test fails
 
 
 def vector(a=0, b=0, c=0, d=0, sel=0, oe_n=0, park=0):
@@ -40,6 +43,28 @@ def rewire(netlist, tmp_path, changes):
     out = tmp_path / netlist.name
     out.write_text(text)
     return out
+
+
+def splice(netlist, tmp_path, case):
+    """Copies the netlist with the case's instances added at the end of the module."""
+    text = netlist.read_text()
+    assert text.count("endmodule") == 1
+    out = tmp_path / netlist.name
+    out.write_text(text.replace("endmodule", case.read_text() + "endmodule"))
+    return out
+
+
+def slowed_models(tmp_path, delay_ns):
+    """The committed models with the driver's A to Z delay set to delay_ns."""
+    folder = tmp_path / "models"
+    folder.mkdir()
+    for model in MODELS:
+        text = model.read_text()
+        if model.name == "portage_ebufn_8.v":
+            text, count = re.subn(r"\(A => Z\) = \([^)]*\);", f"(A => Z) = ({delay_ns}, {delay_ns});", text)
+            assert count == 1
+        (folder / model.name).write_text(text)
+    return sorted(folder.glob("*.v"))
 
 
 def run(netlist, tmp_path, models=MODELS, **options):
@@ -108,40 +133,81 @@ def test_testbench_ends_with_finish():
 
 # output parser
 
-def good_output(count):
-    lines = [f"vector {index} y {'0' * 16}" for index in range(count)]
-    return "\n".join(lines + [f"done {count}", "tb.v:9: $finish called at 60000 (1ps)", ""])
+def line(index, value="0" * 16, moved="0" * 16):
+    return f"vector {index} y {value} moved {moved}"
+
+
+def good_output(count, finish=None):
+    lines = [line(index) for index in range(count)]
+    finish = finish or f"{count * functest.STEP_NS * 1000} (1ps)"
+    return "\n".join(lines + [f"done {count}", f"tb.v:9: $finish called at {finish}", ""])
 
 
 def test_parser_reads_every_vector():
-    assert functest.parse_output(good_output(3), 3) == ["0" * 16] * 3
+    assert functest.parse_output(good_output(3), 3) == [("0" * 16, "0" * 16)] * 3
 
 
 def test_parser_keeps_x_and_z():
-    text = good_output(1).replace("0" * 16, "01xz" * 4)
-    assert functest.parse_output(text, 1) == ["01xz" * 4]
+    text = good_output(1).replace(line(0), line(0, "01xz" * 4, "0011" * 4))
+    assert functest.parse_output(text, 1) == [("01xz" * 4, "0011" * 4)]
+
+
+def test_parser_moved_is_zero_or_one():
+    text = good_output(2).replace(line(1), line(1, moved="0" * 15 + "x"))
+    with pytest.raises(FunctestError, match="garbled.*line 2"):
+        functest.parse_output(text, 2)
+
+
+def test_parser_moved_missing():
+    text = good_output(2).replace(line(1), line(1).split(" moved")[0])
+    with pytest.raises(FunctestError, match="garbled.*line 2"):
+        functest.parse_output(text, 2)
+
+
+def test_parser_finish_in_nanoseconds():
+    text = good_output(3, finish=f"{3 * functest.STEP_NS} (1ns)")
+    assert len(functest.parse_output(text, 3)) == 3
+
+
+@pytest.mark.parametrize("picoseconds", [3 * functest.STEP_NS * 1000 - 1, 3 * functest.STEP_NS * 1000 + 1,
+                                         2 * functest.STEP_NS * 1000, 4 * functest.STEP_NS * 1000])
+def test_parser_finish_off_the_last_step(picoseconds):
+    text = good_output(3, finish=f"{picoseconds} (1ps)")
+    with pytest.raises(FunctestError, match=f"finish.*at {picoseconds / 1000:g} ns.*\\({3 * functest.STEP_NS} ns\\)"):
+        functest.parse_output(text, 3)
+
+
+def test_parser_no_finish_line():
+    text = "\n".join(entry for entry in good_output(3).splitlines() if "$finish" not in entry)
+    with pytest.raises(FunctestError, match="did not reach \\$finish"):
+        functest.parse_output(text, 3)
+
+
+def test_parser_finish_unknown_unit():
+    with pytest.raises(FunctestError, match="garbled"):
+        functest.parse_output(good_output(3, finish="60 (1min)"), 3)
 
 
 def test_parser_garbled_line():
-    text = good_output(3).replace("vector 1 y 0000000000000000", "vector 1 y 00000000#0000000")
+    text = good_output(3).replace(line(1), line(1, "00000000#0000000"))
     with pytest.raises(FunctestError, match="garbled.*line 2"):
         functest.parse_output(text, 3)
 
 
 def test_parser_short_line():
-    text = good_output(3).replace("vector 1 y 0000000000000000", "vector 1 y 000000000000000")
+    text = good_output(3).replace(line(1), line(1, "0" * 15))
     with pytest.raises(FunctestError, match="garbled"):
         functest.parse_output(text, 3)
 
 
 def test_parser_long_line():
-    text = good_output(3).replace("vector 1 y 0000000000000000", "vector 1 y 00000000000000000")
+    text = good_output(3).replace(line(1), line(1, "0" * 17))
     with pytest.raises(FunctestError, match="garbled"):
         functest.parse_output(text, 3)
 
 
 def test_parser_vector_after_done():
-    text = good_output(2).replace("done 2", "done 2\nvector 1 y 0000000000000000")
+    text = good_output(2).replace("done 2", f"done 2\n{line(1)}")
     with pytest.raises(FunctestError, match="garbled.*line 4"):
         functest.parse_output(text, 2)
 
@@ -153,7 +219,7 @@ def test_parser_unknown_line():
 
 
 def test_parser_missing_line():
-    text = good_output(3).replace("vector 1 y 0000000000000000\n", "")
+    text = good_output(3).replace(f"{line(1)}\n", "")
     with pytest.raises(FunctestError, match="vector 1.*missing"):
         functest.parse_output(text, 3)
 
@@ -165,7 +231,7 @@ def test_parser_repeated_index():
 
 
 def test_parser_index_past_the_last():
-    text = good_output(3).replace("done 3", "vector 3 y 0000000000000000\ndone 3")
+    text = good_output(3).replace("done 3", f"{line(3)}\ndone 3")
     with pytest.raises(FunctestError, match="vector 3.*only 3"):
         functest.parse_output(text, 3)
 
@@ -190,25 +256,39 @@ def test_parser_empty_output():
 
 def test_compare_names_vector_and_bit():
     vectors = [vector(a=0x0001), vector(a=0x8000)]
-    failures = functest.compare(vectors, ["0000000000000001", "0000000000000010"])
+    failures = functest.compare(vectors, [("0000000000000001", "0" * 16), ("0000000000000010", "0" * 16)])
     assert len(failures) == 1
     assert re.search(r"vector 1\b.*y\[15\].*expected 1.*got 0", failures[0])
     assert re.search(r"vector 1\b.*y\[1\].*expected 0.*got 1", failures[0])
 
 
 def test_compare_x_is_no_one():
-    failures = functest.compare([vector(a=0xFFFF, park=1)], ["1" * 15 + "x"])
+    failures = functest.compare([vector(a=0xFFFF, park=1)], [("1" * 15 + "x", "0" * 16)])
     assert re.search(r"y\[0\].*expected 1.*got x", failures[0])
 
 
 def test_compare_zero_is_no_z():
-    failures = functest.compare([vector(oe_n=1)], ["z" * 15 + "0"])
+    failures = functest.compare([vector(oe_n=1)], [("z" * 15 + "0", "0" * 16)])
     assert re.search(r"y\[0\].*expected z.*got 0", failures[0])
 
 
 def test_compare_x_is_no_z():
-    failures = functest.compare([vector(oe_n=1)], ["x" + "z" * 15])
+    failures = functest.compare([vector(oe_n=1)], [("x" + "z" * 15, "0" * 16)])
     assert re.search(r"y\[15\].*expected z.*got x", failures[0])
+
+
+def test_compare_bit_that_moved_fails():
+    vectors = [vector(a=0x0001), vector(a=0x8000)]
+    failures = functest.compare(vectors, [("0000000000000001", "0" * 16), ("1000000000000000", "0" * 15 + "1")])
+    assert len(failures) == 1
+    assert re.search(rf"vector 1\b.*y\[0\] changed within {functest.SETTLE_NS} ns of the sample", failures[0])
+    assert "y[15]" not in failures[0]
+
+
+def test_compare_reports_moved_and_wrong_bits():
+    failures = functest.compare([vector(a=0x0001)], [("1000000000000000", "1" + "0" * 15)])
+    assert re.search(r"y\[15\] expected 0, got 1.*y\[15\] changed within", failures[0])
+    assert re.search(r"y\[0\] expected 1, got 0", failures[0])
 
 
 # simulation
@@ -330,7 +410,7 @@ def test_vvp_error_on_exit_zero_fails(netlist, tmp_path, monkeypatch):
 
 
 def test_vvp_truncated_output_fails(netlist, tmp_path, monkeypatch):
-    fake_tool(tmp_path / "tools", "vvp", "echo 'vector 0 y 1111111111111111'")
+    fake_tool(tmp_path / "tools", "vvp", f"echo '{line(0, '1' * 16)}'")
     monkeypatch.setenv("PATH", f"{tmp_path / 'tools'}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(FunctestError, match="vector 1.*missing"):
         run(netlist, tmp_path)
@@ -341,3 +421,83 @@ def test_hung_simulation_fails(netlist, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path / 'tools'}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(FunctestError, match="vvp.*0.5 s"):
         run(netlist, tmp_path, timeout=0.5)
+
+
+# two runs on one work folder
+
+@pytest.fixture
+def held_vvp(tmp_path, monkeypatch):
+    """PATH with a stand-in vvp that waits for the go file; returns (go file, file listing each start's folder)."""
+    monkeypatch.setenv("PORTAGE_STANDIN_VVP", shutil.which("vvp"))
+    return hold(tmp_path, monkeypatch, "vvp", CASES / "vvp_standin.sh")
+
+
+def test_second_run_on_a_folder_in_use_refused(netlist, tmp_path, held_vvp):
+    go, started = held_vvp
+    work = tmp_path / "work"
+    crossed = rewire(netlist, tmp_path, {("drive_3", "Z"): "y[4]", ("drive_4", "Z"): "y[3]"})
+    thread, outcome = in_thread(lambda: functest.run(crossed, MODELS, TOP, work))
+    try:
+        wait_for(started, "vvp")
+        with pytest.raises(FunctestError, match=re.escape(f"work folder {work} is in use by another run")):
+            functest.run(netlist, MODELS, TOP, work, timeout=5)
+    finally:
+        go.touch()
+    thread.join(WAIT)
+    assert not thread.is_alive() and "error" not in outcome
+    assert any(re.search(r"y\[3\]", failure) for failure in outcome["value"].failures)
+    assert started.read_text().splitlines() == [str(work)]
+
+
+def test_run_on_a_held_folder_exits_one(netlist, tmp_path, capsys):
+    work = tmp_path / "work"
+    argv = ["--netlist", str(netlist), "--models", *map(str, MODELS), "--top", TOP, "--work", str(work)]
+    with workfolder.owned(work, RuntimeError):
+        assert functest.main(argv) == 1
+    assert f"functest: work folder {work} is in use by another run" in capsys.readouterr().err
+    assert not (work / f"{functest.TESTBENCH}.v").exists()
+
+
+def test_folder_is_free_after_a_run(netlist, tmp_path):
+    assert run(netlist, tmp_path).failures == []
+    assert run(netlist, tmp_path).failures == []
+    with workfolder.owned(tmp_path / "work", RuntimeError):
+        pass
+
+
+def test_work_folder_that_is_a_file_fails(netlist, tmp_path):
+    (tmp_path / "work").write_text("")
+    with pytest.raises(FunctestError, match=re.escape(f"work folder {tmp_path / 'work'}")):
+        run(netlist, tmp_path)
+
+
+# loops and settling, in simulated time
+
+def test_loop_on_the_bus_fails(netlist, tmp_path):
+    looped = splice(rewire(netlist, tmp_path, {("mux_ab_0", "A0"): "loop_0"}), tmp_path, CASES / "loop_on_bus.v")
+    report = run(looped, tmp_path, timeout=GUARD)
+    assert report.count == len(functest.vectors())
+    assert report.failures
+    assert all("sel 0, oe_n 0" in failure for failure in report.failures)
+    assert any(re.search(r"y\[0\] changed within", failure) for failure in report.failures)
+    assert not any(re.search(r"y\[([1-9]|1[0-5])\]", failure) for failure in report.failures)
+
+
+def test_loop_off_the_bus_passes(netlist, tmp_path):
+    ringed = splice(netlist, tmp_path, CASES / "loop_off_bus.v")
+    report = run(ringed, tmp_path, timeout=GUARD)
+    assert (report.count, report.failures) == (len(functest.vectors()), [])
+
+
+def test_driver_that_settles_before_the_window_passes(netlist, tmp_path):
+    # the data path ahead of the driver adds at most 0.55 ns
+    delay = functest.STEP_NS - functest.SETTLE_NS - 0.6
+    report = run(netlist, tmp_path, models=slowed_models(tmp_path, delay), timeout=GUARD)
+    assert report.failures == []
+
+
+def test_driver_that_settles_inside_the_window_fails(netlist, tmp_path):
+    delay = functest.STEP_NS - functest.SETTLE_NS
+    report = run(netlist, tmp_path, models=slowed_models(tmp_path, delay), timeout=GUARD)
+    assert report.failures
+    assert all("changed within" in failure for failure in report.failures)

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import subprocess
 from pathlib import Path
@@ -123,41 +124,77 @@ def test_failed_energy_verify_fails_sign_off(tmp_path):
     assert result.returncode != 0
 
 
-@pytest.mark.parametrize("failing, word", [("openroad", "flow.tcl"), ("openroad", "report.tcl"),
-                                           ("python", "merge_gds.py"), ("python", "portage.functest"),
-                                           ("python", "routed.v")])
-def test_failed_block_step_leaves_no_block(tmp_path, failing, word):
-    stand_ins = tmp_path / "bin"
-    python, python_log = recorder(stand_ins, "python", {word: 1} if failing == "python" else None)
-    _, openroad_log = recorder(stand_ins, "openroad", {word: 1} if failing == "openroad" else None)
-    out = tmp_path / "block"
-    out.mkdir()
-    for suffix in ("gds", "odb", "def"):
-        (out / f"portage_bussel16_central.{suffix}").write_text("from an earlier run")
-    (out / "report.txt").write_text("")
-    (out / "flow.log").write_text("flow: detailed_route\n")
-    (out / "report.log").write_text("")
+# everything that a run of the block writes, each of which must be gone after a failed run
+BLOCK_OUTPUTS = ["portage_bussel16_central.gds", "portage_bussel16_central.odb", "portage_bussel16_central.def",
+                 "portage_bussel16_central.v", "portage_bussel16_central.routed.v", "portage_bussel16_central.spef",
+                 "template.tcl", "flow.log", "report.log", "report.txt", "timing_tt.rpt", "timing_ss.rpt",
+                 "electrical.rpt", "route_drc.rpt"]
 
-    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=stand_ins)
+
+def block_stand_ins(folder, failing=None, word=None):
+    """Stand-in python and openroad; the openroad of the flow writes an ODB, as the real one does."""
+    python, python_log = recorder(folder, "python", {word: 1} if failing == "python" else None)
+    openroad_log = folder / "openroad.calls"
+    status = f'  *{word}*) exit 1 ;;\n' if failing == "openroad" else ""
+    script = folder / "openroad"
+    script.write_text(f'#!/bin/sh\necho "$*" >> {openroad_log}\ncase "$*" in\n{status}'
+                      f'  *flow.tcl*) echo routed > "$OUT/$BLOCK.odb" ;;\n'
+                      f'  *report.tcl*) echo "odb_sha256 $ODB_SHA256" > "$OUT/report.txt" ;;\nesac\nexit 0\n')
+    script.chmod(0o755)
+    return python, python_log, openroad_log
+
+
+def earlier_run(out):
+    out.mkdir()
+    for name in BLOCK_OUTPUTS:
+        (out / name).write_text("from an earlier run")
+    for folder in ("functest", "functest_routed", "merge"):
+        (out / folder).mkdir()
+        (out / folder / "image.vvp").write_text("from an earlier run")
+
+
+@pytest.mark.parametrize("failing, word", [("python", "portage.block"), ("openroad", "flow.tcl"),
+                                           ("openroad", "report.tcl"), ("python", "merge_gds.py"),
+                                           ("python", "portage.functest"), ("python", "routed.v"),
+                                           ("python", "electrical_check.py")])
+def test_failed_block_step_leaves_no_block_and_no_earlier_report(tmp_path, failing, word):
+    python, python_log, openroad_log = block_stand_ins(tmp_path / "bin", failing, word)
+    out = tmp_path / "block"
+    earlier_run(out)
+
+    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode != 0
     assert not (out / "portage_bussel16_central.gds").exists()
     assert not (out / "portage_bussel16_central.odb").exists()
+    stale = sorted(str(path.relative_to(out)) for path in out.rglob("*")
+                   if path.is_file() and path.read_text() == "from an earlier run")
+    assert stale == []
     calls = python_log.read_text() + (openroad_log.read_text() if openroad_log.exists() else "")
     if word != "merge_gds.py":
         assert "merge_gds.py" not in calls
 
 
 def test_block_runs_every_step_in_order(tmp_path):
-    stand_ins = tmp_path / "bin"
-    python, python_log = recorder(stand_ins, "python")
-    _, openroad_log = recorder(stand_ins, "openroad")
+    python, python_log, openroad_log = block_stand_ins(tmp_path / "bin")
     out = tmp_path / "block"
     out.mkdir()
-    (out / "report.txt").write_text("")
-    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=stand_ins)
+    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
-    steps = [call.split()[1] if call.startswith("-m ") else call.split()[0] for call in python_log.read_text().splitlines()]
-    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "portage.functest", "block/merge_gds.py"]
-    assert "routed.v" in python_log.read_text().splitlines()[3]
+    calls = python_log.read_text().splitlines()
+    steps = [call.split()[1] if call.startswith("-m ") else call.split()[0] for call in calls]
+    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "portage.functest",
+                     "block/electrical_check.py", "block/merge_gds.py"]
+    assert "routed.v" in calls[3]
+    assert f"--report {out}/electrical.rpt --odb {out}/portage_bussel16_central.odb" in calls[4]
     scripts = [call.split()[-1] for call in openroad_log.read_text().splitlines()]
     assert scripts == ["block/flow.tcl", "block/report.tcl"]
+
+
+def test_report_step_gets_the_digest_of_the_odb(tmp_path):
+    python, _, _ = block_stand_ins(tmp_path / "bin")
+    out = tmp_path / "block"
+    out.mkdir()
+    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode == 0, result.stderr
+    digest = hashlib.sha256(b"routed\n").hexdigest()
+    assert (out / "report.txt").read_text() == f"odb_sha256 {digest}\n"

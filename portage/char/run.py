@@ -4,17 +4,15 @@ Each job is one ngspice process with one thread, in its own folder under build/c
 once than the cores this process may use.
 """
 
-import fcntl
 import math
 import os
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from portage import spice
+from portage import spice, workfolder
 from portage.char import cellspec
 from portage.char.deck import Bench, Corner, Edge, Run, LEAD_NS
 from portage.char.logic import Function, when
@@ -31,7 +29,6 @@ CENTRE = (3, 3)
 EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
 OFF_FIGURES = ("ion", "d", "qp", "qb", "qi", "v", "ip", "ib")
 QUIET_FIGURES = ("qp", "qb", "qi", "v", "ip", "ib")
-LOCK_FILE = ".lock"
 
 
 class CharError(RuntimeError):
@@ -157,24 +154,9 @@ def subckt_ports(netlist, name):
         raise CharError(f"{name}: {error}") from None
 
 
-@contextmanager
 def owned(folder):
-    """Hold a work folder for one run; a second run on it, from this process or another, is refused.
-
-    The lock is an flock on a file in the folder, so it goes with the process that holds it, however that ends.
-    """
-    folder = Path(folder)
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        handle = open(folder / LOCK_FILE, "a")
-    except OSError as error:
-        raise CharError(f"work folder {folder}: {error.strerror or error}") from None
-    with handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            raise CharError(f"work folder {folder} is in use by another run") from None
-        yield folder
+    """Hold a work folder for one run; a second run on it, from this process or another, is refused."""
+    return workfolder.owned(folder, CharError)
 
 
 def execute(job):

@@ -1,0 +1,6 @@
+# refused: Tcl reads the set_load below as part of the comment that ends in a backslash
+create_clock -name bus_clk -period 5.0
+set_input_delay 1.5 -clock bus_clk [all_inputs]
+set_output_delay 1.5 -clock bus_clk [all_outputs]
+# bus load, to be set later \
+set_load 0.2 [get_ports {y[*]}]

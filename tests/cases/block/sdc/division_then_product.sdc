@@ -1,0 +1,5 @@
+# passes: 100 / 3 is 33, so the load is 99
+create_clock -name bus_clk -period 5.0
+set_input_delay 1.5 -clock bus_clk [all_inputs]
+set_output_delay 1.5 -clock bus_clk [all_outputs]
+set_load [expr {100 / 3 * 3}] [get_ports {y[*]}]

@@ -1,0 +1,5 @@
+# passes: both operands are integers, so Tcl divides to 0
+create_clock -name bus_clk -period 5.0
+set_input_delay 1.5 -clock bus_clk [all_inputs]
+set_output_delay 1.5 -clock bus_clk [all_outputs]
+set_load [expr {224273 / 1000000}] [get_ports {y[*]}]

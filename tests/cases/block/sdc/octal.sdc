@@ -1,0 +1,5 @@
+# refused: Tcl 8.6 reads 010 as octal 8
+create_clock -name bus_clk -period 5.0
+set_input_delay 1.5 -clock bus_clk [all_inputs]
+set_output_delay 1.5 -clock bus_clk [all_outputs]
+set_load [expr {010 * 0.001}] [get_ports {y[*]}]

@@ -1,0 +1,5 @@
+# refused: a leading zero outside an expr
+create_clock -name bus_clk -period 5.0
+set_input_delay 1.5 -clock bus_clk [all_inputs]
+set_output_delay 010 -clock bus_clk [all_outputs]
+set_load 0.2 [get_ports {y[*]}]

@@ -46,7 +46,7 @@ On a fresh machine, from the repository's root:
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make block` writes the central block's netlist, runs its function test, places and routes it, and writes its figures (`build/block/report.txt`) and GDS; a failed step leaves no block GDS. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
+`make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on them. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make block` writes the central block's netlist, runs its function test, places and routes it, and writes its figures (`build/block/report.txt`), its timing and electrical reports and its GDS. It fails when any pin is past its slew or capacitance limit. Every run first removes everything that the last run wrote, and a failed step leaves no ODB or GDS. Each report starts with the sha256 digest of the ODB that it was made from, and the tests that read a report refuse one whose digest is not that of the ODB in `build/block`. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
 
 ## Tools
 
