@@ -154,7 +154,7 @@ OpenSTA times the routed block with parasitics extracted by OpenRCX from the sky
      - 0.667
      - 0.694 at 0.231 pF
 
-Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). No slew or capacitance limit of the Liberty is exceeded, so ``build/block/electrical.rpt``, which lists violators only, is empty. ``report_check_types`` on the ODB and parasitics of the run on 03cdf5d, with the typical Liberty, gives the least margins: 0.69 ns of slew on drive_10/Z against the limit of 1.5 ns, and 0.13 pF on sel[0] against the 0.3 pF that its driving cell, portage_inv_4, may drive.
+Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). ``build/block/electrical.rpt`` holds the least margin of each slew and capacitance limit of the Liberty at both corners, then every pin past a limit. ``block/electrical_check.py`` reads it, and ``make block`` fails when any pin is listed, naming the pin, its value and the limit. In the CI run on commit c866511, held to two cores, no pin is past a limit, and the least margins are 0.670 ns of slew on park_0/Z against the limit of 1.5 ns and 0.196 pF on mux_cd_0/X against its output's limit of 0.2 pF. The report.txt of that run holds the same areas, wire lengths, tap distance and worst paths as the tables above.
 
 In the same CI run the central stage ended in SIGNOFF PASS with its routed check passing. That check, run again alone in the same clone, reports that the block uses every central cell as drawn, that Magic and KLayout find no DRC violation in its GDS, and that LVS matches 1056 devices. Timing, antennas and density of the block are outside that check. Antennas are not checked anywhere yet, and the library has no antenna diode.
 

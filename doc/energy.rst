@@ -65,7 +65,7 @@ A log in which a measurement is missing, printed twice, failed or not a finite n
 Results
 -------
 
-From the library stage of ``bash .ci/run`` on a clean clone of commit 6498c44, held to two cores. Areas are from the typical Liberty files, the project's and the kit's.
+From the library stage of ``bash .ci/run`` on a clean clone of commit 6498c44, held to two cores. The same run on commit c866511 gave the same value of every row in ``spec/values.csv``. Areas are from the typical Liberty files, the project's and the kit's.
 
 .. list-table::
    :header-rows: 1
