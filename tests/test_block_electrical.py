@@ -1,20 +1,19 @@
 """The routed block's slew and capacitance limits, read from electrical.rpt, and the report's run stamp."""
 
 import hashlib
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from tests import blockscript
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block" / "electrical"
 SCRIPT = ROOT / "block" / "electrical_check.py"
 
-spec = importlib.util.spec_from_file_location("electrical_check", SCRIPT)
-electrical = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(electrical)
+electrical = blockscript.load("electrical_check")
 ElectricalError = electrical.ElectricalError
 
 

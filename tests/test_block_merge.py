@@ -1,6 +1,5 @@
 """The block's GDS merge: a small routed DEF that must merge, and the inputs and outputs it must refuse."""
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -9,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from tests import blockscript
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "block" / "merge_gds.py"
@@ -23,10 +24,7 @@ ROW = 5440
 
 @pytest.fixture
 def merge_gds():
-    spec = importlib.util.spec_from_file_location("merge_gds", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return blockscript.load("merge_gds")
 
 
 def write_cell(path, name):

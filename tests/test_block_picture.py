@@ -1,6 +1,5 @@
 """The block picture script: GDS files it must refuse, and the PNG it draws of a small one."""
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,16 +8,15 @@ import klayout.db as db
 import klayout.lay as lay
 import pytest
 
+from tests import blockscript
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "block" / "picture.py"
 
 
 @pytest.fixture
 def picture():
-    spec = importlib.util.spec_from_file_location("picture", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return blockscript.load("picture")
 
 
 def write_gds(path, names):

@@ -1,20 +1,18 @@
 """The SDC reader of block/timing_check.py against Tcl's own expr, and the SDC forms that it must refuse."""
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from tests import blockscript
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "block" / "sdc"
 SDC = ROOT / "block" / "portage_bussel16_central.sdc"
-READER = ROOT / "block" / "timing_check.py"
 
-spec = importlib.util.spec_from_file_location("timing_check", READER)
-timing_check = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(timing_check)
+timing_check = blockscript.load("timing_check")
 TimingCheckError = timing_check.TimingCheckError
 
 # stand-ins for the SDC commands, so that tclsh prints each figure as Tcl works it out
@@ -122,17 +120,16 @@ def test_refused(case):
 
 
 def test_power_is_refused_at_once():
-    code = ("import importlib.util, sys\n"
-            f"spec = importlib.util.spec_from_file_location('timing_check', {str(READER)!r})\n"
-            "module = importlib.util.module_from_spec(spec)\n"
-            "spec.loader.exec_module(module)\n"
+    code = ("import sys\n"
+            "from tests import blockscript\n"
+            "module = blockscript.load('timing_check')\n"
             "try:\n"
             f"    module.read_sdc({str(CASES / POWER)!r})\n"
             "except module.TimingCheckError as error:\n"
             "    print(error)\n"
             "    sys.exit(3)\n")
     # the time-out is an outer guard only: a reader still working at the end fails
-    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert result.returncode == 3, result.stderr
     assert result.stdout.startswith(f"{CASES / POWER}:5: "), result.stdout
     assert "** (power) is not read" in result.stdout

@@ -1,7 +1,6 @@
 """The block's worst path at each corner against a hand calculation from the Liberty tables and the SDC."""
 
 import hashlib
-import importlib.util
 import math
 import os
 import re
@@ -10,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from portage.char.liberty import parse, timing_tables
+from tests import blockscript
 
 ROOT = Path(__file__).resolve().parent.parent
 SDC = ROOT / "block" / "portage_bussel16_central.sdc"
@@ -28,15 +28,8 @@ WIRE_PF = 0.020
 
 
 
-def script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "block" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-timing_check = script("timing_check")
-electrical_check = script("electrical_check")
+timing_check = blockscript.load("timing_check")
+electrical_check = blockscript.load("electrical_check")
 TimingCheckError = timing_check.TimingCheckError
 
 
