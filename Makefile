@@ -31,8 +31,21 @@ BLOCK_OUTPUTS = $(BLOCK_GDS) $(BLOCK_ODB) $(addprefix $(BLOCK_DIR)/,$(BLOCK).def
 BLOCK_WORK = $(addprefix $(BLOCK_DIR)/,functest functest_routed merge)
 THREADS ?= $(shell nproc)
 
+# the views that each step writes; a step first removes its own views and every view made from them, so that a
+# failed step, or one that it waits for, leaves no view of an earlier run that its output would have replaced
+SITE_LEF = build/lef/portage_tall.lef
+EXTRACTED = $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
+LIBERTY = build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib
+VERILOG = $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)
+made_from_verilog = $(BLOCK_OUTPUTS)
+made_from_lib = $(VERILOG) $(made_from_verilog)
+made_from_extract = $(LIBERTY) $(made_from_lib)
+made_from_layout = $(EXTRACTED) $(made_from_extract)
+extract_cells = for cell in $(CHAR_CELLS); do signoff extract signoff/central.toml $$cell || exit 1; done
+
 .PHONY: all layout extract lib verilog site block roundtrip check test signoff views clean
 
+# each step waits for the steps whose views it reads, so make -j gives the views that make does
 all: site layout lib verilog block
 
 $(INSTALLED): requirements.txt
@@ -41,29 +54,34 @@ $(INSTALLED): requirements.txt
 	touch $@
 
 site: | $(INSTALLED)
+	@rm -f $(SITE_LEF) $(BLOCK_OUTPUTS)
 	$(PYTHON) -m portage.build site
 
 layout: | $(INSTALLED)
 	$(need_cells)
+	@rm -f $(made_from_layout)
 	$(PYTHON) -m portage.build layout --cells $(CELLS)
 
 # netlists with parasitics, the ones that the sign-off simulates, for the characteriser
-extract:
-	@for cell in $(CHAR_CELLS); do signoff extract signoff/central.toml $$cell || exit 1; done
+extract: layout
+	@rm -f $(EXTRACTED) $(made_from_extract)
+	@$(extract_cells)
 
 # Liberty at the specification's corners; no file is written while any table point fails
-lib: extract | $(INSTALLED)
-	rm -f build/lib/portage_central_*.lib
+lib: layout | $(INSTALLED)
+	@rm -f $(EXTRACTED) $(made_from_extract)
+	@$(extract_cells)
 	$(PYTHON) -m portage.char --cells $(CENTRAL) --library portage_central --out build/lib
 
-verilog: | $(INSTALLED)
+verilog: lib | $(INSTALLED)
 	$(need_cells)
+	@rm -f $(made_from_verilog)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
 # netlist and its function test, then place and route, the function test again on the routed netlist, figures,
 # the electrical limits and the merged GDS; a failed step leaves no ODB or GDS
-block: | $(INSTALLED)
-	rm -f $(BLOCK_OUTPUTS)
+block: site layout lib verilog | $(INSTALLED)
+	@rm -f $(BLOCK_OUTPUTS)
 	rm -rf $(BLOCK_WORK)
 	$(PYTHON) -m portage.block --lanes block/$(BLOCK).lanes.toml --out $(BLOCK_DIR)/$(BLOCK).v
 	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).v --top $(BLOCK) --work $(BLOCK_DIR)/functest \

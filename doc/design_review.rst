@@ -207,7 +207,7 @@ These cases came up while the characteriser was written and its Liberty files we
 Bad input
 ---------
 
-These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived. B11 to B22 came from a later probe of 33 inputs given to ``python -m portage.char``, ``python -m portage.offstate`` and the view writers, of which twelve gave a wrong, stale or mixed output, a traceback or an error that named nothing, and from a second draw of eight planted faults (seed 20261220), of which one hung the build. B23 to B32 came from a probe of 53 inputs given to the energy bench's post-processing and report, the central block's netlist writer, function test and flow, the GDS merge and the picture, of which eight gave a wrong figure or GDS with exit status 0, deleted an input or hung.
+These cases came from running the build and the round trip on bad input, as a new user would meet it, and from a draw of eight faults planted in the product (seed 771219), of which one lived. B11 to B22 came from a later probe of 33 inputs given to ``python -m portage.char``, ``python -m portage.offstate`` and the view writers, of which twelve gave a wrong, stale or mixed output, a traceback or an error that named nothing, and from a second draw of eight planted faults (seed 20261220), of which one hung the build. B23 to B32 came from a probe of 53 inputs given to the energy bench's post-processing and report, the central block's netlist writer, function test and flow, the GDS merge and the picture, of which eight gave a wrong figure or GDS with exit status 0, deleted an input or hung. B33 to B41 came from a second probe of the characteriser, the template and CDL readers, the view writers and the Makefile, with bad input and stand-in tools, and from a third draw of nine planted faults (seed 41127), of which three lived with no view changed.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ These cases came from running the build and the round trip on bad input, as a ne
    * - B2
      - A template with ``min_width = -420`` loaded, and the CDL reader then took an nfet_01v8 0.36 um wide. Zero or negative rail widths, an inverted implant span, an n-well bottom above the row and a negative overhang also loaded, and failed later with a message that named neither the file nor the key.
      - serious
-     - Every entry of the template has a kind in one table (size, clearance, position in the row or the site, span, gate length or width, text), and each is range-checked when the file is read. A few orderings are checked too (ndiff top, n-well bottom, pdiff bottom, and contact, li1 and met1 rail widths). An unknown key is refused. Each error names the file, section and key. Device floors are the kit's: L 0.15 um, W 0.36 um for an nfet, and 0.42 um for a pfet whatever the template says.
+     - Every entry of the template has a kind in one table (size, clearance, position in the row or the site, span, gate length or width, text), and each is range-checked when the file is read. A few orderings are checked too (ndiff top, n-well bottom, pdiff bottom, and contact, li1 and met1 rail widths). An unknown key is refused. Each error names the file, section and key. Device floors are the kit's: L 0.15 um and W 0.42 um (B37).
      - ``tests/test_template.py``.
    * - B3
      - A rectangle at x = 2^40 nm was accepted, written by gdstk as an overflowed, off-grid box, and written the same way by Magic, so the round trip reported equal.
@@ -378,6 +378,51 @@ These cases came from running the build and the round trip on bad input, as a ne
      - serious
      - The report holds the least margin of each limit and then every violator. ``block/electrical_check.py`` reads it after the report step, and ``make block`` fails when any pin is past its limit, naming each pin, its value and the limit. A report without both limits, with a line it cannot read, or made from another ODB fails too.
      - ``tests/test_block_electrical.py`` (a report of the routed central block, the same block with tightened limits, a slack of zero and one of -0.001, both limits missing in turn), ``tests/test_makefile.py`` (a failed check leaves no ODB or GDS).
+   * - B33
+     - A limits file whose corner was named ``../victim`` made ``python -m portage.char --cells portage_tiehi_1 --library probe`` remove ``WORK/../victim/portage_tiehi_1``, with a file placed there, and run its ngspice folders in that place. Only white space was refused in a corner name.
+     - serious
+     - Corner and cell names must be plain names (letters, digits and ``_ . + -``, not only dots), as ``signoff validate`` requires. A folder of an earlier run is removed only when it lies below the work folder and is no link.
+     - ``tests/test_char_names.py`` (corners named ``../victim``, ``a/b``, ``.`` and ``..``, a cell named ``../portage_inv_4``, a linked folder that leads outside, the work folder itself and a file).
+   * - B34
+     - When ``signoff extract`` failed, ``make lib`` stopped before its ``rm -f``, so both Liberty files of the last run stayed, and ``make check`` signed them off.
+     - serious
+     - Every step first removes its own views and every view made from them, before any step that it waits for can fail. A new layout removes the extracted netlists, the Liberty, the Verilog models and the block, new Liberty removes the Verilog models and the block, and so on.
+     - ``tests/test_makefile.py`` on a copy of the Makefile (a stand-in ``signoff`` in ``tests/cases/make/extract_fails`` whose extraction fails, and a failure of each step under each goal that waits for it, with an earlier run's views in place).
+   * - B35
+     - With ``make -j4 all``, ``portage.build verilog``, ``signoff extract`` and the block's netlist step started at once, because no step named the steps whose views it reads.
+     - serious
+     - extract and lib wait for layout, verilog for lib, and the block for site, layout, lib and verilog. The README says that ``make -j`` may be used. ``make -j4 all`` on a clean clone gave the LEF, Liberty, Verilog and block report of ``make all`` byte for byte (the GDS files differ only in their time stamps).
+     - ``tests/test_makefile.py`` (stand-in tools that log each start and end, each step starting after the steps it reads end, and the same calls as a serial make).
+   * - B36
+     - With the S to X timing group cut from the typical Liberty, portage_mux2_4's Verilog model was written with no ``(S => X)`` path and exit status 0.
+     - moderate
+     - The Verilog writer takes the arcs of each cell's function from the characteriser's cell list, and a missing combinational, enable or disable group fails the build, naming the file, cell and pin.
+     - ``tests/test_specify.py`` (each input of mux2_4, inv_4 and ebufn_8 cut in turn, and every committed model rebuilt from the full Liberty).
+   * - B37
+     - The template loaded ``min_width = 360``, and the CDL reader then accepted nfet_01v8 at 0.36 um, which ngspice refuses with the combined model library ("could not find a valid modelname").
+     - moderate
+     - The template refuses a ``min_width`` under 420 nm, and the CDL reader refuses nfet_01v8 and pfet_01v8 under 0.42 um whatever the template says (finding R1).
+     - ``tests/test_template.py``, ``tests/test_cdl.py`` (each kind at 0.41 and 0.42 um, templates at 360, 415 and 420).
+   * - B38
+     - ``--library portage_central`` given by hand for part of the cells was taken, so a partial run replaced the central library.
+     - moderate
+     - The central library's name, named or taken by default, is refused for any other cell list.
+     - ``tests/test_char_bad_input.py`` (one cell, all but one, and one cell twice).
+   * - B39
+     - The CDL reader took devices ``M1`` and ``m1``, ports ``A`` and ``a``, subcircuits ``c`` and ``C`` and nets ``x`` and ``X`` as distinct, although SPICE reads each pair as one. A width of ``w=1e99`` was accepted.
+     - moderate
+     - Names that differ only in case are refused, naming the lines of both. A finger wider than its diffusion band (1.835 um for an nfet, 2.815 um for a pfet on the tall row) is refused.
+     - ``tests/test_cdl.py`` (each pair in both orders, each band at and just past its limit, ``1e99``, ``inf`` and ``nan``).
+   * - B40
+     - A planted fault that let ``squares_grid`` take a size of zero or less lived, because size 0 was refused by another check and no test gave a negative size.
+     - minor
+     - Sizes of 0 and -5 nm must fail with the size named.
+     - ``tests/test_geometry.py``.
+   * - B41
+     - Planted faults that made the GDS writer and ``python -m portage.char`` create only the last folder of their output path lived, because no test wrote below a folder that did not exist yet.
+     - minor
+     - Each writes into ``a/b`` under an empty folder.
+     - ``tests/test_writers.py``, ``tests/test_char_bad_input.py``.
 
 Central block
 -------------

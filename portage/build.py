@@ -6,6 +6,7 @@ import traceback
 from pathlib import Path
 
 from portage import cells, template as template_module, views
+from portage.char import cellspec
 from portage.char.liberty import LibertyError
 from portage.char.specify import specify_lines
 from portage.gdswrite import gds_shapes, write_gds
@@ -56,7 +57,8 @@ def build_verilog(name, template, liberty):
     # a path runs from an input port of the module to one of its outputs
     inputs = [port for port in subckt.ports if module.DIRECTIONS.get(port) == "input"]
     outputs = [port for port in subckt.ports if module.DIRECTIONS.get(port) in ("output", "inout")]
-    specify = specify_lines(liberty.read_text(), name, inputs, str(liberty), outputs)
+    arcs = cellspec.arcs(cellspec.cell(name))
+    specify = specify_lines(liberty.read_text(), name, inputs, str(liberty), outputs, arcs)
     text = views.verilog_text(name, list(subckt.ports), module.DIRECTIONS, module.MODEL, specify)
     path = BUILD / "verilog" / f"{name}.v"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -9,11 +9,20 @@ from pathlib import Path
 GRID_NM = 5
 DEVICE_PARAMETERS = ("w", "l", "m", "nf")
 
+# the model bins of the kit start here, so these floors hold whatever the template says
+KIT_FLOORS_NM = {
+    "sky130_fd_pr__nfet_01v8": 420,
+    "sky130_fd_pr__pfet_01v8": 420,
+}
+
 NARROW_REASONS = {
     "sky130_fd_pr__nfet_01v8": (
         "Magic extracts a transistor narrower than {floor} um inside the standard-cell "
         "marker as sky130_fd_pr__special_nfet_01v8, and the ngspice nfet_01v8 model bins "
         "start at {floor} um, so it can neither pass LVS nor be simulated"
+    ),
+    "sky130_fd_pr__pfet_01v8": (
+        "the ngspice pfet_01v8 model bins start at {floor} um, so it cannot be simulated"
     ),
 }
 
@@ -37,6 +46,7 @@ class DeviceRule:
     model: str
     min_width_nm: int
     min_length_nm: int
+    max_width_nm: int
 
 
 @dataclass(frozen=True)
@@ -135,6 +145,7 @@ def read_cdl_text(text, rules, path="<text>") -> dict[str, Subckt]:
             if current is None:
                 raise CdlError(path, statement.line, ".ends without an open .subckt")
             _check_ends(statement, path, current)
+            _check_net_case(path, current)
             subckts[current.name] = Subckt(
                 name=current.name,
                 ports=current.ports,
@@ -171,6 +182,13 @@ def read_cdl_text(text, rules, path="<text>") -> dict[str, Subckt]:
                     f"device {device.name} is already defined at line {earlier.line} "
                     f"in subckt {current.name}",
                 )
+            for other in current.devices.values():
+                if other.name.lower() == device.name.lower():
+                    raise CdlError(
+                        path, statement.line,
+                        f"subckt {current.name}: "
+                        + _case_pair(f"device {device.name}", f"device {other.name}", path, other.line),
+                    )
             current.devices[device.name] = device
 
         else:
@@ -227,19 +245,51 @@ def _open_subckt(statement, path, subckts):
             path, statement.line,
             f"subckt {name} is already defined at line {subckts[name].line}",
         )
+    for other in subckts.values():
+        if other.name.lower() == name.lower():
+            raise CdlError(
+                path, statement.line,
+                _case_pair(f"subckt {name}", f"subckt {other.name}", path, other.line),
+            )
     if not ports:
         raise CdlError(path, statement.line, f"subckt {name} has no ports")
     for port in ports:
         if "=" in port:
             raise CdlError(path, statement.line, f"subckt {name} parameter {port} is refused")
 
-    seen = set()
-    for port in ports:
+    seen = {}
+    for port, line in zip(ports, statement.lines[2:]):
         if port in seen:
             raise CdlError(path, statement.line, f"subckt {name} lists port {port} twice")
-        seen.add(port)
+        for other, other_line in seen.items():
+            if other.lower() == port.lower():
+                raise CdlError(
+                    path, line,
+                    f"subckt {name}: " + _case_pair(f"port {port}", f"port {other}", path, other_line),
+                )
+        seen[port] = line
 
     return _OpenSubckt(name, tuple(ports), statement.line)
+
+
+def _check_net_case(path, current):
+    first = {port.lower(): (port, current.line) for port in current.ports}
+    for device in current.devices.values():
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            seen, line = first.setdefault(net.lower(), (net, device.line))
+            if seen != net:
+                raise CdlError(
+                    path, device.line,
+                    f"subckt {current.name}: device {device.name}: "
+                    + _case_pair(f"net {net}", f"net {seen}", path, line),
+                )
+
+
+def _case_pair(later, earlier, path, earlier_line):
+    return (
+        f"{later} differs only in case from {earlier} at {path}:{earlier_line}, "
+        f"and SPICE reads the two as one name"
+    )
 
 
 def _check_ends(statement, path, current):
@@ -336,8 +386,9 @@ def _device(statement, path, rules, known_subckts):
             f"{GRID_NM} nm grid",
         )
     finger_nm = width_nm // fingers
-    if finger_nm < rule.min_width_nm:
-        floor = _micrometres(rule.min_width_nm)
+    floor_nm = max(rule.min_width_nm, KIT_FLOORS_NM.get(model, 0))
+    if finger_nm < floor_nm:
+        floor = _micrometres(floor_nm)
         each = " per finger" if fingers > 1 else ""
         message = (
             f"device {name}: width{each} {_micrometres(finger_nm)} um ({word}) is below the "
@@ -347,6 +398,16 @@ def _device(statement, path, rules, known_subckts):
         if reason:
             message += "; " + reason.format(floor=floor)
         raise CdlError(path, line, message)
+    if finger_nm > rule.max_width_nm:
+        if fingers > 1:
+            width = f"width per finger {_micrometres(finger_nm)} um ({word} nf={fingers})"
+        else:
+            width = f"width {word}"
+        raise CdlError(
+            path, line,
+            f"device {name}: {width} is above {_micrometres(rule.max_width_nm)} um, "
+            f"the height of the diffusion band of the row for {model}, so it cannot be drawn",
+        )
 
     word, _, line = parameters["l"]
     if length_nm < rule.min_length_nm:

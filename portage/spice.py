@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from portage import template as template_module
+from portage import template as template_module, workfolder
 
 ROOT = template_module.ROOT
 LIMITS = ROOT / "signoff" / "central.limits.toml"
@@ -39,6 +39,10 @@ def _corner(entry, where):
     for key, value in (("name", name), ("process", process)):
         if not isinstance(value, str) or not value.strip() or value != value.strip():
             raise SpiceError(f"{where}: corner {key} {value!r} is not a plain word")
+    # the name becomes a folder of every run at the corner
+    if not workfolder.plain(name):
+        raise SpiceError(f"{where}: corner name {name!r} is not a plain name (letters, digits and _ . + -, "
+                         f"not only dots)")
     numbers = {}
     for key in ("vdd", "temp"):
         value = entry[key]

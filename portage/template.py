@@ -9,10 +9,10 @@ from portage import units
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "template" / "tall16.toml"
 
-# sky130 floors: L 0.15 um, W 0.42 um, and W 0.36 um for an nfet under areaid.standardc
+# sky130 floors: L 0.15 um and W 0.42 um. The rules allow an nfet of 0.36 um under areaid.standardc,
+# but only as special_nfet_01v8, which no cell of this release uses.
 FLOOR_LENGTH = 150
-FLOOR_WIDTH = 360
-FLOOR_WIDTH_PFET = 420
+FLOOR_WIDTH = 420
 
 
 class TemplateError(ValueError):
@@ -76,9 +76,17 @@ class Template:
 
         width = self.length("devices", "min_width")
         length = self.length("devices", "min_length")
-        # one min_width serves both kinds, and only an nfet may go below 420
-        widths = {"nfet": width, "pfet": max(width, FLOOR_WIDTH_PFET)}
-        return {self.text("devices", kind): DeviceRule(self.text("devices", kind), widths[kind], length) for kind in widths}
+
+        # a finger is drawn upright, so its width is at most the height of its diffusion band
+        edge = self.length("bands", "edge_clearance")
+        bands = {
+            "nfet": self.length("bands", "ndiff_top") - edge,
+            "pfet": self.height - edge - self.length("bands", "pdiff_bottom"),
+        }
+        return {
+            self.text("devices", kind): DeviceRule(self.text("devices", kind), width, length, bands[kind])
+            for kind in bands
+        }
 
 
 # the kind of every entry; an entry not listed here is refused
@@ -176,7 +184,8 @@ def complaint(template, kind, value):
     if kind == "gate length" and value < FLOOR_LENGTH:
         return f"must be at least {FLOOR_LENGTH}, the sky130 minimum L"
     if kind == "gate width" and value < FLOOR_WIDTH:
-        return f"must be at least {FLOOR_WIDTH}, the sky130 minimum W of an nfet under areaid.standardc"
+        return (f"must be at least {FLOOR_WIDTH}, because Magic extracts a narrower scnfet as "
+                f"sky130_fd_pr__special_nfet_01v8 and the nfet_01v8 and pfet_01v8 model bins start at {FLOOR_WIDTH}")
     if kind not in PLACED:
         return None
 

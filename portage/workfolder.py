@@ -1,10 +1,29 @@
 """Work folders that one run holds for as long as it lasts."""
 
 import fcntl
+import re
+import shutil
 from contextlib import contextmanager
 from pathlib import Path
 
 LOCK_FILE = ".lock"
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_.+-]+")
+
+
+def plain(name):
+    """A name that can stand as one folder: letters, digits and _ . + -, and not only dots."""
+    return isinstance(name, str) and PLAIN_NAME.fullmatch(name) is not None and name.strip(".") != ""
+
+
+def remove_inside(folder, root, error):
+    """Remove a folder of an earlier run, which must lie below root; anything else raises `error`."""
+    folder, root = Path(folder), Path(root)
+    resolved, top = folder.resolve(), root.resolve()
+    if top not in resolved.parents:
+        raise error(f"{folder} is not inside the work folder {root}, so it is not removed")
+    if folder.is_symlink() or not folder.is_dir():
+        raise error(f"{folder} is not a folder, so it is not removed")
+    shutil.rmtree(resolved)
 
 
 @contextmanager

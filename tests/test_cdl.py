@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from portage import template
 from portage.cdl import CdlError, Device, DeviceRule, Subckt, read_cdl, read_cdl_text
 
 CASES = Path(__file__).parent / "cases" / "cdl"
@@ -10,10 +11,10 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def make_rules(nfet_width=420, pfet_width=420, length=150):
+def make_rules(nfet_width=420, pfet_width=420, length=150, nfet_max=1835, pfet_max=2815):
     return {
-        NFET: DeviceRule(NFET, nfet_width, length),
-        PFET: DeviceRule(PFET, pfet_width, length),
+        NFET: DeviceRule(NFET, nfet_width, length, nfet_max),
+        PFET: DeviceRule(PFET, pfet_width, length, pfet_max),
     }
 
 
@@ -76,8 +77,8 @@ def test_continuation_comments_and_keyword_case():
     assert nand.nets() == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "mid")
 
     buffer = subckts["portage_buf_1"]
-    assert "x" in buffer.nets() and "X" in buffer.nets()
-    assert buffer.devices[0].drain == "x"
+    assert buffer.nets() == ("A", "VGND", "VNB", "VPB", "VPWR", "X", "xb")
+    assert buffer.devices[0].drain == "xb"
     assert buffer.devices[2].drain == "X"
 
 
@@ -148,11 +149,55 @@ def test_floors_come_from_the_rules():
     refused("width_420.cdl", 2, "l=0.15", "0.16 um floor", rules=make_rules(length=160))
 
 
+@pytest.mark.parametrize("name, model", [("nfet_041.cdl", NFET), ("pfet_041.cdl", PFET)])
+def test_kit_floor_holds_whatever_the_rules_say(name, model):
+    lowered = make_rules(nfet_width=360, pfet_width=360)
+    message = refused(name, 2, "width 0.41 um", "0.42 um floor", model, rules=lowered)
+    assert "ngspice" in message and "model bins start at 0.42 um" in message
+
+
+@pytest.mark.parametrize("name", ["width_420.cdl", "pfet_042.cdl"])
+def test_kit_floor_passes_at_042(name):
+    lowered = make_rules(nfet_width=360, pfet_width=360)
+    (subckt,) = read(name, lowered).values()
+    assert subckt.devices[0].width_nm == 420
+
+
 def test_floor_applies_per_finger():
     device = read("fingers_pass.cdl")["portage_fingers"].devices[0]
     assert (device.width_nm, device.fingers) == (840, 2)
     refused("fingers_narrow.cdl", 2, "per finger 0.415 um", "w=0.83")
     refused("fingers_off_grid.cdl", 2, "w=0.845", "nf=2", "5 nm grid")
+
+
+# widest finger of the row
+
+def test_finger_at_the_band_height_passes():
+    assert read("nfet_band.cdl")["portage_wide"].devices[0].width_nm == 1835
+    assert read("pfet_band.cdl")["portage_wide"].devices[0].width_nm == 2815
+    device = read("fingers_band.cdl")["portage_wide"].devices[0]
+    assert (device.width_nm, device.fingers) == (3670, 2)
+
+
+def test_finger_above_the_band_height_fails():
+    refused("nfet_band_over.cdl", 2, "MN0", "w=1.84", "1.835 um", NFET)
+    refused("pfet_band_over.cdl", 2, "MP0", "w=2.82", "2.815 um", PFET)
+    refused("fingers_band_over.cdl", 2, "MN0", "per finger 1.84 um", "w=3.68", "1.835 um")
+    refused("width_1e99.cdl", 2, "MN0", "w=1e99", "1.835 um", "cannot be drawn")
+
+
+def test_band_limit_comes_from_the_rules_of_the_model():
+    assert read("nfet_band_over.cdl", make_rules(nfet_max=1840))
+    refused("nfet_band.cdl", 2, "1.83 um", rules=make_rules(nfet_max=1830))
+    refused("pfet_band.cdl", 2, "MP0", "1.835 um", PFET, rules=make_rules(nfet_max=2815, pfet_max=1835))
+    assert read("nfet_band.cdl", make_rules(nfet_max=1835, pfet_max=1835))
+
+
+def test_real_template_limits_reach_the_reader():
+    rules = template.load().device_rules()
+    assert read("nfet_band.cdl", rules) and read("pfet_band.cdl", rules)
+    refused("nfet_band_over.cdl", 2, "1.835 um", rules=rules)
+    refused("pfet_band_over.cdl", 2, "2.815 um", rules=rules)
 
 
 def test_grid_and_whole_nanometres():
@@ -164,7 +209,9 @@ def test_grid_and_whole_nanometres():
 
 
 def test_extracted_unit_threshold():
-    assert read("unit_999u.cdl")["portage_wide"].devices[0].width_nm == 999000
+    wide = make_rules(nfet_max=999000)
+    assert read("unit_999u.cdl", wide)["portage_wide"].devices[0].width_nm == 999000
+    refused("unit_999u.cdl", 2, "w=999u", "1.835 um")
     refused("unit_1000u.cdl", 2, "w=1000u", "5 nm grid")
 
 
@@ -181,6 +228,8 @@ def test_extracted_unit_threshold():
         ("length_garbled.cdl", ("MN0", "l=0.1.5", "not a number")),
         ("width_empty.cdl", ("MN0", "w=l=0.15", "garbled")),
         ("width_huge_exponent.cdl", ("MN0", "w=1e999999999", "not a number")),
+        ("width_inf.cdl", ("MN0", "w=inf", "not a number")),
+        ("width_nan.cdl", ("MN0", "w=nan", "not a number")),
         ("multiplier_zero.cdl", ("MN0", "m=0", "1 or more")),
         ("multiplier_fraction.cdl", ("MN0", "m=1.5", "whole number")),
         ("fingers_zero.cdl", ("MN0", "nf=0", "1 or more")),
@@ -219,6 +268,22 @@ def test_device_without_model():
 
 def test_duplicate_device():
     refused("device_twice.cdl", 4, "MN0", "already defined at line 2", "portage_bad")
+
+
+# SPICE folds the case of every name, so a pair that differs only in case is one name to it
+@pytest.mark.parametrize("name, line, later, earlier, earlier_line", [
+    ("case_devices_upper_first.cdl", 4, "device mn0", "device MN0", 2),
+    ("case_devices_lower_first.cdl", 4, "device XP0", "device xp0", 2),
+    ("case_ports_upper_first.cdl", 1, "port a", "port A", 1),
+    ("case_ports_lower_first.cdl", 2, "port Y", "port y", 1),
+    ("case_subckts_upper_first.cdl", 4, "subckt c", "subckt C", 1),
+    ("case_subckts_lower_first.cdl", 5, "subckt PORTAGE_ONE", "subckt portage_one", 1),
+    ("case_nets_upper_first.cdl", 3, "net X", "net x", 2),
+    ("case_nets_lower_first.cdl", 4, "net MID", "net mid", 3),
+])
+def test_names_that_differ_only_in_case(name, line, later, earlier, earlier_line):
+    message = refused(name, line, "only in case")
+    assert f"{later} differs only in case from {earlier} at {CASES / name}:{earlier_line}" in message, message
 
 
 def test_device_outside_subckt():
@@ -310,7 +375,7 @@ def test_directory_is_unreadable():
 
 
 def test_rules_filed_under_another_model():
-    rules = {NFET: DeviceRule(PFET, 420, 150)}
+    rules = {NFET: DeviceRule(PFET, 420, 150, 1835)}
     with pytest.raises(ValueError, match="filed under"):
         read("inv_m.cdl", rules)
 

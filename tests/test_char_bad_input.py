@@ -182,8 +182,14 @@ def test_subset_does_not_take_the_central_library(tmp_path, capsys):
 
 def test_central_cells_in_any_order_take_the_central_library():
     assert char_main.library_name(list(reversed(cells.CENTRAL)), None) == "portage_central"
-    assert char_main.library_name(["portage_inv_4"], "portage_central") == "portage_central"
+    assert char_main.library_name(list(reversed(cells.CENTRAL)), "portage_central") == "portage_central"
     assert char_main.library_name(["portage_inv_4"], "portage_demo") == "portage_demo"
+
+
+@pytest.mark.parametrize("names", [["portage_inv_4"], cells.CENTRAL[:-1], [*cells.CENTRAL, "portage_inv_4"]])
+def test_central_name_given_by_hand_needs_the_central_cells(names):
+    with pytest.raises(CharError, match="not the central cells"):
+        char_main.library_name(list(names), "portage_central")
 
 
 @pytest.mark.parametrize("library", ["", " ", "lib/portage_central", "../x"])
@@ -276,6 +282,12 @@ def test_failed_run_removes_the_earlier_files(tmp_path, monkeypatch, capsys):
     assert both_corners(tmp_path, out) == 1
     assert "stand-in failure" in capsys.readouterr().err
     assert list(out.iterdir()) == []
+
+
+def test_output_folder_whose_parent_is_missing(tmp_path, canned, capsys):
+    out = tmp_path / "a" / "b"
+    assert both_corners(tmp_path, out) == 0
+    assert sorted(path.name for path in out.iterdir()) == ["demo_ss_100C_1v60.lib", "demo_tt_025C_1v80.lib"]
 
 
 def test_output_folder_under_a_file(tmp_path, canned, capsys):

@@ -430,6 +430,12 @@ def test_squares_grid_off_its_grid_falls_back_to_the_exact_tile():
     assert squares_grid(region((5, 0, 175, 175)), 0, 170, 170, 10, 10).is_empty()
 
 
+@pytest.mark.parametrize("size", [0, -5])
+def test_squares_grid_refuses_a_size_that_is_not_above_zero(size):
+    with pytest.raises(GeometryError, match=rf"^squares-grid size: {size} nm must be greater than zero$"):
+        squares_grid(region((0, 0, 170, 170)), 0, size, 170)
+
+
 def test_squares_grid_refuses_bad_parameters():
     with pytest.raises(GeometryError):
         squares_grid(region((0, 0, 170, 170)), 0, 0, 170)

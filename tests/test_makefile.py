@@ -1,19 +1,37 @@
 import hashlib
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "make"
 
 
-def make(*arguments, path=None):
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of the Makefile in a folder of its own with the venv taken as installed, so that the removals of a
+    step reach only this copy's build folder."""
+    folder = tmp_path / "tree"
+    (folder / "build" / "venv").mkdir(parents=True)
+    # the block's netlist step makes this folder, which a stand-in does not
+    (folder / "build" / "block").mkdir()
+    shutil.copy(ROOT / "Makefile", folder)
+    shutil.copy(ROOT / "requirements.txt", folder)
+    installed = folder / "build" / "venv" / "installed"
+    installed.write_text("")
+    os.utime(folder / "requirements.txt", (1, 1))
+    return folder
+
+
+def make(tree, *arguments, path=None):
     environment = dict(os.environ)
     if path is not None:
         environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
     return subprocess.run(
-        ["make", "--no-print-directory", "-C", str(ROOT), *arguments],
+        ["make", "--no-print-directory", "-C", str(tree), *arguments],
         capture_output=True, text=True, env=environment, timeout=120,
     )
 
@@ -31,24 +49,24 @@ def recorder(folder, name, status_by_word=None):
 
 @pytest.mark.parametrize("target", ["layout", "verilog", "roundtrip"])
 @pytest.mark.parametrize("cells", ["", " "])
-def test_empty_cell_list_stops_make(target, cells):
-    result = make(target, f"CELLS={cells}")
+def test_empty_cell_list_stops_make(tree, target, cells):
+    result = make(tree, target, f"CELLS={cells}")
     assert result.returncode != 0
     assert "CELLS names no cell" in result.stderr
 
 
-def test_read_back_does_not_run_after_a_failed_round_trip(tmp_path):
+def test_read_back_does_not_run_after_a_failed_round_trip(tree, tmp_path):
     python, log = recorder(tmp_path, "python", {"portage.roundtrip": 1})
-    result = make("roundtrip", "CELLS=portage_inv_4 portage_tap_1", f"PYTHON={python}")
+    result = make(tree, "roundtrip", "CELLS=portage_inv_4 portage_tap_1", f"PYTHON={python}")
     assert result.returncode != 0
     calls = log.read_text().splitlines()
     assert len(calls) == 2
     assert all("portage.roundtrip" in call for call in calls)
 
 
-def test_read_back_runs_after_a_round_trip_that_passed(tmp_path):
+def test_read_back_runs_after_a_round_trip_that_passed(tree, tmp_path):
     python, log = recorder(tmp_path, "python")
-    result = make("roundtrip", "CELLS=portage_inv_4", f"PYTHON={python}")
+    result = make(tree, "roundtrip", "CELLS=portage_inv_4", f"PYTHON={python}")
     assert result.returncode == 0, result.stderr
     calls = log.read_text().splitlines()
     assert [call.split()[1] for call in calls] == ["portage.roundtrip", "portage.readback"]
@@ -56,11 +74,11 @@ def test_read_back_runs_after_a_round_trip_that_passed(tmp_path):
 
 
 @pytest.mark.parametrize("target", ["signoff", "check"])
-def test_sign_off_does_not_run_on_missing_views(target, tmp_path):
+def test_sign_off_does_not_run_on_missing_views(tree, target, tmp_path):
     _, log = recorder(tmp_path, "signoff")
     python, _ = recorder(tmp_path, "python")
     absent = tmp_path / "portage_tiehi_1.gds"
-    result = make(target, f"SIGNOFF_VIEWS={absent}", f"PYTHON={python}", path=tmp_path)
+    result = make(tree, target, f"SIGNOFF_VIEWS={absent}", f"PYTHON={python}", path=tmp_path)
     assert result.returncode != 0
     assert str(absent) in result.stderr
     assert not log.exists()
@@ -79,18 +97,18 @@ def staged_signoff(folder, central_last, central_status, library_status=0):
     return log
 
 
-def sign_off(tmp_path, *arguments):
+def sign_off(tree, tmp_path, *arguments):
     python, python_log = recorder(tmp_path, "python")
     present = tmp_path / "portage_tiehi_1.gds"
     present.write_text("")
-    result = make("signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", *arguments, path=tmp_path)
+    result = make(tree, "signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", *arguments, path=tmp_path)
     return result, python_log
 
 
 @pytest.mark.parametrize("verdict", ["SIGNOFF PASS central", "SIGNOFF OPEN central (not signed off): 13 passed"])
-def test_library_stage_follows_a_central_pass_or_open(tmp_path, verdict):
+def test_library_stage_follows_a_central_pass_or_open(tree, tmp_path, verdict):
     log = staged_signoff(tmp_path, verdict, 0)
-    result, python_log = sign_off(tmp_path)
+    result, python_log = sign_off(tree, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert log.read_text().splitlines() == ["run signoff/central.toml", "run signoff/portage.toml"]
     assert python_log.read_text().split() == ["-m", "portage.energy_report", "verify"]
@@ -99,30 +117,33 @@ def test_library_stage_follows_a_central_pass_or_open(tmp_path, verdict):
 @pytest.mark.parametrize("verdict, status", [("SIGNOFF FAIL central (not signed off): failed: lvs", 1),
                                              ("SIGNOFF ERROR central: no such key", 2),
                                              ("SIGNOFF PARTIAL central", 0), ("", 0)])
-def test_library_stage_waits_for_the_central_stage(tmp_path, verdict, status):
+def test_library_stage_waits_for_the_central_stage(tree, tmp_path, verdict, status):
     log = staged_signoff(tmp_path, verdict, status)
-    result, python_log = sign_off(tmp_path)
+    result, python_log = sign_off(tree, tmp_path)
     assert result.returncode != 0
     assert log.read_text().splitlines() == ["run signoff/central.toml"]
     assert not python_log.exists()
     assert "library stage did not run" in result.stdout
 
 
-def test_failed_library_stage_fails_sign_off(tmp_path):
+def test_failed_library_stage_fails_sign_off(tree, tmp_path):
     staged_signoff(tmp_path, "SIGNOFF PASS central", 0, library_status=1)
-    result, python_log = sign_off(tmp_path)
+    result, python_log = sign_off(tree, tmp_path)
     assert result.returncode != 0
     assert python_log.exists()
 
 
-def test_failed_energy_verify_fails_sign_off(tmp_path):
+def test_failed_energy_verify_fails_sign_off(tree, tmp_path):
     staged_signoff(tmp_path, "SIGNOFF PASS central", 0)
     python, _ = recorder(tmp_path, "python", {"energy_report": 1})
     present = tmp_path / "portage_tiehi_1.gds"
     present.write_text("")
-    result = make("signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", path=tmp_path)
+    result = make(tree, "signoff", f"SIGNOFF_VIEWS={present}", f"PYTHON={python}", path=tmp_path)
     assert result.returncode != 0
 
+
+CENTRAL = ["portage_ebufn_8", "portage_inv_4", "portage_mux2_4", "portage_tap_1", "portage_tiehi_1", "portage_tielo_1"]
+CHARACTERISED = [cell for cell in CENTRAL if cell != "portage_tap_1"]
 
 # everything that a run of the block writes, each of which must be gone after a failed run
 BLOCK_OUTPUTS = ["portage_bussel16_central.gds", "portage_bussel16_central.odb", "portage_bussel16_central.def",
@@ -130,71 +151,180 @@ BLOCK_OUTPUTS = ["portage_bussel16_central.gds", "portage_bussel16_central.odb",
                  "template.tcl", "flow.log", "report.log", "report.txt", "timing_tt.rpt", "timing_ss.rpt",
                  "electrical.rpt", "route_drc.rpt"]
 
-
-def block_stand_ins(folder, failing=None, word=None):
-    """Stand-in python and openroad; the openroad of the flow writes an ODB, as the real one does."""
-    python, python_log = recorder(folder, "python", {word: 1} if failing == "python" else None)
-    openroad_log = folder / "openroad.calls"
-    status = f'  *{word}*) exit 1 ;;\n' if failing == "openroad" else ""
-    script = folder / "openroad"
-    script.write_text(f'#!/bin/sh\necho "$*" >> {openroad_log}\ncase "$*" in\n{status}'
-                      f'  *flow.tcl*) echo routed > "$OUT/$BLOCK.odb" ;;\n'
-                      f'  *report.tcl*) echo "odb_sha256 $ODB_SHA256" > "$OUT/report.txt" ;;\nesac\nexit 0\n')
-    script.chmod(0o755)
-    return python, python_log, openroad_log
+# the views that the Makefile itself removes, by the step that writes them
+SITE_VIEWS = ["build/lef/portage_tall.lef"]
+EXTRACTED = [f"build/extracted/{cell}.spice" for cell in CHARACTERISED]
+LIBERTY = ["build/lib/portage_central_tt_025C_1v80.lib", "build/lib/portage_central_ss_100C_1v60.lib"]
+VERILOG = [f"build/verilog/{cell}.v" for cell in CENTRAL]
+BLOCK_VIEWS = [f"build/block/{name}" for name in BLOCK_OUTPUTS]
+GONE_AFTER = {"site": SITE_VIEWS + BLOCK_VIEWS, "layout": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS,
+              "extract": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS, "lib": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS,
+              "verilog": VERILOG + BLOCK_VIEWS, "block": BLOCK_VIEWS}
 
 
-def earlier_run(out):
-    out.mkdir()
-    for name in BLOCK_OUTPUTS:
-        (out / name).write_text("from an earlier run")
+def stand_ins(folder, failing=None, pause=0):
+    """Stand-in python, signoff and openroad that log each call and its end, and exit 1 on a call that contains the
+    text `failing`; the openroad of the flow writes an ODB, as the real one does."""
+    folder.mkdir(exist_ok=True)
+    log = folder / "calls"
+    fail = f'  *"{failing}"*) echo "$name $* failed" >> {log}; exit 1 ;;\n' if failing else ""
+    for name in ("python", "signoff", "openroad"):
+        script = folder / name
+        script.write_text(f'#!/bin/sh\nname={name}\necho "start $name $*" >> {log}\nsleep {pause}\n'
+                          f'case "$name $*" in\n{fail}'
+                          f'  *flow.tcl*) echo routed > "$OUT/$BLOCK.odb" ;;\n'
+                          f'  *report.tcl*) echo "odb_sha256 $ODB_SHA256" > "$OUT/report.txt" ;;\n'
+                          f'esac\necho "end $name $*" >> {log}\nexit 0\n')
+        script.chmod(0o755)
+    return folder / "python", log
+
+
+def calls(log):
+    return [line.split(" ", 1)[1] for line in log.read_text().splitlines() if line.startswith("start ")]
+
+
+def earlier_run(tree):
+    for path in SITE_VIEWS + EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS:
+        (tree / path).parent.mkdir(parents=True, exist_ok=True)
+        (tree / path).write_text("from an earlier run")
     for folder in ("functest", "functest_routed", "merge"):
-        (out / folder).mkdir()
-        (out / folder / "image.vvp").write_text("from an earlier run")
+        (tree / "build" / "block" / folder).mkdir(exist_ok=True)
+        (tree / "build" / "block" / folder / "image.vvp").write_text("from an earlier run")
 
 
-@pytest.mark.parametrize("failing, word", [("python", "portage.block"), ("openroad", "flow.tcl"),
-                                           ("openroad", "report.tcl"), ("python", "merge_gds.py"),
-                                           ("python", "portage.functest"), ("python", "routed.v"),
-                                           ("python", "electrical_check.py")])
-def test_failed_block_step_leaves_no_block_and_no_earlier_report(tmp_path, failing, word):
-    python, python_log, openroad_log = block_stand_ins(tmp_path / "bin", failing, word)
-    out = tmp_path / "block"
-    earlier_run(out)
+VIEWS = SITE_VIEWS + EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS
+# the steps that a goal runs, itself last
+STEPS = {"site": ["site"], "layout": ["layout"], "extract": ["layout", "extract"], "lib": ["layout", "lib"],
+         "verilog": ["layout", "lib", "verilog"], "block": ["site", "layout", "lib", "verilog", "block"]}
 
-    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
+
+def stale(tree):
+    return sorted(path for path in VIEWS if (tree / path).exists() and (tree / path).read_text() == "from an earlier run")
+
+
+# a failed step of the block itself
+
+@pytest.mark.parametrize("word", ["portage.block", "flow.tcl", "report.tcl", "merge_gds.py", "portage.functest",
+                                  "routed.v", "electrical_check.py"])
+def test_failed_block_step_leaves_no_block_and_no_earlier_report(tree, tmp_path, word):
+    python, log = stand_ins(tmp_path / "bin", word)
+    earlier_run(tree)
+    out = tree / "build" / "block"
+
+    result = make(tree, "block", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode != 0
     assert not (out / "portage_bussel16_central.gds").exists()
     assert not (out / "portage_bussel16_central.odb").exists()
-    stale = sorted(str(path.relative_to(out)) for path in out.rglob("*")
-                   if path.is_file() and path.read_text() == "from an earlier run")
-    assert stale == []
-    calls = python_log.read_text() + (openroad_log.read_text() if openroad_log.exists() else "")
+    assert [path for path in stale(tree) if path.startswith("build/block/")] == []
+    assert [path for path in out.rglob("*") if path.is_file() and path.read_text() == "from an earlier run"] == []
     if word != "merge_gds.py":
-        assert "merge_gds.py" not in calls
+        assert not any("merge_gds.py" in call for call in calls(log))
 
 
-def test_block_runs_every_step_in_order(tmp_path):
-    python, python_log, openroad_log = block_stand_ins(tmp_path / "bin")
-    out = tmp_path / "block"
-    out.mkdir()
-    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
+def test_block_runs_every_step_in_order(tree, tmp_path):
+    python, log = stand_ins(tmp_path / "bin")
+    out = "build/block"
+    result = make(tree, "block", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
-    calls = python_log.read_text().splitlines()
-    steps = [call.split()[1] if call.startswith("-m ") else call.split()[0] for call in calls]
-    assert steps == ["portage.block", "portage.functest", "portage.flowvars", "portage.functest",
-                     "block/electrical_check.py", "block/merge_gds.py"]
-    assert "routed.v" in calls[3]
-    assert f"--report {out}/electrical.rpt --odb {out}/portage_bussel16_central.odb" in calls[4]
-    scripts = [call.split()[-1] for call in openroad_log.read_text().splitlines()]
-    assert scripts == ["block/flow.tcl", "block/report.tcl"]
+    steps = [" ".join(call.split()[:3]) if call.startswith("python -m") else " ".join(call.split()[:2])
+             for call in calls(log)]
+    assert steps == ["python -m portage.build", "python -m portage.build",
+                     *["signoff extract"] * len(CHARACTERISED), "python -m portage.char", "python -m portage.build",
+                     "python -m portage.block", "python -m portage.functest", "python -m portage.flowvars",
+                     "openroad -no_init", "python -m portage.functest", "openroad -no_init",
+                     "python block/electrical_check.py", "python block/merge_gds.py"]
+    block_calls = calls(log)[-8:]
+    assert "routed.v" in block_calls[4]
+    assert f"--report {out}/electrical.rpt --odb {out}/portage_bussel16_central.odb" in block_calls[6]
+    assert [call.split()[-1] for call in block_calls if call.startswith("openroad")] == ["block/flow.tcl",
+                                                                                         "block/report.tcl"]
 
 
-def test_report_step_gets_the_digest_of_the_odb(tmp_path):
-    python, _, _ = block_stand_ins(tmp_path / "bin")
-    out = tmp_path / "block"
-    out.mkdir()
-    result = make("block", f"BLOCK_DIR={out}", f"PYTHON={python}", path=tmp_path / "bin")
+def test_report_step_gets_the_digest_of_the_odb(tree, tmp_path):
+    python, _ = stand_ins(tmp_path / "bin")
+    result = make(tree, "block", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
     digest = hashlib.sha256(b"routed\n").hexdigest()
-    assert (out / "report.txt").read_text() == f"odb_sha256 {digest}\n"
+    assert (tree / "build" / "block" / "report.txt").read_text() == f"odb_sha256 {digest}\n"
+
+
+# a failed step, or one that it waits for, leaves no view that it would have replaced
+
+def test_failed_extraction_leaves_no_liberty(tree, tmp_path):
+    python, log = stand_ins(tmp_path / "bin")
+    earlier_run(tree)
+    result = make(tree, "lib", f"PYTHON={python}", path=f"{CASES / 'extract_fails'}{os.pathsep}{tmp_path / 'bin'}")
+    assert result.returncode != 0
+    assert "stand-in signoff: extract fails" in result.stdout + result.stderr
+    assert [path for path in LIBERTY if (tree / path).exists()] == []
+    assert not any("portage.char" in call for call in calls(log))
+
+
+@pytest.mark.parametrize("goal, failing", [
+    ("site", "portage.build site"), ("layout", "portage.build layout"),
+    ("extract", "portage.build layout"), ("extract", "signoff extract"),
+    ("lib", "portage.build layout"), ("lib", "signoff extract"), ("lib", "portage.char"),
+    ("verilog", "portage.build layout"), ("verilog", "signoff extract"), ("verilog", "portage.char"),
+    ("verilog", "portage.build verilog"),
+    ("block", "portage.build site"), ("block", "portage.build layout"), ("block", "signoff extract"),
+    ("block", "portage.char"), ("block", "portage.build verilog")])
+def test_failed_step_leaves_no_view_of_an_earlier_run(tree, tmp_path, goal, failing):
+    python, log = stand_ins(tmp_path / "bin", failing)
+    earlier_run(tree)
+    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode != 0
+    assert any(line.endswith("failed") for line in log.read_text().splitlines())
+    assert [path for path in GONE_AFTER[goal] if (tree / path).exists()] == []
+
+
+@pytest.mark.parametrize("goal", ["site", "layout", "extract", "lib", "verilog"])
+def test_a_step_keeps_the_views_that_it_does_not_replace(tree, tmp_path, goal):
+    python, _ = stand_ins(tmp_path / "bin")
+    earlier_run(tree)
+    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode == 0, result.stderr
+    replaced = {path for name in STEPS[goal] for path in GONE_AFTER[name]}
+    assert stale(tree) == sorted(path for path in VIEWS if path not in replaced)
+
+
+# make -j
+
+def step(call):
+    """The step of the build that a call belongs to."""
+    words = call.split()
+    if words[:3] == ["python", "-m", "portage.build"]:
+        return words[3]
+    if words[:2] == ["signoff", "extract"]:
+        return "extract"
+    if words[:3] == ["python", "-m", "portage.char"]:
+        return "lib"
+    return "block"
+
+
+def test_parallel_make_runs_each_step_after_the_steps_it_reads(tree, tmp_path):
+    python, log = stand_ins(tmp_path / "bin", pause=0.3)
+    result = make(tree, "-j4", "all", f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode == 0, result.stderr
+    lines = log.read_text().splitlines()
+    starts = {}
+    ends = {}
+    for number, line in enumerate(lines):
+        kind, call = line.split(" ", 1)
+        table = starts if kind == "start" else ends
+        table.setdefault(step(call), []).append(number)
+    reads = {"site": [], "layout": [], "extract": ["layout"], "lib": ["layout", "extract"],
+             "verilog": ["lib"], "block": ["site", "layout", "lib", "verilog"]}
+    assert sorted(starts) == sorted(reads)
+    for later, earlier in reads.items():
+        for before in earlier:
+            assert min(starts[later]) > max(ends[before]), f"{later} started before {before} ended:\n" + "\n".join(lines)
+
+
+def test_parallel_make_makes_the_calls_of_a_serial_one(tree, tmp_path):
+    python, log = stand_ins(tmp_path / "bin")
+    assert make(tree, "all", f"PYTHON={python}", path=tmp_path / "bin").returncode == 0
+    serial = calls(log)
+    log.unlink()
+    assert make(tree, "-j4", "all", f"PYTHON={python}", path=tmp_path / "bin").returncode == 0
+    assert sorted(calls(log)) == sorted(serial)
+    assert len(serial) == len(set(serial))

@@ -225,7 +225,7 @@ def test_missing_span(tmp_path):
 # cases of the bad-input probe
 
 @pytest.mark.parametrize("section, key, value, reason", [
-    ("devices", "min_width", -420, "at least 360"),
+    ("devices", "min_width", -420, "at least 420"),
     ("rails", "metal_width", 0, "greater than zero"),
     ("rails", "metal_width", -960, "greater than zero"),
     ("rails", "local_width", 0, "greater than zero"),
@@ -376,22 +376,46 @@ def test_span_at_the_row_edges_loads(tmp_path, value):
 
 # device floors
 
-@pytest.mark.parametrize("key, value", [("min_length", 145), ("min_length", 0), ("min_width", 355), ("min_width", 0)])
-def test_device_floor_is_refused(tmp_path, key, value):
+@pytest.mark.parametrize("key, value", [("min_length", 145), ("min_length", 0)])
+def test_length_floor_is_refused(tmp_path, key, value):
     assert "sky130 minimum" in refused(tmp_path, "devices", key, value)
 
 
-@pytest.mark.parametrize("key, value", [("min_length", 150), ("min_width", 360)])
+@pytest.mark.parametrize("value", [360, 415, 0])
+def test_width_floor_is_refused(tmp_path, value):
+    message = refused(tmp_path, "devices", "min_width", value)
+    assert "must be at least 420" in message
+    assert "sky130_fd_pr__special_nfet_01v8" in message and "model bins start at 420" in message
+
+
+def test_width_off_grid_below_the_floor_is_refused(tmp_path):
+    refused(tmp_path, "devices", "min_width", 419, units.OffGridError)
+
+
+@pytest.mark.parametrize("key, value", [("min_length", 150), ("min_width", 420)])
 def test_device_floor_loads(tmp_path, key, value):
-    rule = load_with(tmp_path, "devices", key, value).device_rules()["sky130_fd_pr__nfet_01v8"]
-    assert getattr(rule, f"{key}_nm") == value
+    rules = load_with(tmp_path, "devices", key, value).device_rules()
+    assert getattr(rules["sky130_fd_pr__nfet_01v8"], f"{key}_nm") == value
+    assert getattr(rules["sky130_fd_pr__pfet_01v8"], f"{key}_nm") == value
 
 
-@pytest.mark.parametrize("width, pfet", [(360, 420), (415, 420), (420, 420), (425, 425)])
-def test_pfet_width_never_below_420(tmp_path, width, pfet):
-    rules = load_with(tmp_path, "devices", "min_width", width).device_rules()
-    assert rules["sky130_fd_pr__nfet_01v8"].min_width_nm == width
-    assert rules["sky130_fd_pr__pfet_01v8"].min_width_nm == pfet
+def test_one_width_floor_for_both_kinds(tmp_path):
+    rules = load_with(tmp_path, "devices", "min_width", 425).device_rules()
+    assert rules["sky130_fd_pr__nfet_01v8"].min_width_nm == 425
+    assert rules["sky130_fd_pr__pfet_01v8"].min_width_nm == 425
+
+
+# widest finger, the height of its diffusion band
+@pytest.mark.parametrize("changes, nfet, pfet", [
+    ({}, 1835, 2815),
+    ({("bands", "edge_clearance"): 140}, 1830, 2810),
+    ({("bands", "ndiff_top"): 1900}, 1765, 2815),
+    ({("bands", "pdiff_bottom"): 2600}, 1835, 2705),
+])
+def test_widest_device_is_its_band_height(tmp_path, changes, nfet, pfet):
+    rules = template.load(edited(tmp_path, changes)).device_rules()
+    assert rules["sky130_fd_pr__nfet_01v8"].max_width_nm == nfet
+    assert rules["sky130_fd_pr__pfet_01v8"].max_width_nm == pfet
 
 
 # rail widths

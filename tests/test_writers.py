@@ -109,6 +109,13 @@ def test_gds_units_and_cell(tmp_path):
     assert top.name == "tiny"
 
 
+def test_gds_into_a_folder_whose_parent_is_missing(tmp_path):
+    path = write_gds(tiny(), tmp_path / "a" / "b")
+    assert path == tmp_path / "a" / "b" / "tiny.gds"
+    layout, top = read_gds(path)
+    assert top.name == "tiny"
+
+
 def test_gds_boundary(tmp_path):
     layout, top = read_gds(write_gds(tiny(), tmp_path))
     assert boxes(layout, top, 235, 4) == [db.Box(0, 0, 460, 1000)]

@@ -17,14 +17,15 @@ PARTIAL = ".partial"
 
 
 def library_name(names, library):
-    """The library's name; the central one is taken by default only for exactly the central cells."""
+    """The library's name; the central one, named or taken by default, only for exactly the central cells."""
     if library is not None:
         if not library.strip() or Path(library).name != library:
             raise CharError(f"--library {library!r} is not a file name")
-        return library
+        if library != CENTRAL_LIBRARY:
+            return library
     if sorted(names) != sorted(cells.CENTRAL):
         raise CharError(f"the cells {' '.join(names)} are not the central cells, so they would overwrite the "
-                        f"{CENTRAL_LIBRARY} library; name the library with --library")
+                        f"{CENTRAL_LIBRARY} library; name another library with --library")
     return CENTRAL_LIBRARY
 
 

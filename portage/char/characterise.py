@@ -2,10 +2,9 @@
 
 import json
 import math
-import shutil
 from pathlib import Path
 
-from portage import spice, template as template_module
+from portage import spice, template as template_module, workfolder
 from portage.char import cellspec
 from portage.char.deck import SUPPLIES, Edge, Run, LEAD_NS, transient, statics
 from portage.char.logic import Function, states, when
@@ -50,10 +49,13 @@ class Plan:
 
     def __init__(self, cell, corner, netlist, models, work):
         self.cell, self.corner, self.netlist, self.models = cell, corner, Path(netlist), Path(models)
+        for what, name in (("corner", corner.name), ("cell", cell.name)):
+            if not workfolder.plain(name):
+                raise CharError(f"{what} name {name!r} is not a plain name (letters, digits and _ . + -, not only dots)")
         self.work = Path(work) / corner.name / cell.name
         # one folder for each run: what an earlier run left is removed first
-        if self.work.exists():
-            shutil.rmtree(self.work)
+        if self.work.exists() or self.work.is_symlink():
+            workfolder.remove_inside(self.work, work, CharError)
         self.arcs = cellspec.arcs(cell)
         self.chosen = {}            # (arc label, "rise"/"fall") -> state
         self.scores = {}

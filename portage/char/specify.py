@@ -8,6 +8,9 @@ from portage.char.run import CENTRE
 
 POINTS = cellspec.INDEX_POINTS
 
+# the Liberty timing type of each kind of the characteriser's arcs
+TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
+
 
 def centre(table, what):
     """The value at the characteriser's centre point of a table of the library's points by its points."""
@@ -43,11 +46,12 @@ def _delay(arc, table, where):
     return value
 
 
-def specify_lines(liberty_text, cell, inputs, source="Liberty text", outputs=None):
+def specify_lines(liberty_text, cell, inputs, source="Liberty text", outputs=None, function_arcs=None):
     """Path delays of one cell: (IN => OUT) = (rise, fall), and the six delays of a three-state output.
 
     inputs are the module's input ports, the only related pins a path may start from, and outputs, where given, the
-    only pins it may end at; source, the Liberty file's name or a label, begins every error.
+    only pins it may end at; source, the Liberty file's name or a label, begins every error. function_arcs, where
+    given, are the arcs of the cell's functions (cellspec.arcs), and each must have its timing group.
     """
     inputs = tuple(inputs)
     tables = timing_tables(liberty_text, source)
@@ -65,6 +69,15 @@ def specify_lines(liberty_text, cell, inputs, source="Liberty text", outputs=Non
             raise LibertyError(f"{where}: the pin {arc['pin']} is not an output of the module "
                                f"({', '.join(outputs) or 'it has none'})")
         paths.setdefault((arc["related"], arc["pin"]), []).append(arc)
+
+    # every input that an output's function or enable depends on
+    for arc in function_arcs or ():
+        kind = TIMING_TYPES[arc.kind]
+        if kind not in [found["type"] for found in paths.get((arc.pin, arc.output), [])]:
+            what = "function" if arc.kind == "combinational" else "three_state"
+            raise LibertyError(f"{source}: cell {cell} pin {arc.pin}: no {kind} timing to {arc.output}, whose {what} "
+                               f"depends on {arc.pin}")
+
     lines = []
     for (related, pin), arcs in paths.items():
         where = f"{source}: cell {cell} {related}->{pin}"

@@ -13,8 +13,8 @@ MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=1 nf=1
 .Ends portage_nand2_1
 .global VPWR VGND
 .subckt portage_buf_1 A VGND VNB VPB VPWR X
-MN0 x A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-MP0 x A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-MN1 X x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-MP1 X x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+MN0 xb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+MP0 xb A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+MN1 X xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MP1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ENDS

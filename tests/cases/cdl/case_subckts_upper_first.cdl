@@ -1,0 +1,6 @@
+.subckt C A VGND VNB Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+.subckt c A VGND VNB Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
