@@ -12,8 +12,9 @@ need_cells = $(if $(strip $(CELLS)),,$(error CELLS names no cell; name one or mo
 SIGNOFF_VIEWS = $(foreach cell,$(CENTRAL),build/gds/$(cell).gds build/lef/$(cell).lef build/verilog/$(cell).v) \
 	build/lef/portage_tall.lef build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib \
 	$(BLOCK_ODB) $(BLOCK_GDS)
-need_views = @missing=""; for view in $(SIGNOFF_VIEWS); do [ -f $$view ] || missing="$$missing $$view"; done; \
+need = @missing=""; for view in $(1); do [ -f $$view ] || missing="$$missing $$view"; done; \
 	if [ -n "$$missing" ]; then echo "views missing, so the last build failed or did not run (make all):$$missing" >&2; exit 1; fi
+need_views = $(call need,$(SIGNOFF_VIEWS))
 # the tap has no devices, so it has no netlist to characterise
 CHAR_CELLS = $(filter-out portage_tap_1,$(CENTRAL))
 
@@ -31,21 +32,30 @@ BLOCK_OUTPUTS = $(BLOCK_GDS) $(BLOCK_ODB) $(addprefix $(BLOCK_DIR)/,$(BLOCK).def
 BLOCK_WORK = $(addprefix $(BLOCK_DIR)/,functest functest_routed merge)
 THREADS ?= $(shell nproc)
 
-# the views that each step writes; a step first removes its own views and every view made from them, so that a
-# failed step, or one that it waits for, leaves no view of an earlier run that its output would have replaced
+# the views that each step writes
 SITE_LEF = build/lef/portage_tall.lef
+LAYOUT = $(foreach cell,$(CENTRAL),build/gds/$(cell).gds build/lef/$(cell).lef)
 EXTRACTED = $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice)
 LIBERTY = build/lib/portage_central_tt_025C_1v80.lib build/lib/portage_central_ss_100C_1v60.lib
 VERILOG = $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)
-made_from_verilog = $(BLOCK_OUTPUTS)
-made_from_lib = $(VERILOG) $(made_from_verilog)
-made_from_extract = $(LIBERTY) $(made_from_lib)
-made_from_layout = $(EXTRACTED) $(made_from_extract)
 extract_cells = for cell in $(CHAR_CELLS); do signoff extract signoff/central.toml $$cell || exit 1; done
 
-.PHONY: all layout extract lib verilog site block roundtrip check test signoff views clean
+# the steps that this make takes, every one for all and views; a step waits for those whose views it reads when
+# they are among them, and otherwise reads the views already built
+STEPS = site layout lib verilog block
+RUNNING = $(if $(filter all views,$(or $(MAKECMDGOALS),all)),$(STEPS),$(filter $(STEPS) extract,$(MAKECMDGOALS)))
+running = $(filter $(1),$(RUNNING))
+# before any step starts, every view that a step of this make writes is removed, so that a failed run leaves no
+# view of an earlier one where it would have written its own
+views_site = $(SITE_LEF)
+views_extract = $(EXTRACTED)
+views_lib = $(EXTRACTED) $(LIBERTY)
+views_verilog = $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+views_block = $(BLOCK_OUTPUTS)
+REPLACED = $(sort $(foreach step,$(RUNNING),$(views_$(step))))
 
-# each step waits for the steps whose views it reads, so make -j gives the views that make does
+.PHONY: all layout extract lib verilog site block replaced roundtrip check test signoff views clean
+
 all: site layout lib verilog block
 
 $(INSTALLED): requirements.txt
@@ -53,36 +63,36 @@ $(INSTALLED): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-site: | $(INSTALLED)
-	@rm -f $(SITE_LEF) $(BLOCK_OUTPUTS)
+replaced:
+	$(if $(REPLACED),@rm -f $(REPLACED))
+
+site: replaced | $(INSTALLED)
 	$(PYTHON) -m portage.build site
 
-layout: | $(INSTALLED)
+layout: replaced | $(INSTALLED)
 	$(need_cells)
-	@rm -f $(made_from_layout)
 	$(PYTHON) -m portage.build layout --cells $(CELLS)
 
 # netlists with parasitics, the ones that the sign-off simulates, for the characteriser
-extract: layout
-	@rm -f $(EXTRACTED) $(made_from_extract)
+extract: replaced $(call running,layout)
+	$(call need,$(filter build/gds/%,$(LAYOUT)))
 	@$(extract_cells)
 
 # Liberty at the specification's corners; no file is written while any table point fails
-lib: layout | $(INSTALLED)
-	@rm -f $(EXTRACTED) $(made_from_extract)
+lib: replaced $(call running,layout) | $(INSTALLED)
+	$(call need,$(LAYOUT))
 	@$(extract_cells)
 	$(PYTHON) -m portage.char --cells $(CENTRAL) --library portage_central --out build/lib
 
-verilog: lib | $(INSTALLED)
+verilog: replaced $(call running,lib) | $(INSTALLED)
 	$(need_cells)
-	@rm -f $(made_from_verilog)
 	$(PYTHON) -m portage.build verilog --cells $(CELLS)
 
 # netlist and its function test, then place and route, the function test again on the routed netlist, figures,
 # the electrical limits and the merged GDS; a failed step leaves no ODB or GDS
-block: site layout lib verilog | $(INSTALLED)
-	@rm -f $(BLOCK_OUTPUTS)
+block: replaced $(call running,site layout lib verilog) | $(INSTALLED)
 	rm -rf $(BLOCK_WORK)
+	$(call need,$(SITE_LEF) $(LAYOUT) $(LIBERTY) $(VERILOG))
 	$(PYTHON) -m portage.block --lanes block/$(BLOCK).lanes.toml --out $(BLOCK_DIR)/$(BLOCK).v
 	$(PYTHON) -m portage.functest --netlist $(BLOCK_DIR)/$(BLOCK).v --top $(BLOCK) --work $(BLOCK_DIR)/functest \
 	  --models $(foreach cell,$(CENTRAL),build/verilog/$(cell).v)

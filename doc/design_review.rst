@@ -386,13 +386,13 @@ These cases came from running the build and the round trip on bad input, as a ne
    * - B34
      - When ``signoff extract`` failed, ``make lib`` stopped before its ``rm -f``, so both Liberty files of the last run stayed, and ``make check`` signed them off.
      - serious
-     - Every step first removes its own views and every view made from them, before any step that it waits for can fail. A new layout removes the extracted netlists, the Liberty, the Verilog models and the block, new Liberty removes the Verilog models and the block, and so on.
-     - ``tests/test_makefile.py`` on a copy of the Makefile (a stand-in ``signoff`` in ``tests/cases/make/extract_fails`` whose extraction fails, and a failure of each step under each goal that waits for it, with an earlier run's views in place).
+     - Before any step starts, make removes every view that the steps of the run write (the extracted netlists and the Liberty for ``make lib``, every view but the layout's for ``make all``), and the layout and Verilog steps remove their own cells' views as before.
+     - ``tests/test_makefile.py`` on a copy of the Makefile (a stand-in ``signoff`` in ``tests/cases/make/extract_fails`` whose extraction fails, and a failure of each step of ``make all`` and of shorter runs, at ``-j1`` and ``-j4``, with an earlier run's views in place).
    * - B35
      - With ``make -j4 all``, ``portage.build verilog``, ``signoff extract`` and the block's netlist step started at once, because no step named the steps whose views it reads.
      - serious
-     - extract and lib wait for layout, verilog for lib, and the block for site, layout, lib and verilog. The README says that ``make -j`` may be used. ``make -j4 all`` on a clean clone gave the LEF, Liberty, Verilog and block report of ``make all`` byte for byte (the GDS files differ only in their time stamps).
-     - ``tests/test_makefile.py`` (stand-in tools that log each start and end, each step starting after the steps it reads end, and the same calls as a serial make).
+     - Steps named in one make wait for the steps whose views they read (lib for layout, verilog for lib, the block for the other four). A step run alone reads the views already built and stops, naming them, when one is missing. The README says that ``make -j`` may be used.
+     - ``tests/test_makefile.py`` (stand-in tools that log each start and end, each step starting after the steps it reads end under ``make -j4`` with three sets of goals, and the same calls as a serial make); ``make -j4 all`` on a clean clone, whose LEF, Liberty, Verilog and block report equal those of ``make all``.
    * - B36
      - With the S to X timing group cut from the typical Liberty, portage_mux2_4's Verilog model was written with no ``(S => X)`` path and exit status 0.
      - moderate

@@ -151,30 +151,45 @@ BLOCK_OUTPUTS = ["portage_bussel16_central.gds", "portage_bussel16_central.odb",
                  "template.tcl", "flow.log", "report.log", "report.txt", "timing_tt.rpt", "timing_ss.rpt",
                  "electrical.rpt", "route_drc.rpt"]
 
-# the views that the Makefile itself removes, by the step that writes them
+# the views of each step; the layout's and the Verilog's own are removed by portage.build, not by the Makefile
 SITE_VIEWS = ["build/lef/portage_tall.lef"]
+LAYOUT_VIEWS = [f"build/{kind}/{cell}.{kind}" for cell in CENTRAL for kind in ("gds", "lef")]
 EXTRACTED = [f"build/extracted/{cell}.spice" for cell in CHARACTERISED]
 LIBERTY = ["build/lib/portage_central_tt_025C_1v80.lib", "build/lib/portage_central_ss_100C_1v60.lib"]
 VERILOG = [f"build/verilog/{cell}.v" for cell in CENTRAL]
 BLOCK_VIEWS = [f"build/block/{name}" for name in BLOCK_OUTPUTS]
-GONE_AFTER = {"site": SITE_VIEWS + BLOCK_VIEWS, "layout": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS,
-              "extract": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS, "lib": EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS,
-              "verilog": VERILOG + BLOCK_VIEWS, "block": BLOCK_VIEWS}
+VIEWS = SITE_VIEWS + LAYOUT_VIEWS + EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS
+REPLACED = {"site": SITE_VIEWS, "layout": [], "extract": EXTRACTED, "lib": EXTRACTED + LIBERTY, "verilog": VERILOG,
+            "block": BLOCK_VIEWS}
+REPLACED["all"] = sorted({path for step in ("site", "layout", "lib", "verilog", "block") for path in REPLACED[step]})
+# what a step replaces or writes itself
+OWN = {**REPLACED, "layout": LAYOUT_VIEWS}
+
+
+# what each stand-in writes, as the real step does, so that a later step finds its views
+WRITES = """\
+  *"portage.build site"*) mkdir -p build/lef; echo new > build/lef/portage_tall.lef ;;
+  *"portage.build layout"*) mkdir -p build/gds build/lef
+    for cell in ${*##*--cells }; do echo new > build/gds/$cell.gds; echo new > build/lef/$cell.lef; done ;;
+  *"portage.build verilog"*) mkdir -p build/verilog; for cell in ${*##*--cells }; do echo new > build/verilog/$cell.v; done ;;
+  *"portage.char"*) mkdir -p build/lib
+    echo new > build/lib/portage_central_tt_025C_1v80.lib; echo new > build/lib/portage_central_ss_100C_1v60.lib ;;
+  "signoff extract "*) mkdir -p build/extracted; echo new > build/extracted/$3.spice ;;
+  *flow.tcl*) echo routed > "$OUT/$BLOCK.odb" ;;
+  *report.tcl*) echo "odb_sha256 $ODB_SHA256" > "$OUT/report.txt" ;;
+"""
 
 
 def stand_ins(folder, failing=None, pause=0):
-    """Stand-in python, signoff and openroad that log each call and its end, and exit 1 on a call that contains the
-    text `failing`; the openroad of the flow writes an ODB, as the real one does."""
+    """Stand-in python, signoff and openroad that log each call and its end, write what the real step writes, and
+    exit 1 on a call that contains the text `failing`."""
     folder.mkdir(exist_ok=True)
     log = folder / "calls"
-    fail = f'  *"{failing}"*) echo "$name $* failed" >> {log}; exit 1 ;;\n' if failing else ""
+    fail = f'case "$name $*" in\n  *"{failing}"*) echo "$name $* failed" >> {log}; exit 1 ;;\nesac\n' if failing else ""
     for name in ("python", "signoff", "openroad"):
         script = folder / name
-        script.write_text(f'#!/bin/sh\nname={name}\necho "start $name $*" >> {log}\nsleep {pause}\n'
-                          f'case "$name $*" in\n{fail}'
-                          f'  *flow.tcl*) echo routed > "$OUT/$BLOCK.odb" ;;\n'
-                          f'  *report.tcl*) echo "odb_sha256 $ODB_SHA256" > "$OUT/report.txt" ;;\n'
-                          f'esac\necho "end $name $*" >> {log}\nexit 0\n')
+        script.write_text(f'#!/bin/sh\nname={name}\necho "start $name $*" >> {log}\nsleep {pause}\n{fail}'
+                          f'case "$name $*" in\n{WRITES}esac\necho "end $name $*" >> {log}\nexit 0\n')
         script.chmod(0o755)
     return folder / "python", log
 
@@ -183,19 +198,14 @@ def calls(log):
     return [line.split(" ", 1)[1] for line in log.read_text().splitlines() if line.startswith("start ")]
 
 
-def earlier_run(tree):
-    for path in SITE_VIEWS + EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS:
-        (tree / path).parent.mkdir(parents=True, exist_ok=True)
-        (tree / path).write_text("from an earlier run")
+def earlier_run(tree, skip=()):
+    for path in VIEWS:
+        if path not in skip:
+            (tree / path).parent.mkdir(parents=True, exist_ok=True)
+            (tree / path).write_text("from an earlier run")
     for folder in ("functest", "functest_routed", "merge"):
         (tree / "build" / "block" / folder).mkdir(exist_ok=True)
         (tree / "build" / "block" / folder / "image.vvp").write_text("from an earlier run")
-
-
-VIEWS = SITE_VIEWS + EXTRACTED + LIBERTY + VERILOG + BLOCK_VIEWS
-# the steps that a goal runs, itself last
-STEPS = {"site": ["site"], "layout": ["layout"], "extract": ["layout", "extract"], "lib": ["layout", "lib"],
-         "verilog": ["layout", "lib", "verilog"], "block": ["site", "layout", "lib", "verilog", "block"]}
 
 
 def stale(tree):
@@ -215,7 +225,6 @@ def test_failed_block_step_leaves_no_block_and_no_earlier_report(tree, tmp_path,
     assert result.returncode != 0
     assert not (out / "portage_bussel16_central.gds").exists()
     assert not (out / "portage_bussel16_central.odb").exists()
-    assert [path for path in stale(tree) if path.startswith("build/block/")] == []
     assert [path for path in out.rglob("*") if path.is_file() and path.read_text() == "from an earlier run"] == []
     if word != "merge_gds.py":
         assert not any("merge_gds.py" in call for call in calls(log))
@@ -223,17 +232,16 @@ def test_failed_block_step_leaves_no_block_and_no_earlier_report(tree, tmp_path,
 
 def test_block_runs_every_step_in_order(tree, tmp_path):
     python, log = stand_ins(tmp_path / "bin")
+    earlier_run(tree, skip=BLOCK_VIEWS)
     out = "build/block"
     result = make(tree, "block", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
+    block_calls = calls(log)
     steps = [" ".join(call.split()[:3]) if call.startswith("python -m") else " ".join(call.split()[:2])
-             for call in calls(log)]
-    assert steps == ["python -m portage.build", "python -m portage.build",
-                     *["signoff extract"] * len(CHARACTERISED), "python -m portage.char", "python -m portage.build",
-                     "python -m portage.block", "python -m portage.functest", "python -m portage.flowvars",
+             for call in block_calls]
+    assert steps == ["python -m portage.block", "python -m portage.functest", "python -m portage.flowvars",
                      "openroad -no_init", "python -m portage.functest", "openroad -no_init",
                      "python block/electrical_check.py", "python block/merge_gds.py"]
-    block_calls = calls(log)[-8:]
     assert "routed.v" in block_calls[4]
     assert f"--report {out}/electrical.rpt --odb {out}/portage_bussel16_central.odb" in block_calls[6]
     assert [call.split()[-1] for call in block_calls if call.startswith("openroad")] == ["block/flow.tcl",
@@ -242,13 +250,41 @@ def test_block_runs_every_step_in_order(tree, tmp_path):
 
 def test_report_step_gets_the_digest_of_the_odb(tree, tmp_path):
     python, _ = stand_ins(tmp_path / "bin")
+    earlier_run(tree, skip=BLOCK_VIEWS)
     result = make(tree, "block", f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
     digest = hashlib.sha256(b"routed\n").hexdigest()
     assert (tree / "build" / "block" / "report.txt").read_text() == f"odb_sha256 {digest}\n"
 
 
-# a failed step, or one that it waits for, leaves no view that it would have replaced
+# a step run alone reads the views already built
+
+@pytest.mark.parametrize("goal, missing", [("block", "build/lib/portage_central_ss_100C_1v60.lib"),
+                                           ("block", "build/lef/portage_tall.lef"),
+                                           ("block", "build/verilog/portage_tap_1.v"),
+                                           ("lib", "build/lef/portage_tap_1.lef"),
+                                           ("extract", "build/gds/portage_inv_4.gds")])
+def test_step_alone_refuses_a_missing_view(tree, tmp_path, goal, missing):
+    python, log = stand_ins(tmp_path / "bin")
+    earlier_run(tree, skip=[missing])
+    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode != 0
+    assert f"views missing, so the last build failed or did not run (make all): {missing}" in result.stderr
+    assert not log.exists()
+    assert [path for path in REPLACED[goal] if (tree / path).exists()] == []
+
+
+@pytest.mark.parametrize("goal", ["site", "layout", "extract", "lib", "verilog", "block"])
+def test_step_alone_runs_no_other_step(tree, tmp_path, goal):
+    python, log = stand_ins(tmp_path / "bin")
+    earlier_run(tree)
+    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
+    assert result.returncode == 0, result.stderr
+    assert {step(call, goal) for call in calls(log)} == {goal}
+    assert stale(tree) == sorted(path for path in VIEWS if path not in OWN[goal])
+
+
+# a failed step leaves no view of an earlier run that this make would have replaced
 
 def test_failed_extraction_leaves_no_liberty(tree, tmp_path):
     python, log = stand_ins(tmp_path / "bin")
@@ -257,67 +293,61 @@ def test_failed_extraction_leaves_no_liberty(tree, tmp_path):
     assert result.returncode != 0
     assert "stand-in signoff: extract fails" in result.stdout + result.stderr
     assert [path for path in LIBERTY if (tree / path).exists()] == []
-    assert not any("portage.char" in call for call in calls(log))
+    assert not log.exists()
 
 
-@pytest.mark.parametrize("goal, failing", [
-    ("site", "portage.build site"), ("layout", "portage.build layout"),
-    ("extract", "portage.build layout"), ("extract", "signoff extract"),
-    ("lib", "portage.build layout"), ("lib", "signoff extract"), ("lib", "portage.char"),
-    ("verilog", "portage.build layout"), ("verilog", "signoff extract"), ("verilog", "portage.char"),
-    ("verilog", "portage.build verilog"),
-    ("block", "portage.build site"), ("block", "portage.build layout"), ("block", "signoff extract"),
-    ("block", "portage.char"), ("block", "portage.build verilog")])
-def test_failed_step_leaves_no_view_of_an_earlier_run(tree, tmp_path, goal, failing):
+@pytest.mark.parametrize("goals, failing", [
+    (["all"], "portage.build site"), (["all"], "portage.build layout"), (["all"], "signoff extract"),
+    (["all"], "portage.char"), (["all"], "portage.build verilog"), (["all"], "portage.block"),
+    (["lib"], "signoff extract"), (["lib"], "portage.char"),
+    (["lib", "verilog", "block"], "signoff extract"), (["verilog", "block"], "portage.build verilog"),
+    (["layout", "lib"], "portage.build layout")])
+@pytest.mark.parametrize("jobs", ["-j1", "-j4"])
+def test_failed_step_leaves_no_view_of_an_earlier_run(tree, tmp_path, goals, failing, jobs):
     python, log = stand_ins(tmp_path / "bin", failing)
     earlier_run(tree)
-    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
+    result = make(tree, jobs, *goals, f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode != 0
     assert any(line.endswith("failed") for line in log.read_text().splitlines())
-    assert [path for path in GONE_AFTER[goal] if (tree / path).exists()] == []
-
-
-@pytest.mark.parametrize("goal", ["site", "layout", "extract", "lib", "verilog"])
-def test_a_step_keeps_the_views_that_it_does_not_replace(tree, tmp_path, goal):
-    python, _ = stand_ins(tmp_path / "bin")
-    earlier_run(tree)
-    result = make(tree, goal, f"PYTHON={python}", path=tmp_path / "bin")
-    assert result.returncode == 0, result.stderr
-    replaced = {path for name in STEPS[goal] for path in GONE_AFTER[name]}
-    assert stale(tree) == sorted(path for path in VIEWS if path not in replaced)
+    replaced = {path for goal in goals for path in REPLACED[goal]}
+    assert [path for path in stale(tree) if path in replaced] == []
 
 
 # make -j
 
-def step(call):
-    """The step of the build that a call belongs to."""
+def step(call, extract="extract"):
+    """The step of the build that a call belongs to; the extraction is the lib step's own when it runs"""
     words = call.split()
     if words[:3] == ["python", "-m", "portage.build"]:
         return words[3]
     if words[:2] == ["signoff", "extract"]:
-        return "extract"
+        return extract
     if words[:3] == ["python", "-m", "portage.char"]:
         return "lib"
     return "block"
 
 
-def test_parallel_make_runs_each_step_after_the_steps_it_reads(tree, tmp_path):
+READS = {"site": [], "layout": [], "lib": ["layout"], "verilog": ["lib"], "block": ["site", "layout", "lib", "verilog"]}
+
+
+@pytest.mark.parametrize("goals", [["all"], ["lib", "verilog", "block"], ["block", "layout"]])
+def test_parallel_make_runs_each_step_after_the_steps_it_reads(tree, tmp_path, goals):
     python, log = stand_ins(tmp_path / "bin", pause=0.3)
-    result = make(tree, "-j4", "all", f"PYTHON={python}", path=tmp_path / "bin")
+    earlier_run(tree)
+    result = make(tree, "-j4", *goals, f"PYTHON={python}", path=tmp_path / "bin")
     assert result.returncode == 0, result.stderr
     lines = log.read_text().splitlines()
-    starts = {}
-    ends = {}
+    starts, ends = {}, {}
     for number, line in enumerate(lines):
         kind, call = line.split(" ", 1)
-        table = starts if kind == "start" else ends
-        table.setdefault(step(call), []).append(number)
-    reads = {"site": [], "layout": [], "extract": ["layout"], "lib": ["layout", "extract"],
-             "verilog": ["lib"], "block": ["site", "layout", "lib", "verilog"]}
-    assert sorted(starts) == sorted(reads)
-    for later, earlier in reads.items():
-        for before in earlier:
-            assert min(starts[later]) > max(ends[before]), f"{later} started before {before} ended:\n" + "\n".join(lines)
+        (starts if kind == "start" else ends).setdefault(step(call, "lib"), []).append(number)
+    taken = list(READS) if goals == ["all"] else goals
+    assert sorted(starts) == sorted(taken)
+    for later in taken:
+        for before in READS[later]:
+            if before in taken:
+                assert min(starts[later]) > max(ends[before]), \
+                    f"{later} started before {before} ended:\n" + "\n".join(lines)
 
 
 def test_parallel_make_makes_the_calls_of_a_serial_one(tree, tmp_path):

@@ -46,7 +46,7 @@ On a fresh machine, from the repository's root:
 
 `bash .ci/run` installs the Debian packages that the build uses (make, patch, rsync), checks that the tools below are on PATH, and runs these two commands with an empty HOME.
 
-The build has five steps, and each waits for the steps whose views it reads:
+The build has five steps:
 
 | step | writes | reads the views of |
 |---|---|---|
@@ -56,7 +56,7 @@ The build has five steps, and each waits for the steps whose views it reads:
 | `make verilog` | each cell's Verilog model, with delays from the typical Liberty | lib |
 | `make block` | the central block | site, layout, lib and verilog |
 
-`make -j` may be used, and it gives the views that `make` does. Every step first removes its own views and every view made from them (a new layout removes the Liberty, the Verilog models and the block), so a failed step, or a failed step that it waits for, leaves no view of an earlier run in the place of the one that it would have written. The steps are phony targets, so `make lib` or `make block` runs every step before it again, even when its views are current.
+A step that runs alone reads the views already built and stops, naming them, when one is missing. Steps named together, as in `make all` or `make lib verilog`, wait for the steps whose views they read, so `make -j` may be used and gives the views that `make` does. Before any step starts, make removes every view that the steps of the run write, so a failed run leaves none of the earlier run's views in their place.
 
 `make layout CELLS="portage_mux2_4"` rebuilds the mag, GDS and LEF of the named cells only, and `make roundtrip CELLS=...` runs the Magic round trip on the layout already built. An empty `CELLS=` is an error. `make lib` extracts the cells with `signoff extract` and characterises them at both corners, with no more ngspice processes than the cores that it may use. `make block` writes the central block's netlist, runs its function test, places and routes it, and writes its figures (`build/block/report.txt`), its timing and electrical reports and its GDS. It fails when any pin is past its slew or capacitance limit. Every run first removes everything that the last run wrote, and a failed step leaves no ODB or GDS. Each report starts with the sha256 digest of the ODB that it was made from, and the tests that read a report refuse one whose digest is not that of the ODB in `build/block`. `make views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`.
 
@@ -64,7 +64,7 @@ The build has five steps, and each waits for the steps whose views it reads:
 
 The project needs these tools on PATH, which the machine image provides: Magic 8.3 with the sky130A tech file, netgen, ngspice 45, KLayout, OpenROAD, Icarus Verilog (iverilog and vvp) and `signoff`. The sky130A kit is read from `$PDK_ROOT`. The Makefile and `.ci/run` set it to /opt/pdk when it is unset, while `python -m portage.roundtrip` and the tests run on their own need it in the environment. The block flow reads the sky130hd platform of OpenROAD-flow-scripts (its technology LEF, layer RC values and extraction rules) from `$FLOW_HOME/platforms/sky130hd`, with /opt/orfs/flow when FLOW_HOME is unset.
 
-`signoff` is the project's sign-off. It runs in two stages. The central stage, `signoff/central.toml`, includes the locked limits `signoff/central.limits.toml` and holds the planted faults. The library stage, `signoff/portage.toml`, includes `signoff/portage.limits.toml`, holds the benches, and runs only when the central stage ends in SIGNOFF PASS or SIGNOFF OPEN. Until portage_bussel16 is routed, its routed check takes the central block. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build and after a step whose later steps have not run again.
+`signoff` is the project's sign-off. It runs in two stages. The central stage, `signoff/central.toml`, includes the locked limits `signoff/central.limits.toml` and holds the planted faults. The library stage, `signoff/portage.toml`, includes `signoff/portage.limits.toml`, holds the benches, and runs only when the central stage ends in SIGNOFF PASS or SIGNOFF OPEN. Until portage_bussel16 is routed, its routed check takes the central block. Its last line is one of SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, with its reason. `make check` exits 0 at SIGNOFF OPEN as it does at SIGNOFF PASS, so its exit status alone does not mean signed off. `make signoff` and `make check` stop before the sign-off when a view that it reads is missing, which is the case after a failed build.
 
 Python 3.11 packages are pinned in `requirements.txt` and installed into `build/venv`: numpy 2.4.6, gdstk 1.0.2 (used only to write GDS), klayout 0.30.12 (reading GDS back and XOR), Jinja2 3.1.6 (LEF, Liberty and Verilog text) and pytest 9.2.0. Every package that the specification names is served at these versions.
 
