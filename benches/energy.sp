@@ -192,6 +192,34 @@ vz1_kit leak1_kit 0 {vdd}
 .meas tran ileak0_buf_kit_op find i(vz0_kit) at=0
 .meas tran ileak1_buf_kit_op find i(vz1_kit) at=0
 
+* each edge of the select and enable toggles on its own: supply charge over the half cycle, static current, and
+* the edge's 20 % to 80 % time at the pin. The static current is taken 0.1 ns before the half ends, because at
+* the next edge's breakpoint the current already holds that edge's first step.
+.meas tran qselr0_mux_own integ i(vmux_own) from=9n to=13n
+.meas tran qself0_mux_own integ i(vmux_own) from=13n to=17n
+.meas tran qselr1_mux_own integ i(vmux_own) from=21n to=25n
+.meas tran qself1_mux_own integ i(vmux_own) from=25n to=29n
+.meas tran iselr0_mux_own find i(vmux_own) at=12.9n
+.meas tran iself0_mux_own find i(vmux_own) at=16.9n
+.meas tran iselr1_mux_own find i(vmux_own) at=24.9n
+.meas tran iself1_mux_own find i(vmux_own) at=28.9n
+.meas tran slewselr0_mux_own trig v(mux_own_s) val={0.2*vdd} rise=1 targ v(mux_own_s) val={0.8*vdd} rise=1
+.meas tran slewself0_mux_own trig v(mux_own_s) val={0.8*vdd} fall=1 targ v(mux_own_s) val={0.2*vdd} fall=1
+.meas tran slewselr1_mux_own trig v(mux_own_s) val={0.2*vdd} rise=2 targ v(mux_own_s) val={0.8*vdd} rise=2
+.meas tran slewself1_mux_own trig v(mux_own_s) val={0.8*vdd} fall=2 targ v(mux_own_s) val={0.2*vdd} fall=2
+.meas tran qenr0_buf_own integ i(vbuf_own) from=9n to=13n
+.meas tran qenf0_buf_own integ i(vbuf_own) from=13n to=17n
+.meas tran qenr1_buf_own integ i(vbuf_own) from=21n to=25n
+.meas tran qenf1_buf_own integ i(vbuf_own) from=25n to=29n
+.meas tran ienr0_buf_own find i(vbuf_own) at=12.9n
+.meas tran ienf0_buf_own find i(vbuf_own) at=16.9n
+.meas tran ienr1_buf_own find i(vbuf_own) at=24.9n
+.meas tran ienf1_buf_own find i(vbuf_own) at=28.9n
+.meas tran slewenr0_buf_own trig v(buf_own_te) val={0.2*vdd} rise=1 targ v(buf_own_te) val={0.8*vdd} rise=1
+.meas tran slewenf0_buf_own trig v(buf_own_te) val={0.8*vdd} fall=1 targ v(buf_own_te) val={0.2*vdd} fall=1
+.meas tran slewenr1_buf_own trig v(buf_own_te) val={0.2*vdd} rise=2 targ v(buf_own_te) val={0.8*vdd} rise=2
+.meas tran slewenf1_buf_own trig v(buf_own_te) val={0.8*vdd} fall=2 targ v(buf_own_te) val={0.2*vdd} fall=2
+
 * the last measure, the run's last time point: the post refuses a log that stops before it, and a run that
 * ends before a window
 .meas tran run_end max time

@@ -22,6 +22,7 @@ step read {
   read_liberty $::env(LIBERTY)
   read_verilog $::env(NETLIST)
   link_design $block
+  check_antenna_areas
   read_sdc $::env(SDC)
 }
 
@@ -84,6 +85,10 @@ step global_route {
 step detailed_route {
   detailed_route -output_drc $out/route_drc.rpt -verbose 1
   check_routed $out/route_drc.rpt
+}
+
+step antennas {
+  check_routed_antennas
 }
 
 step write {

@@ -120,3 +120,111 @@ proc check_li1_grid {x_offset x_pitch y_offset y_pitch} {
     error "the core's corner ([$core xMin], [$core yMin]) is off the li1 track pitches"
   }
 }
+
+# check_antennas skips a net without gate area and would pass a LEF without antenna data, so every signal pin of
+# an instance's master needs a gate or a diffusion area
+proc check_antenna_areas {} {
+  set pins {}
+  foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    foreach mterm [$master getMTerms] {
+      if {[$mterm getSigType] ni {POWER GROUND}} {
+        dict set pins [$master getName]/[$mterm getName] [$master getLib]
+      }
+    }
+  }
+
+  set areas [dict create]
+  foreach lib [lsort -unique [dict values $pins]] {
+    set areas [dict merge $areas [lef_antenna_areas $lib]]
+  }
+
+  set missing {}
+  foreach pin [lsort [dict keys $pins]] {
+    if {![dict exists $areas $pin] || [dict get $areas $pin] <= 0} {
+      lappend missing $pin
+    }
+  }
+  if {[llength $missing]} {
+    error "[llength $missing] signal pins have no antenna area in the LEF: [join $missing]"
+  }
+}
+
+# gate and diffusion area of each master/pin, read back through OpenDB's LEF writer because the Tcl binding of
+# this OpenROAD can't pass the vector that dbMTerm getDiffArea and the antenna model's getGateArea fill
+proc lef_antenna_areas {lib} {
+  close [file tempfile path]
+  if {![odb::write_lef $lib $path]} {
+    file delete $path
+    error "OpenDB could not write the LEF of [$lib getName]"
+  }
+  set channel [open $path]
+  set text [read $channel]
+  close $channel
+  file delete $path
+
+  set areas [dict create]
+  set macro ""
+  set pin ""
+  set number 0
+  foreach line [split $text \n] {
+    incr number
+    set words [regexp -all -inline {\S+} $line]
+    switch -- [lindex $words 0] {
+      MACRO {
+        set macro [lindex $words 1]
+      }
+      PIN {
+        set pin [lindex $words 1]
+      }
+      END {
+        if {[lindex $words 1] eq $pin} {
+          set pin ""
+        } elseif {[lindex $words 1] eq $macro} {
+          set macro ""
+        }
+      }
+      ANTENNAGATEAREA -
+      ANTENNADIFFAREA {
+        set area [lindex $words 1]
+        if {$macro eq "" || $pin eq "" || ![string is double -strict $area]} {
+          error "line $number of the LEF written for [$lib getName] is not understood: [string trim $line]"
+        }
+        if {[dict exists $areas $macro/$pin]} {
+          set area [expr {[dict get $areas $macro/$pin] + $area}]
+        }
+        dict set areas $macro/$pin $area
+      }
+    }
+  }
+  return $areas
+}
+
+# check_antennas skips a net without wires, so every net with two or more terminals must be routed
+proc check_nets_routed {} {
+  set names {}
+  foreach net [[ord::get_db_block] getNets] {
+    if {[$net getSigType] in {POWER GROUND}} {
+      continue
+    }
+    if {[llength [$net getITerms]] + [llength [$net getBTerms]] > 1 && [$net getWire] eq "NULL"} {
+      lappend names [$net getName]
+    }
+  }
+  if {[llength $names]} {
+    error "[llength $names] nets not routed: [join [lrange $names 0 9]]"
+  }
+}
+
+# the rules are the technology LEF's own, with no margin
+proc check_routed_antennas {} {
+  check_antenna_areas
+  check_nets_routed
+  set violations [check_antennas -verbose]
+  if {![string is integer -strict $violations]} {
+    error "check_antennas returned \"$violations\", not a count of nets"
+  }
+  if {$violations != 0} {
+    error "$violations nets with antenna violations, listed above"
+  }
+}

@@ -39,7 +39,7 @@ The files of all corners are written under temporary names and renamed only when
 Tables
 ------
 
-Every table is 7 by 7, input slew by output load.
+Every timing and output power table is 7 by 7, input slew by output load.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,73 @@ Figures
 
 portage_tiehi_1 and portage_tielo_1 have their constant function and their leakage. portage_tap_1 has area and power pins only and is marked ``dont_use``. Its entry in ``signoff/central.toml`` gives the reason in place of a logic bench.
 
+Hidden power
+------------
+
+A toggle of some inputs costs energy while the output stays where it is. This energy is written as internal power on the input pin, with a ``when`` condition for each state of the other inputs in which it is hidden.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 44
+
+   * - cell
+     - pin
+     - when
+     - output
+   * - portage_mux2_4
+     - S
+     - ``!A0&!A1``, ``A0&A1``
+     - X is driven to the level of A0 and A1.
+   * - portage_ebufn_8
+     - TE_B
+     - ``!A``, ``A``
+     - Z stays at A's level, driven while TE_B is low and kept by its load while TE_B is high.
+   * - portage_ebufn_8
+     - A
+     - ``TE_B``
+     - Z is off and floats on its load.
+
+Each group has rise_power and fall_power against input slew alone, on the template ``power_inputs_CELL`` with the library's 7 slew points. rise_power is the energy of the pin's rising edge. One ngspice process runs each group, and each of its 7 runs starts from rest, raises the pin and lowers it again with the other inputs at the group's state. A TE_B run starts with the driver on, so that Z begins at A's level. In an A run of portage_ebufn_8, Z is pulled to ground by 1 mS, which is released as in the three-state enable runs.
+
+The energy is measured as for the internal power of an output: what VPWR and VPB deliver over the edge's window, less the static current at the window's end times the window. No load term is taken out because the output does not move. The pin's own capacitance charge is not in the figure, as Liberty requires, because the input is driven by an ideal source in these runs, so that charge comes from the source and the tools add it from the pin's capacitance. The part of the pin's capacitance that ends on VPWR or VPB returns charge to the supply on a rising edge and draws it back on the falling edge. A rising edge can therefore be negative (A of portage_ebufn_8 is about -3 fJ), and rise plus fall is the cell's own energy per cycle.
+
+The output carries the load at the centre of the cell's load index (0.015 pF for portage_mux2_4, 0.033 pF for portage_ebufn_8), where the input capacitance is also taken. The load hardly matters for a driven output, but it is what keeps the bus level while portage_ebufn_8 is off. A run fails, naming the cell, pin, state, corner and slew, if a held output crosses 20 % of the supply from low or 80 % from high, or a floating output moves more than 5 % of the supply from its level at the edge's start. A driver that stays on would take the bus to the other rail, while the coupling of an A toggle moves it by under 3 mV at both corners.
+
+The Liberty writer refuses a ``when`` that cannot be read or names a pin that is not another input of the cell, a table without a value for each slew point and a value that is not finite, and then no Liberty file is written.
+
+At tt and 0.122 ns slew, the groups are as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pin, when
+     - rise (fJ)
+     - fall (fJ)
+     - sum (fJ)
+   * - portage_mux2_4 S, ``!A0&!A1``
+     - -0.79
+     - 8.80
+     - 8.00
+   * - portage_mux2_4 S, ``A0&A1``
+     - -0.83
+     - 8.92
+     - 8.09
+   * - portage_ebufn_8 TE_B, ``!A``
+     - 0.28
+     - 30.27
+     - 30.54
+   * - portage_ebufn_8 TE_B, ``A``
+     - 5.43
+     - 23.04
+     - 28.47
+   * - portage_ebufn_8 A, ``TE_B``
+     - -3.07
+     - 3.86
+     - 0.80
+
+The falling edge of S charges the select inverter's output and the two pass devices that it drives, about 2.7 fF. Most of a TE_B cycle's energy is drawn on its falling edge, which turns the output devices on.
+
 Side states
 -----------
 
@@ -104,7 +171,7 @@ Verilog
 Second methods
 --------------
 
-The sign-off's arcs check simulates the delays, slews, input capacitances, leakage and one internal power of each output again. It does not simulate the disable arcs or the capacitance of a three-state output. Both are compared with a second simulation in ``tests/test_char_second.py``, on the extracted portage_ebufn_8 at tt. The figures below are from that test's runs on 6995e55:
+The sign-off's arcs check simulates the delays, slews, input capacitances, leakage and one internal power of each output again, and the rise plus fall energy of each input pin with hidden power except TE_B, whose toggle always moves Z between a level and high impedance. It does not simulate the disable arcs, the capacitance of a three-state output or TE_B's hidden power, and it cannot see a swapped rise and fall. The hidden power of S and TE_B is held edge by edge to the energy bench at tt (Energy bench, Select and enable edges). Both are compared with a second simulation in ``tests/test_char_second.py``, on the extracted portage_ebufn_8 at tt. The figures below are from that test's runs on 6995e55:
 
 .. list-table::
    :header-rows: 1

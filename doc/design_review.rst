@@ -97,7 +97,7 @@ Second review
 Third review
 ------------
 
-The plan for the work after the central block was reviewed in the same way. Two of its findings are met by the repairs of the block flow and the energy bench. The others concern work that is not built yet and are added with it.
+The plan for the work after the central block was reviewed in the same way. T1 and T4 are met by the repairs of the block flow and the energy bench, and T3 and T5 by the antenna data and the hidden power of the cell views. The others concern work that is not built yet and are added with it.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +113,21 @@ The plan for the work after the central block was reviewed in the same way. Two 
      - moderate
      - The function test is compiled with the cells' specify delays, each vector ends on a bound of simulated time, and the wall clock is only an outer guard that can only fail (B30).
      - ``tests/test_functest.py``: a loop that reaches the bus and one that does not.
+   * - T3
+     - Nothing caught a swapped rise and fall of the hidden power, and nothing simulated TE_B's. The sign-off's arcs check sums a rise and a fall and skips TE_B, because its toggle always moves Z between a level and high impedance, and the bench's select figure averages both edges. The Liberty had no internal power on input pins at all, so ``report_power`` counted no select or enable toggle.
+     - moderate
+     - The characteriser writes internal power on S of portage_mux2_4 (``when`` A0 and A1 are equal), TE_B of portage_ebufn_8 (``when`` A and ``when`` !A) and A of portage_ebufn_8 (``when`` TE_B), at 7 slews, checking that the output stays held. The bench measures each half cycle of the S and TE_B toggles, and ``energy_report verify`` holds each edge at tt to its own Liberty table within 25 % plus 0.1 fJ, with the pin's charge in neither side.
+     - ``tests/test_char_hidden_power.py``, ``tests/test_energy_report.py`` (a factor of two and a swapped pair for every group, each edge just past the band), and ``energy_report verify`` at tt in every CI run.
    * - T4
      - The kit's largest loads, 0.537 pF for mux2_4 and 0.563 pF for inv_4, lie past the ends of the project's tables at 0.2 and 0.3 pF, and the energy report's interpolation extrapolated without a word.
      - moderate
      - The interpolation refuses a point outside its table, with the cell, table, arc, point and range named. Every point that ``energy_report verify`` reads today lies inside both the project's and the kit's tables. The comparison of drive at the kit's largest loads, simulated on the extracted netlist, is not built yet.
      - ``tests/test_energy_report.py``: a load one step past the last index of each table, and the kit's largest loads on portage_mux2_4 and portage_inv_4.
+   * - T5
+     - A pending row cannot hold an antenna violation, because a violation stops the block flow, the ODB is removed and ``make check`` stops before both stages, and the sign-off's routed check does not judge antennas. The cell LEFs carried no antenna areas, so ``check_antennas`` on the routed central block skipped every net and found nothing.
+     - serious
+     - The LEF writer gives every signal pin its gate and diffusion areas, traced from the layout and equal to those of Magic's extraction. The flow's antennas step runs ``check_antennas`` after detailed routing with the technology LEF's ratios unchanged and stops on any violation, on a signal pin with no antenna area and on an unrouted net. With the areas of the cells, the routed central block has no violation.
+     - ``tests/test_antenna.py``, ``tests/test_block_flow.py`` (a partial area ratio of 3.01 failing and 2.99 passing, tiny gate areas, a pin without areas), and the antennas step of ``make block`` in every CI run.
 
 Central cells
 -------------

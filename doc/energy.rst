@@ -214,3 +214,16 @@ Second methods
      - 0.8 to 1.25; the bench gives 23.93 fJ against 26.65 fJ, a ratio of 0.898
 
 A swapped pair of edges is caught where the two edges differ by more than the band, as for ebufn_8 (504 against 288 ps) and mux2_4 (160 against 218 ps). The two edges of portage_inv_4 differ by only 8 %, so a swap there would pass.
+
+Select and enable edges
+-----------------------
+
+The typical Liberty gives the energy of an S toggle of portage_mux2_4 with A0 = A1, and of a TE_B toggle of portage_ebufn_8 at either data value, as internal power on the toggling pin, with one rise_power and one fall_power table for each ``when``. ``python -m portage.energy_report verify`` holds each of those eight edges to its own half cycle of the bench at tt. The deck measures, for each half cycle of 4 ns that starts at an edge of S or TE_B, the charge of the cell's supply, the supply's current 0.1 ns before the half ends, and the 20-80 % time of the edge at the pin. The current is read 0.1 ns early because at the next edge's breakpoint ngspice already shows that edge's first step.
+
+The half cycle's energy is VDD times the supply's charge, less VDD times the static current over 4 ns. For portage_ebufn_8 that current also holds the leakage of the three disabled drivers on the same supply, so it is taken out with the rest. The Liberty table is read at the bench's slew of the edge, and a slew outside its index is refused.
+
+Both sides hold the same charges. The characteriser drives the pin from an ideal source and integrates VPWR and VPB alone, and the bench drives it from a kit inverter on the driver supply, which the comparison does not integrate. The pin's own charge is therefore in neither integral, as the Liberty's convention requires. The charge that the pin couples onto the cell's supply through its gates is in both, and it makes the energy of a rising S slightly negative. The bench's select and enable figures add VDD times the pin's charge to the rising half, so the comparison is that half less the pin's charge that the bench measures.
+
+Each edge must lie within 25 % of the Liberty energy plus 0.1 fJ. The bench's pin edge comes from an inverter, not a ramp, and its ebufn_8 drives the long bus where the characteriser holds its table's centre load (33 fF). With the bus at 1 that moves about 1.1 fJ from the falling TE_B edge to the rising one, 19 % of the rising edge. The 0.1 fJ covers the leakage tails that remain over a half cycle. The deck's 5 ps step keeps the toggle energies within 0.1 % of a 2 ps run. A factor of two fails on every edge, including S rising, the smallest at about -0.5 fJ. The two edges of S differ by about 9.6 fJ and those of TE_B by 16 to 30 fJ, so a swapped rise and fall fails in every group.
+
+A missing measure or window, a value that is not finite, a missing internal_power group, table or ``when``, or a slew outside the table stops the check with the cell, pin, edge, ``when`` and corner named.

@@ -10,8 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from portage.char.liberty import LibertyError, parse, timing_tables
-from portage.energy import PAIRS, EnergyError, read_log
+from portage.char.liberty import POWER_TABLES, LibertyError, _points, _table, parse, timing_tables
+from portage.energy import PAIRS, PRINTED_WINDOW, EnergyError, read_log, scan_log
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "portage.limits.toml"
@@ -28,6 +28,16 @@ LEAKAGE_TOLERANCE = 0.01     # a static circuit: the transient's average is its 
 DELAY_TOLERANCE = {"own": 0.15, "kit": 0.25}
 # short-circuit charge lifts the bench, zero-bias junctions and full gate capacitance lift the hand calculation
 HAND_BAND = (0.8, 1.25)
+# Each edge of a select or enable toggle against the Liberty energy, as a share of it plus an amount in J. The bench
+# drives the pin from a kit inverter rather than a ramp, and its ebufn_8 drives the long bus where the characteriser
+# holds its centre load, which moves 1.1 fJ (19 %) from the falling TE_B edge to the rising one with the bus at 1.
+# The amount covers the leakage tails left in a 4 ns half cycle. Half or twice the smallest edge, S rising at
+# -0.5 fJ, still fails.
+HIDDEN_TOLERANCE = (0.25, 0.1e-15)
+
+# the toggles with the output held: cell, pin, the deck's names for them, and the Liberty's condition at data 0 and 1
+HIDDEN = (("portage_mux2_4", "S", "sel", "mux", ("!A0&!A1", "A0&A1")),
+          ("portage_ebufn_8", "TE_B", "en", "buf", ("!A", "A")))
 
 # the switching pin and output of each pair, and whether the output falls on the rising pin
 ARCS = {"inv_4": ("A", "Y", True), "mux2_4": ("A0", "X", False), "ebufn_8": ("A", "Z", False)}
@@ -50,12 +60,33 @@ class ReportError(RuntimeError):
 class Measures(dict):
     """The figures of one log, where a missing one is an error that names it and the log."""
 
-    def __init__(self, values, source):
+    def __init__(self, values, source, lines=None, unreadable=None):
         super().__init__(values)
         self.source = source
+        self.lines = lines or {}
+        self.unreadable = unreadable or {}
 
     def __missing__(self, name):
         raise ReportError(f"{name} is missing from {self.source}")
+
+    def finite(self, name):
+        if name in self.unreadable:
+            raise ReportError(f"{self.source}: {self.unreadable[name]}")
+        value = self[name]
+        if not math.isfinite(value):
+            raise ReportError(f"{name} is {value} in {self.source}")
+        return value
+
+    def window(self, name):
+        """(from, to) in s of an integral, as its line in the log prints them."""
+        printed = PRINTED_WINDOW.search(self.lines.get(name, ""))
+        try:
+            start, stop = float(printed[1]), float(printed[2])
+        except (TypeError, ValueError):
+            raise ReportError(f"{name} prints no window of two times in {self.source}") from None
+        if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+            raise ReportError(f"{name} has the window {printed[0]} in {self.source}")
+        return start, stop
 
 
 def limits(path=LIMITS):
@@ -212,24 +243,25 @@ def liberty_text(path):
     return text
 
 
+def _bracket(points, value, axis, unit):
+    """(k, share) of a value between index points k and k + 1; a value outside the index is refused."""
+    if len(points) < 2:
+        raise ReportError("a table with fewer than two points on an axis")
+    if any(second <= first for first, second in zip(points, points[1:])):
+        raise ReportError(f"index {', '.join(f'{point:g}' for point in points)} of {axis} is not increasing")
+    # a point at an end may differ from the index in its last bits after the change of unit
+    inside = [points[0] <= value or math.isclose(value, points[0], rel_tol=1e-9),
+              value <= points[-1] or math.isclose(value, points[-1], rel_tol=1e-9)]
+    if not all(inside):
+        raise ReportError(f"{axis} {value:g} {unit} lies outside the table's {points[0]:g} to {points[-1]:g} {unit}")
+    k = max(0, min(len(points) - 2, sum(point <= value for point in points) - 1))
+    return k, (value - points[k]) / (points[k + 1] - points[k])
+
+
 def _interpolate(indices, table, slew, load):
     """Bilinear in (input slew, load) inside the table. A point outside it is refused, not extrapolated."""
-
-    def bracket(points, value, axis, unit):
-        if len(points) < 2:
-            raise ReportError("a table with fewer than two points on an axis")
-        if any(second <= first for first, second in zip(points, points[1:])):
-            raise ReportError(f"index {', '.join(f'{point:g}' for point in points)} of {axis} is not increasing")
-        # a point at an end may differ from the index in its last bits after the change of unit
-        inside = [points[0] <= value or math.isclose(value, points[0], rel_tol=1e-9),
-                  value <= points[-1] or math.isclose(value, points[-1], rel_tol=1e-9)]
-        if not all(inside):
-            raise ReportError(f"{axis} {value:g} {unit} lies outside the table's {points[0]:g} to {points[-1]:g} {unit}")
-        k = max(0, min(len(points) - 2, sum(point <= value for point in points) - 1))
-        return k, (value - points[k]) / (points[k + 1] - points[k])
-
-    i, u = bracket(indices[0], slew, "slew", "ns")
-    j, v = bracket(indices[1], load, "load", "pF")
+    i, u = _bracket(indices[0], slew, "slew", "ns")
+    j, v = _bracket(indices[1], load, "load", "pF")
     return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j] + (1 - u) * v * table[i][j + 1]
             + u * v * table[i + 1][j + 1])
 
@@ -297,6 +329,96 @@ def check_delays(raw, corner, own_liberty, kit_liberty, figures=None):
                 if abs(bench / table - 1) > DELAY_TOLERANCE[side]:
                     raise ReportError(f"{name} {edge} delay at {corner}: bench {bench * 1e12:.1f} ps, Liberty "
                                       f"{table * 1e12:.1f} ps at {pin_slews[edge] * 1e12:.1f} ps and {load * 1e15:.1f} fF")
+    return found
+
+
+def input_power(path, cell, pin):
+    """{when: {table: (slews in ns, energies in pJ)}} of the internal power on an input pin, one table a condition."""
+    try:
+        library = parse(_cell_text(liberty_text(path), cell, path))
+    except (OSError, LibertyError) as error:
+        raise ReportError(f"{cell}: {error}") from None
+    templates = {}
+    for group in library["groups"]:
+        if group["type"] in ("lu_table_template", "power_lut_template") and group["args"]:
+            templates[group["args"][0]] = group["attrs"]
+    pins = [member for group in library["groups"] if group["type"] == "cell" for member in group["groups"]
+            if member["type"] == "pin" and member["args"] == [pin]]
+    if len(pins) != 1:
+        raise ReportError(f"{path}: {cell} has {len(pins)} pins {pin}, not one")
+    found = {}
+    for power in pins[0]["groups"]:
+        if power["type"] != "internal_power":
+            continue
+        when = power["attrs"].get("when")
+        if not isinstance(when, str) or not when.strip():
+            raise ReportError(f"{path}: {cell} pin {pin} has an internal_power without its when")
+        when = "".join(when.split())
+        if when in found:
+            raise ReportError(f"{path}: {cell} pin {pin} has two internal_power groups when {when}")
+        tables = {}
+        for table in power["groups"]:
+            if table["type"] not in POWER_TABLES:
+                continue
+            what = f"{path}: {cell} pin {pin} {table['type']} when {when}"
+            template = templates.get(table["args"][0] if table["args"] else None, {})
+            index = table["attrs"].get("index_1", template.get("index_1"))
+            if index is None:
+                raise ReportError(f"{what}: no index_1 in the table or its template")
+            try:
+                index = _points(index, f"{what} index_1")
+                rows = _table(table, what)
+            except LibertyError as error:
+                raise ReportError(str(error)) from None
+            if len(rows) != 1 or len(rows[0]) != len(index):
+                raise ReportError(f"{what}: {len(rows)} rows of {len(rows[0])} values against {len(index)} slews")
+            tables[table["type"]] = (index, rows[0])
+        found[when] = tables
+    return found
+
+
+def input_energy(path, cell, pin, when, edge, slew):
+    """The Liberty energy in J of one edge of an input pin, at a slew in s."""
+    table = input_power(path, cell, pin).get(when, {}).get(f"{edge}_power")
+    if table is None:
+        raise ReportError(f"{path}: {cell} pin {pin} has no {edge}_power when {when}")
+    k, share = _bracket(table[0], slew * 1e9, "slew", "ns")
+    return ((1 - share) * table[1][k] + share * table[1][k + 1]) * 1e-12
+
+
+def half_cycle_energy(raw, name):
+    """The cell supply's energy in J over one half cycle, less its static current over the same time."""
+    vdd = raw.finite("supply")
+    if vdd <= 0:
+        raise ReportError(f"supply is {vdd:g} V in {raw.source}")
+    charge, static = raw.finite(f"q{name}"), raw.finite(f"i{name}")
+    start, stop = raw.window(f"q{name}")
+    # ngspice gives a source's current into its positive node from the circuit: a supply that feeds it is negative
+    return -vdd * (charge - static * (stop - start))
+
+
+def check_hidden(raw, corner, liberty):
+    """Each edge of a toggle with the output held against the typical Liberty's internal power on the toggling pin,
+    at the bench's slew of that edge. Neither side holds the pin's own charge, which comes from the driver's supply
+    in the bench and from the pin's source in the characteriser."""
+    found = []
+    for cell, pin, toggle, key, whens in HIDDEN:
+        for data, when in enumerate(whens):
+            for edge in ("rise", "fall"):
+                where = f"{cell} {pin} {edge} when {when} at {corner}"
+                name = f"{toggle}{edge[0]}{data}_{key}_own"
+                try:
+                    bench = half_cycle_energy(raw, name)
+                    slew = raw.finite(f"slew{name}")
+                    energy = input_energy(liberty, cell, pin, when, edge, slew)
+                except ReportError as error:
+                    raise ReportError(f"{where}: {error}") from None
+                found.append((where, bench, energy, slew))
+                share, amount = HIDDEN_TOLERANCE
+                if abs(bench - energy) > share * abs(energy) + amount:
+                    raise ReportError(f"{where}: bench {bench * 1e15:.3f} fJ, Liberty {energy * 1e15:.3f} fJ at "
+                                      f"{slew * 1e12:.1f} ps, more than {share * 100:g} % and {amount * 1e15:g} fJ "
+                                      f"apart")
     return found
 
 
@@ -390,14 +512,16 @@ def check_hand(netlist_text, bench_fj, vdd, corner):
 def read_figures(path):
     path = Path(path)
     try:
-        values = read_log(path.read_text(), path.parent.name)
+        text = path.read_text()
+        values = read_log(text, path.parent.name)
     except OSError as error:
         raise ReportError(f"{path}: {error.strerror or error}") from None
     except UnicodeDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
     except EnergyError as error:
         raise ReportError(str(error)) from None
-    return Measures(values, f"{path.parent.name}/{path.name}")
+    log = scan_log(text)
+    return Measures(values, f"{path.parent.name}/{path.name}", log.lines, log.unreadable)
 
 
 def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own_liberty=None, log=print):
@@ -420,6 +544,8 @@ def verify(run=RUN, limits_path=LIMITS, pending_path=PENDING, pdk_root=None, own
     own = Path(own_liberty or str(OWN_LIBERTY).format(corner=typical))
     for name, edge, bench, table in check_delays(raw, typical, own, kit, figures):
         log(f"{name} {edge} delay at {typical}: bench {bench * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
+    for where, bench, table, slew in check_hidden(raw, typical, own):
+        log(f"{where}: bench {bench * 1e15:.3f} fJ, Liberty {table * 1e15:.3f} fJ at {slew * 1e12:.1f} ps")
     try:
         netlist = (folder / "cells.spice").read_text()
     except OSError as error:

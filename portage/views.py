@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from portage import template as template_module
+from portage import antenna, template as template_module
 from portage.geometry import Region
 from portage.sky130.layers import DRAWN
 
@@ -36,10 +36,12 @@ def lef_text(layout, cell_class="CORE", template=None):
         raise ValueError(f"{layout.name}: boundary starts at ({bound.x0}, {bound.y0}), not at the macro origin")
 
     ports = layout.ports()
+    trace = None
     pins = []
     covered = {plane: Region() for plane, _ in LEF_LAYERS}
     for index, (name, direction, use) in ports.items():
-        entry = {"name": name, "direction": LEF_DIRECTIONS[direction], "use": use.upper(), "shape": None, "layers": []}
+        entry = {"name": name, "direction": LEF_DIRECTIONS[direction], "use": use.upper(), "shape": None, "layers": [],
+                 "antenna": []}
         if use in ("power", "ground"):
             well = [label for label in layout.labels if label.text == name and label.type in ("nwell", "pwell")]
             if well:
@@ -58,6 +60,12 @@ def lef_text(layout, cell_class="CORE", template=None):
                 covered[plane] = covered[plane] | region
         if not entry["layers"]:
             raise ValueError(f"{layout.name}: pin {name} has no metal")
+        if use not in ("power", "ground"):
+            trace = trace or antenna.Trace(layout)
+            areas = trace.pin_areas(name)
+            for keyword, area in (("ANTENNAGATEAREA", areas.gate), ("ANTENNADIFFAREA", areas.diffusion)):
+                if area:
+                    entry["antenna"].append((keyword, f"{area:.6f}"))
         pins.append(entry)
     obstructions = []
     for plane, lef_layer in LEF_LAYERS:

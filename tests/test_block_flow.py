@@ -293,3 +293,219 @@ def test_inputs_driven_by_a_library_cell():
     drivers = [line for line in sdc_commands() if line.startswith("set_driving_cell")]
     assert drivers == ["set_driving_cell -lib_cell portage_inv_4 -pin Y [all_inputs]"]
     assert "sky130_fd_sc" not in SDC.read_text()
+
+
+# antennas
+
+ROUTED_DEF = ROOT / "build" / "block" / "portage_bussel16_central.def"
+
+# hand-made areas in um^2, because the committed LEFs carry none yet: gate areas are W times L summed over the
+# gates on the pin's net in cells/*.cdl, and diffusion areas are the ad and as on the pin's net in build/extracted,
+# for the outputs and for A0 and A1, which reach only transmission-gate diffusion
+HAND_AREAS = {
+    "portage_ebufn_8": {"A": (0.3345, None), "TE_B": (0.315, None), "Z": (None, 0.826)},
+    "portage_inv_4": {"A": (0.99, None), "Y": (None, 0.924)},
+    "portage_mux2_4": {"A0": (None, 0.2226), "A1": (None, 0.2226), "S": (0.252, None), "X": (None, 0.742)},
+    "portage_tiehi_1": {"HI": (0.063, 0.1113)},
+    "portage_tielo_1": {"LO": (0.063, 0.1113)},
+}
+SIGNAL_PINS = sum(len(pins) for pins in HAND_AREAS.values())
+
+# a single mcon cut on the pin, 0.17 um square in the technology LEF, whose partial area ratio limit without
+# diffusion is 3
+MCON_AREA = 0.17 * 0.17
+LIMIT_INSTANCE = "drive_0"
+
+
+def routed_def():
+    if not ROUTED_DEF.exists():
+        pytest.fail(f"{ROUTED_DEF} is missing; run make block")
+    return ROUTED_DEF
+
+
+def antenna_lefs(folder, areas=HAND_AREAS):
+    """Copies of the cell LEFs with only the antenna areas given, in the order of CELL_LEFS."""
+    folder.mkdir(exist_ok=True)
+    paths = []
+    for lef in CELL_LEFS:
+        text = re.sub(r"^ +ANTENNA\w+ .*\n", "", lef.read_text(), flags=re.M)
+        for pin, (gate, diffusion) in areas.get(lef.stem, {}).items():
+            lines = ""
+            if gate is not None:
+                lines += f"    ANTENNAGATEAREA {gate} ;\n"
+            if diffusion is not None:
+                lines += f"    ANTENNADIFFAREA {diffusion} ;\n"
+            text, count = re.subn(rf"^(  PIN {re.escape(pin)}\n)", lambda match: match.group(1) + lines, text, flags=re.M)
+            assert count == 1, f"{lef}: pin {pin}"
+        paths.append(folder / lef.name)
+        paths[-1].write_text(text)
+    return paths
+
+
+def antenna_script(lefs, def_path, extra=""):
+    """The flow's antenna step on a routed DEF, read as the flow's read step reads its inputs."""
+    lines = [f"source {STEPS}", "step read {", f"  read_lef {TECH_LEF}"]
+    lines += [f"  read_lef {lef}" for lef in lefs]
+    lines += [f"  read_def {def_path}", extra, "}", "step antennas {check_routed_antennas}", "puts done"]
+    return "\n".join(lines) + "\n"
+
+
+def without_routing(def_path, out, nets=None):
+    """The DEF with the routing of the nets named (every net if none) taken out."""
+    lines, kept, net, inside = def_path.read_text().splitlines(), [], None, False
+    for line in lines:
+        if line.startswith("NETS "):
+            inside = True
+        elif line.startswith("END NETS"):
+            inside = False
+        elif inside and line.lstrip().startswith("- "):
+            net = line.split()[1]
+        if inside and re.match(r"\s+(\+ ROUTED|NEW) ", line) and (nets is None or net in nets):
+            if line.rstrip().endswith(";"):
+                kept[-1] += " ;"
+            continue
+        kept.append(line)
+    out.write_text("\n".join(kept) + "\n")
+    return out
+
+
+def test_antennas_pass_with_areas_from_the_cdl(tmp_path):
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), routed_def()))
+    assert status == 0, output
+    assert "Found 0 net violations" in output and "Found 0 pin violations" in output, output
+    assert output.rstrip().endswith("done"), output
+
+
+def test_tiny_gate_areas_fail(tmp_path):
+    tiny = {cell: {pin: (0.001 if gate else None, diffusion) for pin, (gate, diffusion) in pins.items()}
+            for cell, pins in HAND_AREAS.items()}
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef", tiny), routed_def()))
+    assert status == 1, output
+    found = re.search(r"flow: step antennas failed: (\d+) nets with antenna violations", output)
+    assert found and int(found.group(1)) > 0, output
+    assert re.search(r"Found [1-9]\d* pin violations", output), output
+    assert "done" not in output
+
+
+# drive_0 is given a copy of its master whose TE_B gate area puts the pin's mcon ratio either side of 3. Its TE_B
+# has one mcon in today's routed DEF, and the other layers stay well inside their limits at that gate area.
+@pytest.mark.parametrize("ratio, fails", [(3.01, True), (2.99, False)])
+def test_mcon_ratio_at_the_limit(tmp_path, ratio, fails):
+    lefs = antenna_lefs(tmp_path / "lef")
+    source = next(lef for lef in lefs if lef.stem == "portage_ebufn_8").read_text()
+    limit = re.sub(r"(  PIN TE_B\n    ANTENNAGATEAREA )\S+", rf"\g<1>{MCON_AREA / ratio:.6f}", source)
+    (tmp_path / "limit.lef").write_text(limit.replace("portage_ebufn_8", "limit_ebufn_8"))
+    swap = "\n".join([f"  read_lef {tmp_path / 'limit.lef'}",
+                      f"  set inst [[ord::get_db_block] findInst {LIMIT_INSTANCE}]",
+                      "  if {![$inst swapMaster [[ord::get_db] findMaster limit_ebufn_8]]} {error swap}"])
+    status, output = openroad(tmp_path, antenna_script(lefs, routed_def(), swap))
+    if fails:
+        assert status == 1, output
+        assert "flow: step antennas failed: 1 nets with antenna violations" in output
+        assert re.search(rf"Pin: +{LIMIT_INSTANCE}/TE_B \(limit_ebufn_8\)\n +Layer: mcon\n +Partial area ratio: +3\.01\n"
+                         r" +Required ratio: +3\.00 \(Gate area\) \(VIOLATED\)", output), output
+    else:
+        assert status == 0, output
+        assert output.rstrip().endswith("done"), output
+
+
+@pytest.mark.parametrize("cell, pin", [("portage_mux2_4", "A1"), ("portage_mux2_4", "S"), ("portage_tiehi_1", "HI")])
+def test_signal_pin_without_antenna_area_fails(tmp_path, cell, pin):
+    areas = {name: {key: value for key, value in pins.items() if (name, key) != (cell, pin)}
+             for name, pins in HAND_AREAS.items()}
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef", areas), routed_def()))
+    assert status == 1, output
+    assert f"flow: step antennas failed: 1 signal pins have no antenna area in the LEF: {cell}/{pin}\n" in output
+
+
+def test_zero_gate_area_fails(tmp_path):
+    areas = dict(HAND_AREAS, portage_inv_4={"A": (0.0, None), "Y": (None, 0.924)})
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef", areas), routed_def()))
+    assert status == 1, output
+    assert "flow: step antennas failed: 1 signal pins have no antenna area in the LEF: portage_inv_4/A\n" in output
+
+
+def test_lefs_without_antenna_data_fail(tmp_path):
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef", {}), routed_def()))
+    assert status == 1, output
+    assert f"flow: step antennas failed: {SIGNAL_PINS} signal pins have no antenna area in the LEF: " \
+           "portage_ebufn_8/A portage_ebufn_8/TE_B portage_ebufn_8/Z portage_inv_4/A" in output
+
+
+def test_unrouted_def_fails(tmp_path):
+    unrouted = without_routing(routed_def(), tmp_path / "unrouted.def")
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), unrouted))
+    assert status == 1, output
+    assert re.search(r"flow: step antennas failed: \d+ nets not routed: ", output), output
+
+
+def test_one_unrouted_net_fails(tmp_path):
+    unrouted = without_routing(routed_def(), tmp_path / "unrouted.def", {"oe_n"})
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), unrouted))
+    assert status == 1, output
+    assert "flow: step antennas failed: 1 nets not routed: oe_n\n" in output
+
+
+def test_missing_cell_lef_fails(tmp_path):
+    lefs = antenna_lefs(tmp_path / "lef")
+    lefs[1].unlink()
+    status, output = openroad(tmp_path, antenna_script(lefs, routed_def()))
+    assert status == 1, output
+    assert "flow: step read failed" in output
+    assert "done" not in output
+
+
+def test_garbled_antenna_area_fails(tmp_path):
+    areas = dict(HAND_AREAS, portage_inv_4={"A": ("0.99x", None), "Y": (None, 0.924)})
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef", areas), routed_def()))
+    assert status == 1, output
+    assert "flow: step read failed" in output
+
+
+@pytest.mark.parametrize("count", ["", "two", "1.5"])
+def test_antenna_count_not_a_number_fails(tmp_path, count):
+    # the checker's count is stood in for by a proc of the same name
+    stand_in = f"  proc check_antennas {{args}} {{return \"{count}\"}}"
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), routed_def(), stand_in))
+    assert status == 1, output
+    assert f"flow: step antennas failed: check_antennas returned \"{count}\", not a count of nets" in output
+
+
+# OpenDB's LEF writer is stood in for by a proc of the same name that writes the text given
+@pytest.mark.parametrize("written, message", [
+    ("MACRO portage_inv_4\n  PIN A\n    ANTENNAGATEAREA abc ;\n  END A\nEND portage_inv_4\n",
+     r"line 3 of the LEF written for portage_\w+ is not understood: ANTENNAGATEAREA abc ;"),
+    ("MACRO portage_inv_4\n  PIN A\n  END A\n  ANTENNADIFFAREA 0.9 ;\nEND portage_inv_4\n",
+     r"line 4 of the LEF written for portage_\w+ is not understood: ANTENNADIFFAREA 0.9 ;"),
+    ("ANTENNAGATEAREA 0.9 ;\n", r"line 1 of the LEF written for portage_\w+ is not understood: ANTENNAGATEAREA 0.9 ;"),
+    ("", r"\d+ signal pins have no antenna area in the LEF: portage_ebufn_8/A "),
+], ids=["garbled area", "area outside a pin", "area outside a macro", "empty"])
+def test_unreadable_lef_areas_fail(tmp_path, written, message):
+    (tmp_path / "written.lef").write_text(written)
+    stand_in = f"  proc ::odb::write_lef {{lib path}} {{file copy -force {tmp_path / 'written.lef'} $path; return 1}}"
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), routed_def(), stand_in))
+    assert status == 1, output
+    assert re.search(f"flow: step antennas failed: {message}", output), output
+
+
+def test_lef_writer_failure_fails(tmp_path):
+    stand_in = "  proc ::odb::write_lef {lib path} {return 0}"
+    status, output = openroad(tmp_path, antenna_script(antenna_lefs(tmp_path / "lef"), routed_def(), stand_in))
+    assert status == 1, output
+    assert re.search(r"flow: step antennas failed: OpenDB could not write the LEF of portage_\w+\n", output), output
+
+
+def test_flow_checks_antennas_after_routing():
+    text = FLOW.read_text()
+    steps = re.findall(r"^step (\w+) ", text, re.M)
+    assert steps.index("antennas") == steps.index("detailed_route") + 1 < steps.index("write"), steps
+    assert re.search(r"^step antennas \{\n  check_routed_antennas\n\}", text, re.M), text
+
+
+def test_flow_refuses_lefs_without_antenna_data(tmp_path):
+    env = flow_env(tmp_path, CASES / "two_inverters.v")
+    env["CELL_LEFS"] = " ".join(map(str, antenna_lefs(tmp_path / "lef", {})))
+    status, output = openroad(tmp_path, f"source {FLOW}\n", env=env)
+    assert status == 1
+    assert "flow: step read failed: 2 signal pins have no antenna area in the LEF: portage_inv_4/A portage_inv_4/Y\n" \
+        in output

@@ -268,6 +268,22 @@ def test_run_ends_with_the_last_window(tmp_path):
     assert post(tmp_path, text)["ebufn_8_enable_ratio"] == pytest.approx(TT_FIGURES["ebufn_8_enable_ratio"], rel=1e-5)
 
 
+def test_tt_run_with_half_cycles(tmp_path):
+    figures = post(tmp_path, (CASES / "tt_halves.log").read_text())
+    for name, value in TT_FIGURES.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("name, start, stop, printed", [
+    ("qenf1_buf_own", "2.50050e-08", "2.90000e-08", "25.005 to 29 ns in the log, not the deck's 25 to 29"),
+    ("qselr0_mux_own", "9.00000e-09", "1.29950e-08", "9 to 12.995 ns in the log, not the deck's 9 to 13"),
+], ids=["enable_fall_late", "select_rise_short"])
+def test_half_cycle_window_one_step_off(tmp_path, name, start, stop, printed):
+    text = window((CASES / "tt_halves.log").read_text(), name, start, stop)
+    with pytest.raises(EnergyError, match=rf"^tt: the measure {name} has the window {re.escape(printed)} ns$"):
+        post(tmp_path, text)
+
+
 def test_window_not_printed(tmp_path):
     text = replaced(TT_RUN, "qen1_buf_kit", "qen1_buf_kit        =   -1.97147e-14")
     with pytest.raises(EnergyError, match=r"^tt: the measure qen1_buf_kit prints no window in the log; the deck "

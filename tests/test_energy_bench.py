@@ -88,5 +88,64 @@ def test_every_window_lies_inside_the_run():
     text = DECK.read_text()
     stop = number(re.search(r"(?m)^\.tran \S+ (\S+)$", text)[1])
     windows = energy.deck_windows(text, "the deck")
-    assert len(windows) == 38
+    assert len(windows) == 46
     assert all(0 < start < end <= stop for start, end in windows.values())
+
+
+def deck_value(word, values):
+    """A number of the deck, a parameter, or a sum of them in braces."""
+    return sum(values[term] if term in values else number(term) for term in word.strip("{}").split("+"))
+
+
+def source_points(text, source):
+    values = params(text)
+    line = re.search(rf"(?m)^{source} \w+ 0 pwl\((.*)\)$", text)
+    assert line, f"no pwl source {source}"
+    words = line[1].split()
+    return [(deck_value(t, values), deck_value(v, values)) for t, v in zip(words[::2], words[1::2])]
+
+
+def pin_edges(text, source):
+    """(time, rising) of each edge at the pin that a source's edge inverter drives, which moves against it."""
+    points = source_points(text, source)
+    return [(start, level > after) for (start, level), (_, after) in zip(points, points[1:]) if after != level]
+
+
+def pin_high(text, source, time):
+    """Whether the pin that a source's edge inverter drives is high at a time, from the source's level then."""
+    return [level for start, level in source_points(text, source) if start <= time][-1] == 0
+
+
+# toggle, key, the pin's source and node, and the sources of the data pins, which must stay still in a half cycle
+TOGGLES = [("sel", "mux", "vmux_s", "mux_own_s", ("vmux_a0", "vmux_a1")),
+           ("en", "buf", "vbuf_te", "buf_own_te", ("vbuf_a",))]
+
+
+@pytest.mark.parametrize("toggle, key, source, node, data", TOGGLES, ids=["select", "enable"])
+def test_each_half_cycle_holds_one_edge_of_the_pin(toggle, key, source, node, data):
+    text = DECK.read_text()
+    windows = energy.deck_windows(text, "the deck")
+    edges = pin_edges(text, source)
+    others = sorted(time for name in data for time, _ in pin_edges(text, name))
+    assert [rising for _, rising in edges] == [True, False, True, False]
+    for level in (0, 1):
+        for rising in (True, False):
+            name = f"{toggle}{'r' if rising else 'f'}{level}_{key}_own"
+            nth = [time for time, up in edges if up == rising][level]
+            start, stop = windows[f"q{name}"]
+            assert start == pytest.approx(nth)
+            # the half ends at the next edge of any input of the cell
+            assert stop == pytest.approx(min(time for time in [t for t, _ in edges] + others if time > start))
+            assert not [time for time in others if start < time < stop]
+            assert all(pin_high(text, other, start) == bool(level) for other in data)
+            supply = re.search(rf"(?m)^\.meas tran q{name} integ i\((\w+)\) ", text)[1]
+            assert supply == f"v{key}_own"
+
+            static = re.search(rf"(?m)^\.meas tran i{name} find i\((\w+)\) at=(\S+)$", text)
+            assert static and static[1] == supply
+            assert number(static[2]) == pytest.approx(stop - 0.1e-9)
+
+            edge, count = "rise" if rising else "fall", level + 1
+            first, last = ("0.2", "0.8") if rising else ("0.8", "0.2")
+            assert re.search(rf"(?m)^\.meas tran slew{name} trig v\({node}\) val={{{first}\*vdd}} {edge}={count} "
+                             rf"targ v\({node}\) val={{{last}\*vdd}} {edge}={count}$", text), name

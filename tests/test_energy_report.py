@@ -17,7 +17,10 @@ LIMITS = ROOT / "signoff" / "portage.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # the committed copy, so that the tests need no build
-OWN_LIBERTY = ROOT / "lib" / "portage_central_tt_025C_1v80.lib"
+COMMITTED_LIBERTY = ROOT / "lib" / "portage_central_tt_025C_1v80.lib"
+# the same with input-pin power, against which the log with the half-cycle measures is checked
+OWN_LIBERTY = CASES / "typical_input_power.lib"
+HALVES = Path(__file__).parent / "cases" / "energy" / "tt_halves.log"
 KIT_LIBERTY = PDK_ROOT / energy_report.KIT_LIBERTY.format(corner="tt_025C_1v80")
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -29,6 +32,7 @@ MISSED = ["enable_energy_ebufn_8", "off_leakage_ebufn_8", "own_energy_inv_4", "o
 def spec(tmp_path):
     folder = tmp_path / "spec"
     shutil.copytree(CASES, folder)
+    shutil.copy(HALVES, folder / "energy" / TT / "run.log")
     return folder
 
 
@@ -77,11 +81,12 @@ def set_value(folder, row, corner, value):
 
 # real folder
 
-def test_real_folder_passes():
+def test_real_folder_passes(spec):
     lines = []
-    verify(CASES, limits_path=LIMITS, pending_path=PENDING, pdk_root=PDK_ROOT, own_liberty=OWN_LIBERTY,
+    verify(spec, limits_path=LIMITS, pending_path=PENDING, pdk_root=PDK_ROOT, own_liberty=OWN_LIBERTY,
            log=lines.append)
     assert len([line for line in lines if " delay at " in line]) == 12
+    assert len([line for line in lines if f" at {TT}: bench " in line and " fJ, Liberty " in line]) == 8
     assert lines[-1].endswith(", ".join(MISSED))
 
 
@@ -260,6 +265,243 @@ def test_delay_measure_missing_fails(spec):
     drop_measure(spec / "energy" / TT / "run.log", "slewf_buf_kit")
     with pytest.raises(ReportError, match=f"slewf_buf_kit is missing from {TT}"):
         run(spec)
+
+
+# select and enable edges against the Liberty's input power
+
+# (cell, pin, when, edge, the deck's name for the half cycle) of every edge that is compared
+HIDDEN_EDGES = [(cell, pin, when, edge, f"{toggle}{edge[0]}{data}_{key}_own")
+                for cell, pin, toggle, key, whens in energy_report.HIDDEN
+                for data, when in enumerate(whens) for edge in ("rise", "fall")]
+HIDDEN_IDS = [f"{cell}_{pin}_{edge}_{when}" for cell, pin, when, edge, _ in HIDDEN_EDGES]
+
+
+def hidden_edge(name):
+    return next(edge for edge in HIDDEN_EDGES if edge[4] == name)
+
+
+def set_kept(path, name, value):
+    """The measure's value set, and the rest of its line, such as its window, kept."""
+    text, count = re.subn(rf"(?m)^({name}\s*=\s*)\S+", lambda match: f"{match[1]}{value}", path.read_text())
+    assert count == 1
+    path.write_text(text)
+
+
+def liberty_energy(folder, name):
+    cell, pin, when, edge, _ = hidden_edge(name)
+    return energy_report.input_energy(OWN_LIBERTY, cell, pin, when, edge, measures(folder)[f"slew{name}"])
+
+
+def set_bench_energy(folder, name, energy):
+    """The half cycle's supply charge set so that the bench's energy, less the static current, is `energy`."""
+    path = folder / "energy" / TT / "run.log"
+    raw = energy_report.read_figures(path)
+    start, stop = raw.window(f"q{name}")
+    set_kept(path, f"q{name}", f"{-energy / raw['supply'] + raw[f'i{name}'] * (stop - start):.9e}")
+
+
+def band(energy):
+    share, amount = energy_report.HIDDEN_TOLERANCE
+    return share * abs(energy) + amount
+
+
+def hidden(folder, liberty=OWN_LIBERTY):
+    return energy_report.check_hidden(energy_report.read_figures(folder / "energy" / TT / "run.log"), TT, liberty)
+
+
+def hidden_message(name):
+    cell, pin, when, edge, _ = hidden_edge(name)
+    return f"^{cell} {pin} {edge} when {re.escape(when)} at {TT}: "
+
+
+def test_hidden_edges_of_the_tt_run(spec):
+    lines = [line for line in run(spec) if " fJ, Liberty " in line]
+    assert [line.split(":")[0] for line in lines] == [f"{cell} {pin} {edge} when {when} at {TT}"
+                                                      for cell, pin, when, edge, _ in HIDDEN_EDGES]
+    # the bench's own figures: supply charge 0.261645 fC over 9 to 13 ns, less -0.7074 nA for 4 ns
+    assert lines[0] == (f"portage_mux2_4 S rise when !A0&!A1 at {TT}: bench -0.476 fJ, Liberty -0.542 fJ at "
+                        f"25.5 ps")
+
+
+@pytest.mark.parametrize("name", ["selr0_mux_own", "self1_mux_own", "enr0_buf_own", "enr1_buf_own"])
+@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)], ids=["inside", "past"])
+def test_hidden_band(spec, name, side, factor, passes):
+    table = liberty_energy(spec, name)
+    set_bench_energy(spec, name, table + side * factor * band(table))
+    if passes:
+        hidden(spec)
+    else:
+        message = hidden_message(name) + "bench .* fJ, Liberty .* more than 25 % and 0.1 fJ apart$"
+        with pytest.raises(ReportError, match=message):
+            hidden(spec)
+
+
+@pytest.mark.parametrize("name", [edge[4] for edge in HIDDEN_EDGES], ids=HIDDEN_IDS)
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_hidden_bench_a_factor_of_two_off(spec, name, factor):
+    set_bench_energy(spec, name, liberty_energy(spec, name) * factor)
+    with pytest.raises(ReportError, match=hidden_message(name) + "bench "):
+        hidden(spec)
+
+
+def scaled_group(text, cell, when, factor=None, swapped=False):
+    """The Liberty text with one internal_power group of a cell scaled, or with its rise and fall swapped."""
+    start = text.index(f'    cell ("{cell}") {{')
+    begin = text.index(f'when : "{when}";', start)
+    end = text.index("            }\n", text.index("fall_power", begin))
+    group = text[begin:end]
+    if swapped:
+        changed = group.replace("rise_power", "@").replace("fall_power", "rise_power").replace("@", "fall_power")
+    else:
+        changed = re.sub(r'values \( \\\n\s*"([^"]*)"', lambda match: match[0].replace(
+            match[1], ", ".join(f"{float(value) * factor:.6g}" for value in match[1].split(","))), group)
+    assert changed != group
+    return text[:begin] + changed + text[end:]
+
+
+@pytest.mark.parametrize("cell, pin, when", [(cell, pin, when) for cell, pin, _, _, whens in energy_report.HIDDEN
+                                              for when in whens])
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_hidden_liberty_a_factor_of_two_off(spec, tmp_path, cell, pin, when, factor):
+    liberty = tmp_path / "own.lib"
+    liberty.write_text(scaled_group(OWN_LIBERTY.read_text(), cell, when, factor))
+    with pytest.raises(ReportError, match=rf"^{cell} {pin} (rise|fall) when {re.escape(when)} at {TT}: bench"):
+        hidden(spec, liberty)
+
+
+@pytest.mark.parametrize("cell, pin, when", [(cell, pin, when) for cell, pin, _, _, whens in energy_report.HIDDEN
+                                              for when in whens])
+def test_hidden_liberty_rise_and_fall_swapped(spec, tmp_path, cell, pin, when):
+    # the tt run's edges differ by 9.6 fJ (S) and 16 to 30 fJ (TE_B), far more than the band of either
+    liberty = tmp_path / "own.lib"
+    liberty.write_text(scaled_group(OWN_LIBERTY.read_text(), cell, when, swapped=True))
+    with pytest.raises(ReportError, match=rf"^{cell} {pin} rise when {re.escape(when)} at {TT}: bench"):
+        hidden(spec, liberty)
+
+
+@pytest.mark.parametrize("rise, fall", [("selr1_mux_own", "self1_mux_own"), ("enr0_buf_own", "enf0_buf_own")])
+def test_hidden_bench_rise_and_fall_swapped(spec, rise, fall):
+    path = spec / "energy" / TT / "run.log"
+    raw = measures(spec)
+    for prefix in ("q", "i", "slew"):
+        set_kept(path, f"{prefix}{rise}", f"{raw[prefix + fall]:.9e}")
+        set_kept(path, f"{prefix}{fall}", f"{raw[prefix + rise]:.9e}")
+    with pytest.raises(ReportError, match=hidden_message(rise) + "bench "):
+        hidden(spec)
+
+
+@pytest.mark.parametrize("name", ["qenf1_buf_own", "ienr0_buf_own", "slewself0_mux_own"])
+def test_hidden_measure_missing_fails(spec, name):
+    drop_measure(spec / "energy" / TT / "run.log", name)
+    half = re.sub(r"^(q|i|slew)", "", name)
+    with pytest.raises(ReportError, match=hidden_message(half) + f"{name} is missing from {TT}/run.log$"):
+        hidden(spec)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+@pytest.mark.parametrize("name", ["qselr1_mux_own", "iself0_mux_own", "slewenr1_buf_own"])
+def test_hidden_measure_not_finite_fails(spec, name, value):
+    set_kept(spec / "energy" / TT / "run.log", name, value)
+    half = re.sub(r"^(q|i|slew)", "", name)
+    with pytest.raises(ReportError, match=hidden_message(half) + f"{name} is {value} in {TT}/run.log$"):
+        hidden(spec)
+
+
+@pytest.mark.parametrize("value", ["0.00000e+00", "-1.80000e+00"])
+def test_hidden_supply_not_above_zero_fails(spec, value):
+    set_kept(spec / "energy" / TT / "run.log", "supply", value)
+    with pytest.raises(ReportError, match=hidden_message("selr0_mux_own") + f"supply is {float(value):g} V in "):
+        hidden(spec)
+
+
+def test_hidden_measure_garbled_fails(spec):
+    set_kept(spec / "energy" / TT / "run.log", "qenr1_buf_own", "-3.93176e-1x5")
+    message = hidden_message("enr1_buf_own") + rf"{TT}/run.log: the measure qenr1_buf_own reads '-3\.93176e-1x5'"
+    with pytest.raises(ReportError, match=message):
+        hidden(spec)
+
+
+@pytest.mark.parametrize("window", ["", " from=  2.50000e-08 to=  2.5000x0e-08",
+                                    " from=  2.90000e-08 to=  2.50000e-08"], ids=["none", "garbled", "backwards"])
+def test_hidden_window_unreadable_fails(spec, window):
+    path = spec / "energy" / TT / "run.log"
+    text, count = re.subn(r"(?m)^(qself1_mux_own\s*=\s*\S+).*$", lambda match: match[1] + window, path.read_text())
+    assert count == 1
+    path.write_text(text)
+    message = hidden_message("self1_mux_own") + "qself1_mux_own (prints no window|has the window)"
+    with pytest.raises(ReportError, match=message):
+        hidden(spec)
+
+
+@pytest.mark.parametrize("slew, shown", [(9.99e-12, "0.00999"), (1.5015e-9, "1.5015")])
+def test_hidden_slew_outside_the_table_fails(spec, slew, shown):
+    set_kept(spec / "energy" / TT / "run.log", "slewself0_mux_own", f"{slew:.6e}")
+    message = hidden_message("self0_mux_own") + rf"slew {shown} ns lies outside the table's 0\.01 to 1\.5 ns$"
+    with pytest.raises(ReportError, match=message):
+        hidden(spec)
+
+
+def test_hidden_slew_at_the_tables_first_point_passes(spec):
+    set_kept(spec / "energy" / TT / "run.log", "slewself0_mux_own", "1.000000e-11")
+    found = {where: slew for where, _, _, slew in hidden(spec)}
+    assert found[f"portage_mux2_4 S fall when !A0&!A1 at {TT}"] == pytest.approx(10e-12)
+
+
+def without_group(text, cell, when):
+    start = text.index(f'    cell ("{cell}") {{')
+    begin = text.rindex("            internal_power () {\n", 0, text.index(f'when : "{when}";', start))
+    end = text.index("\n            }\n", text.index("fall_power", begin)) + len("\n            }\n")
+    return text[:begin] + text[end:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: without_group(text, "portage_mux2_4", "A0&A1"),
+     rf"^portage_mux2_4 S rise when A0&A1 at {TT}: .*own\.lib: portage_mux2_4 pin S has no rise_power when A0&A1$"),
+    (lambda text: text.replace('when : "!A";', ""),
+     rf"^portage_ebufn_8 TE_B rise when !A at {TT}: .*own\.lib: portage_ebufn_8 pin TE_B has an internal_power "
+     rf"without its when$"),
+    (lambda text: text.replace('when : "A0&A1";', 'when : "!A0&!A1";'),
+     rf"^portage_mux2_4 S rise when !A0&!A1 at {TT}: .*two internal_power groups when !A0&!A1$"),
+    (lambda text: text.replace('"0.0238, 0.0236, ', '"0.0238, 0.02x6, '),
+     rf"^portage_ebufn_8 TE_B rise when !A at {TT}: .*fall_power when A: can't read the row"),
+    (lambda text: text.replace('"0.00915, 0.00895, 0.00882, 0.00879, ', '"0.00915, 0.00895, 0.00882, '),
+     rf"^portage_mux2_4 S rise when !A0&!A1 at {TT}: .*fall_power when !A0&!A1: 1 rows of 6 values against 7 "
+     rf"slews$"),
+    (lambda text: re.sub(r'(?s)(power_lut_template \("power_inputs_portage_ebufn_8"\) \{.*?)\n\s*index_1 [^;]*;',
+                         r"\1", text),
+     rf"^portage_ebufn_8 TE_B rise when !A at {TT}: .*pin TE_B rise_power when !A: no index_1 in the table or "
+     rf"its template$"),
+    (lambda text: text.replace('pin ("S")', 'pin ("S0")'),
+     rf"^portage_mux2_4 S rise when !A0&!A1 at {TT}: .*own\.lib: portage_mux2_4 has 0 pins S, not one$"),
+], ids=["group_missing", "when_missing", "when_twice", "value_garbled", "value_missing", "index_missing",
+        "pin_missing"])
+def test_hidden_liberty_bad_fails(spec, tmp_path, change, message):
+    liberty = tmp_path / "own.lib"
+    text = OWN_LIBERTY.read_text()
+    assert change(text) != text
+    liberty.write_text(change(text))
+    with pytest.raises(ReportError, match=message):
+        hidden(spec, liberty)
+
+
+def test_hidden_table_with_its_own_index(spec, tmp_path):
+    # an index in the table, as the kit writes it, wins over the template's
+    text = OWN_LIBERTY.read_text()
+    table = 'fall_power ("power_inputs_portage_mux2_4") {\n'
+    first = text.index(table)
+    liberty = tmp_path / "own.lib"
+    liberty.write_text(text[:first] + table + '                    index_1 ("0.0125, 0.023, 0.053, 0.122, 0.282, '
+                       '0.65, 1.5");\n' + text[first + len(table):])
+    with pytest.raises(ReportError, match=rf"^portage_mux2_4 S fall when !A0&!A1 at {TT}: slew 0\.01247\d* ns lies "
+                                          rf"outside the table's 0\.0125 to 1\.5 ns$"):
+        hidden(spec, liberty)
+
+
+def test_hidden_read_at_tt_only(spec):
+    # the ss log has no half-cycle measures, and nothing reads them there
+    assert "qselr0_mux_own" not in (spec / "energy" / SS / "run.log").read_text()
+    run(spec)
 
 
 # hand calculation
@@ -542,8 +784,8 @@ def test_interpolate_repeated_index_fails():
 
 
 @pytest.mark.parametrize("cell, pin, output, liberty, load", [
-    ("portage_mux2_4", "A0", "X", OWN_LIBERTY, 0.2),
-    ("portage_inv_4", "A", "Y", OWN_LIBERTY, 0.3),
+    ("portage_mux2_4", "A0", "X", COMMITTED_LIBERTY, 0.2),
+    ("portage_inv_4", "A", "Y", COMMITTED_LIBERTY, 0.3),
     ("sky130_fd_sc_hd__mux2_4", "A0", "X", KIT_LIBERTY, 0.536509),
 ], ids=["own_mux2_4", "own_inv_4", "kit_mux2_4"])
 def test_liberty_one_step_past_the_last_load(cell, pin, output, liberty, load):
@@ -560,5 +802,5 @@ def test_liberty_one_step_past_the_last_load(cell, pin, output, liberty, load):
 def test_liberty_at_the_kits_largest_load_fails(cell, pin, output, load):
     # design review finding T4: the kit's largest loads lie past the ends of the project's tables
     with pytest.raises(ReportError, match=rf"^{cell}: cell_rise {pin} -> {output}: load {load:g} pF lies outside"):
-        liberty_delays(OWN_LIBERTY, cell, pin, output, {"rise": 50e-12, "fall": 50e-12}, load * 1e-12)
+        liberty_delays(COMMITTED_LIBERTY, cell, pin, output, {"rise": 50e-12, "fall": 50e-12}, load * 1e-12)
 

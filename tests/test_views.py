@@ -129,6 +129,24 @@ def test_obstructions_do_not_repeat_pins(inverter_lef):
                 assert not obstruction & Region(block["layers"].get(lef_layer, []))
 
 
+def pin_lines(text, name):
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index(f"PIN {name}")
+    return lines[start + 1:lines.index("PORT", start)]
+
+
+def test_antenna_areas_of_the_inverter(inverter_lef):
+    assert pin_lines(inverter_lef, "A") == ["DIRECTION INPUT ;", "USE SIGNAL ;", "ANTENNAGATEAREA 0.990000 ;"]
+    assert pin_lines(inverter_lef, "Y") == ["DIRECTION OUTPUT ;", "USE SIGNAL ;", "ANTENNADIFFAREA 0.924000 ;"]
+    for name in ("VGND", "VNB", "VPB", "VPWR"):
+        assert not [line for line in pin_lines(inverter_lef, name) if line.startswith("ANTENNA")]
+
+
+def test_antenna_areas_of_a_pin_on_gate_and_diffusion():
+    text = views.lef_text(cells.build("portage_tiehi_1"))
+    assert pin_lines(text, "HI")[2:] == ["ANTENNAGATEAREA 0.063000 ;", "ANTENNADIFFAREA 0.111300 ;"]
+
+
 def test_tap_cell_class():
     module = cells.generator("portage_tap_1")
     text = views.lef_text(module.build(), module.LEF_CLASS)
@@ -136,9 +154,19 @@ def test_tap_cell_class():
     assert statement(text, "SIZE") == "SIZE 0.460 BY 5.440 ;"
 
 
+def gate(layout, net):
+    """An nfet under the li1 pad at x 0.145 to 0.315, y 0.2 to 0.37, through a poly contact."""
+    layout.paint("ndiff", Rect(0, 600, 160, 900))
+    layout.paint("scnfet", Rect(160, 600, 310, 900), net)
+    layout.paint("ndiff", Rect(310, 600, 460, 900))
+    layout.paint("poly", Rect(160, 200, 310, 600), net)
+    layout.paint("pc", Rect(145, 200, 315, 370), net)
+
+
 def sample(boundary=Rect(0, 0, 460, 1000)):
     layout = Layout("sample", boundary=boundary)
     layout.paint("li", Rect(145, 200, 315, 370), "A")
+    gate(layout, "A")
     layout.label("li", Rect(145, 200, 315, 370), "A", 1, "input")
     return layout
 
@@ -180,6 +208,7 @@ def test_macro_boundary_at_the_origin():
 def test_tristate_direction():
     layout = Layout("sample", boundary=Rect(0, 0, 460, 1000))
     layout.paint("li", Rect(145, 200, 315, 370), "Z")
+    gate(layout, "Z")
     layout.label("li", Rect(145, 200, 315, 370), "Z", 1, "tristate")
     assert statement(views.lef_text(layout), "DIRECTION") == "DIRECTION OUTPUT TRISTATE ;"
 

@@ -23,6 +23,14 @@ class Output:
 
 
 @dataclass(frozen=True)
+class Hidden:
+    """An input whose toggle leaves the output where it is, in each state of the other inputs that `whens` names."""
+    pin: str
+    output: str
+    whens: tuple
+
+
+@dataclass(frozen=True)
 class CellChar:
     name: str
     kind: str                      # logic, tie or tap
@@ -34,6 +42,7 @@ class CellChar:
     # output has not settled within 1 % of its rail by the window's end
     settle_base_ns: dict = field(default_factory=dict)
     settle_ns_per_pf: dict = field(default_factory=dict)
+    hidden: tuple = ()
     reason: str = ""
 
     def output(self, name):
@@ -120,6 +129,7 @@ CELLS = {
         loads_reason="from one gate input to 0.2 pF; in the block it drives the next mux2 or the A pin of a bus "
                      "driver over a short wire, under 20 fF",
         settle_base_ns=SETTLE_BASE_NS, settle_ns_per_pf={"tt": 20.0, "ss": 40.0},
+        hidden=(Hidden("S", "X", ("!A0&!A1", "A0&A1")),),
     ),
     "portage_ebufn_8": CellChar(
         name="portage_ebufn_8", kind="logic", inputs=("A", "TE_B"), outputs=(Output("Z", "A", three_state="TE_B"),),
@@ -127,6 +137,7 @@ CELLS = {
         loads_reason="up to twice the long bus: 1 mm of met3 at the sky130hd platform's 0.215 fF/um plus the Z pins of "
                      "three further disabled drivers is about 0.25 pF",
         settle_base_ns=SETTLE_BASE_NS, settle_ns_per_pf={"tt": 14.0, "ss": 28.0},
+        hidden=(Hidden("A", "Z", ("TE_B",)), Hidden("TE_B", "Z", ("!A", "A"))),
     ),
     "portage_tiehi_1": CellChar(name="portage_tiehi_1", kind="tie", outputs=(Output("HI", "1"),)),
     "portage_tielo_1": CellChar(name="portage_tielo_1", kind="tie", outputs=(Output("LO", "0"),)),

@@ -7,10 +7,10 @@ from pathlib import Path
 from portage import spice, template as template_module, workfolder
 from portage.char import cellspec
 from portage.char.deck import SUPPLIES, Edge, Run, LEAD_NS, transient, statics
-from portage.char.logic import Function, states, when
-from portage.char.run import (CENTRE, EDGE_FIGURES, OFF_FIGURES, QUIET_FIGURES, SEARCH_POINTS, CharError, Job, bench,
-                              choose, combinational_run, disable_run, edge_figures, owned, ramp_seconds, run_all,
-                              subckt_ports, tristate_run)
+from portage.char.logic import Function, FunctionError, states, when
+from portage.char.run import (CENTRE, EDGE_FIGURES, HELD_FIGURES, OFF_FIGURES, QUIET_FIGURES, SEARCH_POINTS, CharError,
+                              Job, bench, choose, combinational_run, disable_run, edge_figures, hidden_run, owned,
+                              ramp_seconds, run_all, subckt_ports, tristate_run)
 
 ROOT = template_module.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -30,6 +30,8 @@ def _names(run):
     for k, edge in enumerate(run.edges):
         if edge.measure == "current_off":
             figures = OFF_FIGURES
+        elif edge.measure in ("held", "floating"):
+            figures = HELD_FIGURES
         else:
             figures = EDGE_FIGURES if edge.output_rises is not None else QUIET_FIGURES
         names += [f"{name}{k}" for name in figures]
@@ -42,6 +44,23 @@ def _job(name, cell, corner, the_bench, runs, folder):
 
 def _state_key(state):
     return when(state) or "-"
+
+
+def _suffix(state):
+    return _state_key(state).replace("!", "n").replace("&", "_")
+
+
+def when_state(cell, pin, text):
+    """The one state of the cell's other inputs that a `when` names."""
+    others = [p for p in cell.inputs if p != pin]
+    try:
+        found = [s for s in states(others) if Function(text).evaluate(s)]
+    except FunctionError as error:
+        raise CharError(f"{cell.name} pin {pin}: when {text!r}: {error}") from None
+    if len(found) != 1:
+        raise CharError(f"{cell.name} pin {pin}: when {text!r} gives {len(found)} states of "
+                        f"{', '.join(others)}, not one")
+    return found[0]
 
 
 class Plan:
@@ -62,6 +81,7 @@ class Plan:
         self.sweeps = {}            # job name -> (arc, state, runs)
         self.tristate = {}          # job name -> (arc, runs)
         self.disable = {}           # tristate job name -> (disable job name, (row, from 1) keys, runs)
+        self.hidden = {}            # job name -> (pin, state, runs)
         if not self.models.exists():
             raise CharError(f"{cell.name} {corner.name}: no model file {self.models}")
 
@@ -83,6 +103,7 @@ class Plan:
         for output in cell.outputs:
             if output.three_state:
                 jobs.append(self._zcap_job(output))
+        jobs += self._hidden_jobs()
         for arc in self.arcs:
             if arc.kind != "combinational":
                 continue
@@ -115,6 +136,36 @@ class Plan:
         run = Run(waves, 0.0, stop, edges, f"{self.where(output.name + ' off capacitance')} state {_state_key(state)}")
         return _job(self.where(f"{output.name}_off_capacitance"), cell, corner, self.bench("zcap", None), [run],
                     self.work / f"{output.name}_off_capacitance")
+
+    def _hidden_jobs(self):
+        jobs = []
+        for group in self.cell.hidden:
+            for text in group.whens:
+                state = when_state(self.cell, group.pin, text)
+                runs = [hidden_run(self.cell, group.pin, group.output, state, self.corner, i)
+                        for i in range(len(cellspec.SLEWS_NS))]
+                label = f"{group.pin}_{group.output}_hidden_{_suffix(state)}"
+                name = self.where(label)
+                self.hidden[name] = (group.pin, state, runs)
+                jobs.append(_job(name, self.cell, self.corner, self.bench(label, group.output), runs,
+                                 self.work / label))
+        return jobs
+
+    def hidden_tables(self, results):
+        """{pin: [{"when", "rise_power", "fall_power"}]} in pJ; edge 0 of each run is the pin's rise."""
+        found = {}
+        for name, (pin, state, runs) in self.hidden.items():
+            group = {"when": when(state), "rise_power": [], "fall_power": []}
+            for i, (run, figures) in enumerate(zip(runs, results[name], strict=True)):
+                for k, table in enumerate(("rise_power", "fall_power")):
+                    value = edge_figures(figures, k, self.corner.vdd, run.load_f, run.edges[k], run.label)["energy"]
+                    value *= 1e12
+                    if not math.isfinite(value):
+                        raise CharError(f"{self.cell.name} pin {pin} when {group['when']}: {table} at slew "
+                                        f"{cellspec.SLEWS_NS[i]} ns is {value} at {self.corner.name}")
+                    group[table].append(value)
+            found.setdefault(pin, []).append(group)
+        return found
 
     def take_search(self, results):
         """Keep the slowest side state for each output edge of each searched arc, and record the choice."""
@@ -154,7 +205,7 @@ class Plan:
                         wanted.append(state)
                 for state in wanted:
                     runs = [combinational_run(cell, arc, state, corner, i, j) for i, j in points]
-                    suffix = "" if len(wanted) == 1 else f"_{_state_key(state).replace('!', 'n').replace('&', '_')}"
+                    suffix = "" if len(wanted) == 1 else f"_{_suffix(state)}"
                     name = self.where(f"{arc.label}{suffix} sweep")
                     self.sweeps[name] = (arc, state, runs)
                     jobs.append(_job(name, cell, corner, self.bench(arc.label, arc.output), runs,
@@ -269,12 +320,14 @@ class Plan:
                             "sense": off_arc.sense, "tables": disable})
 
         pins = []
+        hidden = self.hidden_tables(results)
         for pin in cell.inputs:
             rise, fall = caps[pin]["rise"], caps[pin]["fall"]
             if not rise or not fall:
                 raise CharError(f"{self.where(pin)}: no measured edge gives its capacitance")
             r, f = sum(rise) / len(rise), sum(fall) / len(fall)
-            pins.append({"name": pin, "direction": "input", "rise_cap": r, "fall_cap": f, "cap": (r + f) / 2})
+            pins.append({"name": pin, "direction": "input", "rise_cap": r, "fall_cap": f, "cap": (r + f) / 2,
+                         "hidden_power": hidden.get(pin, [])})
         for output in cell.outputs:
             entry = {"name": output.name, "direction": "output", "function": output.function,
                      "three_state": output.three_state, "max_cap": cell.loads_pf[-1] if cell.loads_pf else None,

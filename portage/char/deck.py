@@ -15,6 +15,7 @@ RESULT = "RESULT"
 RESULT_END = "END"          # last word of every result line, so a line cut short is not read
 OFF_SHARE = 0.1             # a driver is off when its current has fallen to this share of its on current
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+MEASURES = ("voltage", "current_off", "held", "floating")
 TAIL = 10e-12               # the transient runs this far past the run's stop, so a measurement at the stop is inside
 
 
@@ -31,8 +32,10 @@ class Edge:
     start: float                  # s: the input ramp starts
     end: float                    # s: the output is to have settled
     # "voltage": delay and slew of the output's voltage; "current_off": the output is held by a source, and the
-    # delay runs to the source's current falling to OFF_SHARE of its value at the edge's start
+    # delay runs to the source's current falling to OFF_SHARE of its value at the edge's start; "held": the output
+    # is to stay at `level`; "floating": the output is off and is to stay where its load keeps it
     measure: str = "voltage"
+    level: bool | None = None
 
 
 @dataclass(frozen=True)
@@ -114,6 +117,11 @@ def transient(bench, runs):
         if [(e.pin, e.output, e.output_rises is None, e.measure) for e in run.edges] != shape:
             raise DeckError(f"{bench.title}: run {run.label} has other edges than the first run")
         for edge in run.edges:
+            if edge.measure not in MEASURES:
+                raise DeckError(f"{bench.title}: run {run.label}: edge measure {edge.measure!r} is not one of "
+                                f"{', '.join(MEASURES)}")
+            if edge.measure == "held" and edge.level is None:
+                raise DeckError(f"{bench.title}: run {run.label}: a held edge of {edge.output} has no level")
             if not 0 <= edge.start < edge.end <= run.stop:
                 raise DeckError(f"{bench.title}: run {run.label}: edge window {edge.start}..{edge.end} outside 0..{run.stop}")
         if bool(run.holds) != bool(first.holds):
@@ -190,6 +198,11 @@ def transient(bench, runs):
             lines.append(f"  meas tran d{k} trig v({pin}) val={_number(half)} td={start} cross=1 "
                          f"targ i(v{out}) val=$&thr{k} td={start} cross=1")
             names += [f"ion{k}", f"d{k}"]
+        elif edge.measure in ("held", "floating"):
+            lines.append(f"  meas tran vs{k} find v({out}) at={start}")
+            lines.append(f"  meas tran vlo{k} min v({out}) from={start} to={end}")
+            lines.append(f"  meas tran vhi{k} max v({out}) from={start} to={end}")
+            names += [f"vs{k}", f"vlo{k}", f"vhi{k}"]
         elif edge.output_rises is not None:
             lines.append(f"  meas tran d{k} trig v({pin}) val={_number(half)} td={start} cross=1 "
                          f"targ v({out}) val={_number(half)} td={start} cross=1")

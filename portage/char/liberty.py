@@ -7,6 +7,7 @@ from pathlib import Path
 import jinja2
 
 from portage.char import cellspec
+from portage.char.logic import Function, FunctionError
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(Path(__file__).resolve().parent.parent / "templates")),
@@ -111,8 +112,37 @@ def _arc_tables(cell, pin, timing, shape):
             "delay_tables": [{"name": t, "rows": rows[t]} for t in DELAY_TABLES if t in needed]}
     power = None
     if all(t in needed for t in POWER_TABLES):
-        power = {"related": timing["related"], "tables": [{"name": t, "rows": rows[t]} for t in POWER_TABLES]}
+        power = {"related": timing["related"], "when": None,
+                 "tables": [{"name": t, "rows": rows[t]} for t in POWER_TABLES]}
     return item, power
+
+
+def _input_power(cell, pin, power, inputs, points):
+    """An input pin's internal power in one state of the other inputs, against input slew alone."""
+    text = power.get("when")
+    where = f"{cell} pin {pin} internal_power when {text!r}"
+    if not isinstance(text, str) or not text.strip():
+        raise LibertyError(f"{where}: no condition")
+    try:
+        named = Function(text).pins()
+    except FunctionError as error:
+        raise LibertyError(f"{where}: {error}") from None
+    for name in named:
+        if name not in inputs or name == pin:
+            raise LibertyError(f"{where}: pin {name} is not another input of the cell")
+    extra = [key for key in power if key not in ("when",) + POWER_TABLES]
+    if extra:
+        raise LibertyError(f"{where}: {', '.join(extra)} would not be written")
+    tables = []
+    for table in POWER_TABLES:
+        if table not in power:
+            raise LibertyError(f"{where}: no {table} table")
+        values = list(power[table])
+        if len(values) != points:
+            raise LibertyError(f"{where} {table}: {len(values)} values, not the {points} of the slew index")
+        row = ", ".join(number(v, f"{where} {table} at slew point {j}") for j, v in enumerate(values))
+        tables.append({"name": table, "rows": f'                        "{row}"'})
+    return {"related": None, "when": text, "tables": tables}
 
 
 def library_text(name, corner, cells, lef_dir):
@@ -127,12 +157,17 @@ def library_text(name, corner, cells, lef_dir):
                               "value": number(item["value"], f"{cell_name} leakage_power when {item['when']!r}")}
                              for item in cell["leakage"]],
                  "pins": []}
+        template = {"name": None, "power": None, "loads": None, "inputs": None}
         if any(pin.get("timings") for pin in cell["pins"]):
             loads = check_index(cell["loads"], cellspec.LOAD_LIMIT_PF, f"{cell_name} load index")
-            entry["template"] = f"delay_{cell_name}"
-            entry["power_template"] = f"power_{cell_name}"
-            templates.append({"name": entry["template"], "power": entry["power_template"],
-                              "loads": ", ".join(number(v) for v in loads)})
+            entry["template"] = template["name"] = f"delay_{cell_name}"
+            entry["power_template"] = template["power"] = f"power_{cell_name}"
+            template["loads"] = ", ".join(number(v) for v in loads)
+        if any(pin.get("hidden_power") for pin in cell["pins"]):
+            template["inputs"] = f"power_inputs_{cell_name}"
+        if template["name"] or template["inputs"]:
+            templates.append(template)
+        inputs = [pin["name"] for pin in cell["pins"] if pin["direction"] == "input"]
         for pin in cell["pins"]:
             where = f"{cell_name} pin {pin['name']}"
             item = {"name": pin["name"], "direction": pin["direction"], "cap": None, "timings": [], "powers": [],
@@ -148,7 +183,10 @@ def library_text(name, corner, cells, lef_dir):
                 timing_item, power = _arc_tables(cell_name, pin["name"], timing, (len(slews), len(cell["loads"])))
                 item["timings"].append(timing_item)
                 if power:
-                    item["powers"].append(power)
+                    item["powers"].append({**power, "template": entry["power_template"]})
+            for power in pin.get("hidden_power", []):
+                item["powers"].append({**_input_power(cell_name, pin["name"], power, inputs, len(slews)),
+                                       "template": template["inputs"]})
             entry["pins"].append(item)
         rendered.append(entry)
     where = f"corner {corner.name}"

@@ -29,6 +29,12 @@ CENTRE = (3, 3)
 EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
 OFF_FIGURES = ("ion", "d", "qp", "qb", "qi", "v", "ip", "ib")
 QUIET_FIGURES = ("qp", "qb", "qi", "v", "ip", "ib")
+HELD_FIGURES = ("vs", "vlo", "vhi") + QUIET_FIGURES
+HELD_SHARES = (0.2, 0.8)    # a held output must stay below the first share of VDD, or above the second
+FLOAT_SHARE = 0.05          # an output that is off may move this share of VDD on its load
+# A toggle that leaves the output held is run at the table's centre load, where the input capacitance is taken.
+# The load hardly enters for a driven output, but it is what keeps a disabled portage_ebufn_8's bus level.
+HIDDEN_LOAD = CENTRE[1]
 
 
 class CharError(RuntimeError):
@@ -142,6 +148,46 @@ def disable_run(cell, pin, output, state, corner, i):
     return Run(waves, 0.0, stop, edges, label)
 
 
+def hidden_run(cell, pin, output, state, corner, i):
+    """The pin rises then falls with the other inputs at `state`, while the output keeps its level.
+
+    The output is held where it is driven to the same level at both levels of the pin, or where the pin's low level
+    drives it and its high level turns it off. Where it is off at both, it is pulled to ground until just before the
+    first edge and then floats on its load.
+    """
+    vdd = corner.vdd
+    out = cell.output(output)
+    function = Function(out.function)
+    enable = Function(out.three_state) if out.three_state else None
+    driven = [not (enable and enable.evaluate({**state, pin: level})) for level in (False, True)]
+    levels = [function.evaluate({**state, pin: level}) for level in (False, True)]
+    if all(driven) and levels[0] != levels[1]:
+        raise CharError(f"{cell.name}: pin {pin} moves {output} in state {when(state)}")
+    if driven == [False, True]:
+        raise CharError(f"{cell.name}: pin {pin} turns {output} on in state {when(state)}, so the run would start "
+                        f"with the output off at no known level")
+    floating = not any(driven)
+    load_pf = cell.loads_pf[HIDDEN_LOAD]
+    tr = ramp_seconds(cellspec.SLEWS_NS[i])
+    tw = window_seconds(cell, corner, load_pf)
+    release = LEAD_NS * 1e-9
+    t1 = release + PULL_RAMP_S + PULL_GAP_S if floating else release
+    t2 = t1 + tr + tw
+    stop = t2 + tr + tw
+    times = (0.0, t1, t1 + tr, t2, t2 + tr)
+    waves = {pin: tuple(zip(times, (0.0, 0.0, vdd, vdd, 0.0)))}
+    for other, level in state.items():
+        waves[other] = tuple((t, vdd if level else 0.0) for t in times)
+    holds = None
+    if floating:
+        holds = {"0": ((0.0, PULL_SIEMENS), (release, PULL_SIEMENS), (release + PULL_RAMP_S, 0.0)),
+                 "1": ((0.0, 0.0), (release, 0.0), (release + PULL_RAMP_S, 0.0))}
+    measure, level = ("floating", None) if floating else ("held", levels[0])
+    edges = (Edge(pin, output, None, t1, t2, measure, level), Edge(pin, output, None, t2, stop, measure, level))
+    label = point_label(cell, f"{pin}_{output}_hidden", corner, i, HIDDEN_LOAD, state)
+    return Run(waves, load_pf * 1e-12, stop, edges, label, holds)
+
+
 def bench(cell, corner, netlist, models, title, output):
     ports = subckt_ports(netlist, cell.name)
     return Bench(cell.name, tuple(ports), str(netlist), str(models), corner, title, output=output)
@@ -223,10 +269,13 @@ def run_all(jobs, count):
 def edge_figures(figures, k, vdd, load_f, edge, where):
     """Delay and slew (s), internal energy (J) and the input's charge over swing (F) of edge k of a run.
 
-    An output edge must cross 20 % and 80 % of VDD inside its window and end within 1 % of its rail.
+    An output edge must cross 20 % and 80 % of VDD inside its window and end within 1 % of its rail, and a held
+    output must stay where it is.
     """
     rises = edge.output_rises
-    if edge.measure == "current_off":
+    if edge.measure in ("held", "floating"):
+        _check_held(figures, k, vdd, edge, where)
+    elif edge.measure == "current_off":
         if not abs(figures[f"ion{k}"]) >= ON_FLOOR_AMPS:
             raise CharError(f"{where}: edge {k} starts with {figures[f'ion{k}']:.4g} A into VDD/2, so the driver "
                             f"was not on")
@@ -252,6 +301,26 @@ def edge_figures(figures, k, vdd, load_f, edge, where):
         result["delay"] = figures[f"d{k}"]
         result["slew"] = abs(figures[f"s{k}"])
     return result
+
+
+def _check_held(figures, k, vdd, edge, where):
+    """The output of a held or floating edge stays on its side of 20 % and 80 % of VDD, or within its share."""
+    start, low, high = (figures.get(f"{name}{k}", math.nan) for name in ("vs", "vlo", "vhi"))
+    for name, value in (("vs", start), ("vlo", low), ("vhi", high)):
+        if not math.isfinite(value):
+            raise CharError(f"{where}: edge {k}: {name} is {value}")
+    if edge.measure == "floating":
+        moved = max(high - start, start - low)
+        if not moved <= FLOAT_SHARE * vdd:
+            raise CharError(f"{where}: edge {k}: the output, off, moves by {moved:.4g} V from {start:.4g} V, more "
+                            f"than {FLOAT_SHARE:g} of VDD")
+        return
+    lower, upper = HELD_SHARES
+    if edge.level and not low > upper * vdd:
+        raise CharError(f"{where}: edge {k}: the output held at {vdd:g} V falls to {low:.4g} V, past "
+                        f"{upper:.0%} of VDD")
+    if not edge.level and not high < lower * vdd:
+        raise CharError(f"{where}: edge {k}: the output held at 0 V rises to {high:.4g} V, past {lower:.0%} of VDD")
 
 
 def choose(candidates):

@@ -19,7 +19,7 @@ The drawn cells pass every check of the central stage: drc, abutment, lvs, pex, 
 
 ## Liberty and Verilog
 
-`lib/portage_central_tt_025C_1v80.lib` and `lib/portage_central_ss_100C_1v60.lib` come from the project's characteriser, `python -m portage.char`, which runs ngspice on the netlists that `signoff extract` writes. Tables are 7 by 7 (input slew by load) for delay, slew and internal power, with three-state enable and disable arcs, the three-state output's capacitance with the driver off, and leakage for every input state. The Verilog models in `verilog/` carry specify delays read from the typical Liberty at the centre of each table. `doc/characterisation.rst` gives the method, the index values and their reasons, and the figures. Any cell list other than the six central cells needs `--library NAME`, so that a partial run never replaces the central library, and a run holds its work folder (`--work`, by default `build/char`) so that a second run on it is refused.
+`lib/portage_central_tt_025C_1v80.lib` and `lib/portage_central_ss_100C_1v60.lib` come from the project's characteriser, `python -m portage.char`, which runs ngspice on the netlists that `signoff extract` writes. Tables are 7 by 7 (input slew by load) for delay, slew and internal power, with three-state enable and disable arcs, the three-state output's capacitance with the driver off, and leakage for every input state. Every signal pin of the cell LEFs has its ANTENNAGATEAREA and, where its net reaches diffusion, its ANTENNADIFFAREA, traced from the layout by `portage/antenna.py`. The Verilog models in `verilog/` carry specify delays read from the typical Liberty at the centre of each table. `doc/characterisation.rst` gives the method, the index values and their reasons, and the figures. The input pins whose toggle leaves the output held carry internal power with `when` conditions: S of portage_mux2_4 with A0 and A1 equal, TE_B of portage_ebufn_8 for each value of A, and A of portage_ebufn_8 while TE_B is high. OpenROAD's `report_power` counts it from the activity of those inputs, which comes from a VCD (`read_vcd`) or from `set_power_activity`, for example `set_power_activity -input_ports [get_ports sel*] -activity 0.5` after `set_power_activity -input -activity 0.1`. As usual in Liberty, the charge of the pin itself is not in these tables, because the tool adds it from the pin's capacitance. Any cell list other than the six central cells needs `--library NAME`, so that a partial run never replaces the central library, and a run holds its work folder (`--work`, by default `build/char`) so that a second run on it is refused.
 
 portage_mux2_4 and portage_ebufn_8 have their circuit, sizing and figures against the kit neighbour in `doc/cells/CELL_circuit.rst`, from the testbenches in `cells/sizing/`. With TE_B high, portage_ebufn_8 must hold Z off for any Z between the rails. `python -m portage.offstate` sweeps Z across the supply at tt_025C_1v80 and ss_100C_1v60 on the extracted netlist and fails above 10 nA, and `tests/test_offstate.py` runs it.
 
