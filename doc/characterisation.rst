@@ -123,7 +123,7 @@ The output carries the load at the centre of the cell's load index (0.015 pF for
 
 The Liberty writer refuses a ``when`` that cannot be read or names a pin that is not another input of the cell, a table without a value for each slew point and a value that is not finite, and then no Liberty file is written.
 
-At tt and 0.122 ns slew, the groups are as follows:
+At tt and 0.122 ns slew, the typical Liberty committed with ab0a6e8, which the CI run on that commit rebuilt unchanged, gives:
 
 .. list-table::
    :header-rows: 1

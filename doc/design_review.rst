@@ -117,7 +117,7 @@ The plan for the work after the central block was reviewed in the same way. T1 a
      - Nothing caught a swapped rise and fall of the hidden power, and nothing simulated TE_B's. The sign-off's arcs check sums a rise and a fall and skips TE_B, because its toggle always moves Z between a level and high impedance, and the bench's select figure averages both edges. The Liberty had no internal power on input pins at all, so ``report_power`` counted no select or enable toggle.
      - moderate
      - The characteriser writes internal power on S of portage_mux2_4 (``when`` A0 and A1 are equal), TE_B of portage_ebufn_8 (``when`` A and ``when`` !A) and A of portage_ebufn_8 (``when`` TE_B), at 7 slews, checking that the output stays held. The bench measures each half cycle of the S and TE_B toggles, and ``energy_report verify`` holds each edge at tt to its own Liberty table within 25 % plus 0.1 fJ, with the pin's charge in neither side.
-     - ``tests/test_char_hidden_power.py``, ``tests/test_energy_report.py`` (a factor of two and a swapped pair for every group, each edge just past the band), and ``energy_report verify`` at tt in every CI run.
+     - ``tests/test_char_hidden_power.py``, ``tests/test_energy_report.py`` (a factor of two and a swapped pair for every group, each edge just past the band), and ``energy_report verify`` at tt in every CI run (all eight edges inside their bands in the run on ab0a6e8, Energy bench, Select and enable edges).
    * - T4
      - The kit's largest loads, 0.537 pF for mux2_4 and 0.563 pF for inv_4, lie past the ends of the project's tables at 0.2 and 0.3 pF, and the energy report's interpolation extrapolated without a word.
      - moderate
@@ -127,7 +127,7 @@ The plan for the work after the central block was reviewed in the same way. T1 a
      - A pending row cannot hold an antenna violation, because a violation stops the block flow, the ODB is removed and ``make check`` stops before both stages, and the sign-off's routed check does not judge antennas. The cell LEFs carried no antenna areas, so ``check_antennas`` on the routed central block skipped every net and found nothing.
      - serious
      - The LEF writer gives every signal pin its gate and diffusion areas, traced from the layout and equal to those of Magic's extraction. The flow's antennas step runs ``check_antennas`` after detailed routing with the technology LEF's ratios unchanged and stops on any violation, on a signal pin with no antenna area and on an unrouted net. With the areas of the cells, the routed central block has no violation.
-     - ``tests/test_antenna.py``, ``tests/test_block_flow.py`` (a partial area ratio of 3.01 failing and 2.99 passing, tiny gate areas, a pin without areas), and the antennas step of ``make block`` in every CI run.
+     - ``tests/test_antenna.py``, ``tests/test_block_flow.py`` (a partial area ratio of 3.01 failing and 2.99 passing, tiny gate areas, a pin without areas), and the antennas step of ``make block`` in every CI run (0 net and 0 pin violations in the run on ab0a6e8).
 
 Central cells
 -------------

@@ -227,3 +227,55 @@ Both sides hold the same charges. The characteriser drives the pin from an ideal
 Each edge must lie within 25 % of the Liberty energy plus 0.1 fJ. The bench's pin edge comes from an inverter, not a ramp, and its ebufn_8 drives the long bus where the characteriser holds its table's centre load (33 fF). With the bus at 1 that moves about 1.1 fJ from the falling TE_B edge to the rising one, 19 % of the rising edge. The 0.1 fJ covers the leakage tails that remain over a half cycle. The deck's 5 ps step keeps the toggle energies within 0.1 % of a 2 ps run. A factor of two fails on every edge, including S rising, the smallest at about -0.5 fJ. The two edges of S differ by about 9.6 fJ and those of TE_B by 16 to 30 fJ, so a swapped rise and fall fails in every group.
 
 A missing measure or window, a value that is not finite, a missing internal_power group, table or ``when``, or a slew outside the table stops the check with the cell, pin, edge, ``when`` and corner named.
+
+In the CI run on commit ab0a6e8 every edge lies inside its band:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 16 20
+
+   * - edge
+     - slew (ps)
+     - bench (fJ)
+     - Liberty (fJ)
+     - band (fJ)
+   * - portage_mux2_4 S rise, ``!A0&!A1``
+     - 25.5
+     - -0.476
+     - -0.542
+     - 0.236
+   * - portage_mux2_4 S fall, ``!A0&!A1``
+     - 12.5
+     - 9.035
+     - 9.109
+     - 2.377
+   * - portage_mux2_4 S rise, ``A0&A1``
+     - 25.5
+     - -0.521
+     - -0.584
+     - 0.246
+   * - portage_mux2_4 S fall, ``A0&A1``
+     - 12.6
+     - 9.201
+     - 9.265
+     - 2.416
+   * - portage_ebufn_8 TE_B rise, ``!A``
+     - 30.5
+     - 0.828
+     - 0.702
+     - 0.276
+   * - portage_ebufn_8 TE_B fall, ``!A``
+     - 14.2
+     - 30.857
+     - 30.828
+     - 7.807
+   * - portage_ebufn_8 TE_B rise, ``A``
+     - 30.4
+     - 6.960
+     - 5.869
+     - 1.567
+   * - portage_ebufn_8 TE_B fall, ``A``
+     - 14.2
+     - 22.751
+     - 23.749
+     - 6.037
