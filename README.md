@@ -31,7 +31,7 @@ portage_inv_4 has the kit neighbour's total device widths (2.6 um of nfet and 4.
 
 ## Energy bench
 
-`benches/energy.sp` measures portage_inv_4, portage_mux2_4 and portage_ebufn_8 beside sky130_fd_sc_hd__inv_4, __mux2_4 and __ebufn_8 in one ngspice session, each cell on its own supply, with input edges from a kit inverter. The library stage runs it at both corners, and `python -m portage.energy` turns its log into the figures that the limits file names: own energy per output transition, delay, energy per select or enable toggle and the off-state leakage of a disabled driver, each as a ratio to the kit cell's. These rows are reported and not gated. `python -m portage.energy_report verify` then holds the figures to a second method (operating point, Liberty tables, a hand calculation for portage_inv_4) and checks that `signoff/pending` lists exactly the rows that miss. `doc/energy.rst` gives the method and the figures.
+`benches/energy.sp` measures portage_inv_4, portage_mux2_4 and portage_ebufn_8 beside sky130_fd_sc_hd__inv_4, __mux2_4 and __ebufn_8 in one ngspice session, each cell on its own supply, with input edges from a kit inverter. The library stage runs it at both corners, and `python -m portage.energy` turns its log into the figures that the limits file names: own energy per output transition, delay, energy per select or enable toggle and the off-state leakage of a disabled driver, each as a ratio to the kit cell's. These rows are reported and not gated. `python -m portage.energy_report verify` then holds the figures to a second method (operating point, Liberty tables, a hand calculation for portage_inv_4) and checks that `signoff/pending` lists exactly the rows that miss. Two binding benches of the library stage run as Python commands that write and run their own ngspice decks from templates in `benches/`. `python -m portage.energy_check` holds each logic cell's supply charge over a full output cycle to the switched charge of its toggling nets, taken by net name from the extracted netlist with the model card values that ngspice reads at the corner, within 0.85 to 1.40. `python -m portage.contention` puts two portage_ebufn_8 on the long bus, enabled at once with opposite and with equal data and for an overlap of 100 ps, and must flag each case while it flags neither one enabled driver nor a clean handover; it also holds the fight current to a hand calculation of the weaker driver's saturation current. `doc/energy.rst` gives the method and the figures.
 
 ## Row template
 
