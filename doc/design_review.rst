@@ -44,12 +44,12 @@ First review
      - The kit's buf_8 drew 114 to 125 fJ on a rising output and 54 to 55 fJ on a falling one against an estimate near 170 to 180 fJ, so a one-edge energy check reads 0.3 to 0.7 on correct cells.
      - serious
      - The energy check integrates over a full cycle, counts each toggling net once, books transmission-gate nodes to the upstream driver and subtracts leakage.
-     - Not built yet: the energy_check bench, listed in ``signoff/pending``.
+     - The energy_check bench at both corners in the library stage (ratios 0.987 to 1.001 at tt and 0.991 to 1.004 at ss in the CI run on e574afe); ``tests/test_energy_check.py``.
    * - R7
      - An inverter at inv_4 widths loaded by four copies of itself gives an energy ratio of 1.39 to 1.65, because the load's gate charge is nonlinear and Miller-doubled.
      - serious
      - Non-bus cells drive a linear capacitor of four times their measured input capacitance; coupling between nets switching apart counts twice the swing; band 0.85 to 1.40.
-     - Not built yet: the energy_check bench and its hand calculation for inv_4.
+     - The energy_check bench, whose loads are four times the input capacitance that it measures (9.21 fF for inv_4 at tt in the CI run on e574afe); the hand calculation for inv_4 in ``tests/test_energy_check.py``, within 0.1 %.
    * - R8
      - A point whose crossing falls outside its window prints "failed", keeps the previous value, and ngspice exits 0; the far corner of the ss table misses a window sized at tt.
      - serious
@@ -92,7 +92,7 @@ Second review
      - All three contention rows require a flag of at least 1 and every case holds contention, so a detector that flags any enabled driver passes all three while it would also flag a healthy bus.
      - serious
      - The contention bench also runs one enabled driver and a clean handover; if either is flagged, all three flagged figures are reported as 0.
-     - Not built yet: the contention bench; the rule stands in ``signoff/pending``.
+     - The contention bench at both corners in the library stage (single and handover unflagged, the three cases flagged, in the CI run on e574afe); ``tests/test_contention.py`` on recorded runs of every case, with a flagged single or handover zeroing all three figures.
 
 Third review
 ------------
@@ -493,3 +493,18 @@ These cases came up while the energy bench was first run beside the kit cells.
      - serious
      - Missed stretch rows are listed as ``stretch:ROW`` in ``signoff/pending``, and ``python -m portage.energy_report verify`` fails when that list differs from the rows that the run missed.
      - ``tests/test_energy_report.py``; ``make check``.
+   * - E4
+     - A 100 ps overlap of the TE_B pins draws a fight current of only 0.20 mA at tt and 0.08 mA at ss, against 0.51 and 0.35 mA settled, because each output follows its TE_B pin with its own delay, and equal data draws none. A detector on supply current alone would leave the short and equal cases unflagged.
+     - serious
+     - The detector flags both TE_B pins below 50 % of VDD for more than 50 ps, or a fight current above 0.2 mA for more than 200 ps. The edges are placed at the pins to within 2 ps from delays measured in the single case.
+     - ``tests/test_contention.py`` (each threshold just past its limit); the contention rows in the CI run on e574afe.
+   * - E5
+     - The velocity-saturated hand formula gives the nfet pull-down of portage_ebufn_8 0.96 mA at tt against 1.47 mA from a DC run of the two nfets alone in ngspice (a scratch run, not kept in the project), because the kit's nfet bin has a fitted vsat of 56 km/s, so a comparison made on the pull-down would break its factor.
+     - moderate
+     - The hand calculation takes the weaker side by its figure at Vds = VDD (the pull-up at both corners) and evaluates it at its own Vds from the run. The bench fails outside 1/√2 to √2 (0.942 at tt and 1.265 at ss in the CI run on e574afe).
+     - ``tests/test_contention.py``; the contention bench.
+   * - E6
+     - The long bus holds 86 % of portage_ebufn_8's energy_check estimate, so a factor of two confined to the cell's own nets moves its ratio only to about 0.9 or 1.06, inside the band of 0.85 to 1.40.
+     - moderate
+     - No fix in the band, which is the specification's. The bench prints the split between the cell's and the driver's supplies, and the hand calculation of inv_4, whose load is 67 % of its estimate, fails a factor of two on its own nets.
+     - ``tests/test_energy_check.py``; the printed split in the CI run on e574afe.
