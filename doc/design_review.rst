@@ -113,6 +113,11 @@ The plan for the work after the central block was reviewed in the same way. T1 a
      - moderate
      - The function test is compiled with the cells' specify delays, each vector ends on a bound of simulated time, and the wall clock is only an outer guard that can only fail (B30).
      - ``tests/test_functest.py``: a loop that reaches the bus and one that does not.
+   * - T2
+     - A 7-site mux2_4 cannot give a 1.25 times mux2_2 from the same generator. With every device in one strip (contacts 260 nm from each edge, gates 430 nm apart), mux2_2 needs about 2,790 nm, 7 sites and 1.56 times the kit cell, where 1.25 times allows 5 sites. portage_mux2_4 itself was 9 sites, 1.50 times the kit cell.
+     - serious
+     - portage_mux2_4 is redrawn in 7 sites (1.17 times), with the restoring inverter split below and above the transmission gates and the select inverter sharing the output's supply column. A 6-site cell with both inverters stacked under the transmission gates was tried and not reached, because the swapped S and SB of stacked gates need a track that the 0.27 um gap beside them cannot hold. mux2_2 from this generator will take about 2,785 nm, 7 sites and 1.56 times, and its note must give that ratio.
+     - ``tests/test_mux2_generator.py`` (the cell's LEF size against the kit LEF's, each device drawn at its width, and one step past each width range refused); the central stage with the 7-site cell.
    * - T3
      - Nothing caught a swapped rise and fall of the hidden power, and nothing simulated TE_B's. The sign-off's arcs check sums a rise and a fall and skips TE_B, because its toggle always moves Z between a level and high impedance, and the bench's select figure averages both edges. The Liberty had no internal power on input pins at all, so ``report_power`` counted no select or enable toggle.
      - moderate

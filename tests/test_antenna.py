@@ -35,10 +35,10 @@ def test_gate_only_pin(layouts):
 
 
 def test_diffusion_only_pin(layouts):
-    # the outer side of MNT0 and MPT0 (w=0.42): 0.04 enclosure, 0.17 contact and 0.055 to the gate
+    # the outer side of MNT0 and MPT0 (w=0.42): 0.04 enclosure, 0.17 contact and 0.05 to the gate
     areas = antenna.pin_areas(layouts["portage_mux2_4"], "A0")
     assert areas.gate == 0
-    assert areas.diffusion == pytest.approx(2 * 0.42 * (0.04 + 0.17 + 0.055))
+    assert areas.diffusion == pytest.approx(2 * 0.42 * (0.04 + 0.17 + 0.05))
 
 
 def test_shared_drain_counts_once(layouts):
@@ -197,8 +197,8 @@ def test_build_extraction_agrees_with_the_layout(layouts, name):
 def test_extracted_figures_of_the_fixture():
     figures = antenna.extracted_areas(FIXTURES / "portage_mux2_4.spice", "portage_mux2_4")
     assert figures["S"].gate == pytest.approx(4 * 0.42 * 0.15)
-    assert figures["A0"] == antenna.Areas(gate=0, diffusion=pytest.approx(2 * 0.1113))
-    assert figures["X"].diffusion == pytest.approx(0.161 + 0.21 + 0.21 + 0.161)
+    assert figures["A0"] == antenna.Areas(gate=0, diffusion=pytest.approx(2 * 0.1092))
+    assert figures["X"].diffusion == pytest.approx(0.15525 + 0.15525 + 0.2025 + 0.2025)
 
 
 # the netlist reader

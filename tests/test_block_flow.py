@@ -299,13 +299,13 @@ def test_inputs_driven_by_a_library_cell():
 
 ROUTED_DEF = ROOT / "build" / "block" / "portage_bussel16_central.def"
 
-# hand-made areas in um^2, because the committed LEFs carry none yet: gate areas are W times L summed over the
-# gates on the pin's net in cells/*.cdl, and diffusion areas are the ad and as on the pin's net in build/extracted,
-# for the outputs and for A0 and A1, which reach only transmission-gate diffusion
+# hand-made areas in um^2, so that these cases do not rest on the LEF writer: gate areas are W times L summed over
+# the gates on the pin's net in cells/*.cdl, and diffusion areas are the ad and as on the pin's net in
+# build/extracted, for the outputs and for A0 and A1, which reach only transmission-gate diffusion
 HAND_AREAS = {
     "portage_ebufn_8": {"A": (0.3345, None), "TE_B": (0.315, None), "Z": (None, 0.826)},
     "portage_inv_4": {"A": (0.99, None), "Y": (None, 0.924)},
-    "portage_mux2_4": {"A0": (None, 0.2226), "A1": (None, 0.2226), "S": (0.252, None), "X": (None, 0.742)},
+    "portage_mux2_4": {"A0": (None, 0.2184), "A1": (None, 0.2184), "S": (0.252, None), "X": (None, 0.7155)},
     "portage_tiehi_1": {"HI": (0.063, 0.1113)},
     "portage_tielo_1": {"LO": (0.063, 0.1113)},
 }

@@ -12,9 +12,9 @@ module portage_mux2_4 (A0, A1, S, VGND, VNB, VPB, VPWR, X);
   output X;
   assign X = S ? A1 : A0;
   specify
-    (A0 => X) = (0.1795, 0.2439);
-    (A1 => X) = (0.1823, 0.2421);
-    (S => X) = (0.2068, 0.3049);
+    (A0 => X) = (0.1829, 0.2511);
+    (A1 => X) = (0.1851, 0.2492);
+    (S => X) = (0.2110, 0.3063);
   endspecify
 endmodule
 `endcelldefine

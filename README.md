@@ -8,7 +8,7 @@ Every view is rebuilt from source by Python generators. A cell is drawn in Magic
 
 | cell | function | kit neighbour | state |
 |---|---|---|---|
-| portage_mux2_4 | X = S ? A1 : A0, transmission-gate core, 4.14 x 5.44 um | sky130_fd_sc_hd__mux2_4 | drawn |
+| portage_mux2_4 | X = S ? A1 : A0, transmission-gate core, 3.22 x 5.44 um | sky130_fd_sc_hd__mux2_4 | drawn |
 | portage_ebufn_8 | Z = A while TE_B is low, else high impedance, 4.60 x 5.44 um | sky130_fd_sc_hd__ebufn_8 | drawn |
 | portage_inv_4 | Y = !A, two fingers a side, 1.38 x 5.44 um | sky130_fd_sc_hd__inv_4 | drawn |
 | portage_tap_1 | VPWR to n-well, VGND to substrate, 0.46 x 5.44 um | sky130_fd_sc_hd__tapvpwrvgnd_1 | drawn |
