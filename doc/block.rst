@@ -135,6 +135,8 @@ The figures below are from ``bash .ci/run`` on a clean clone of commit 637ba71, 
      - 231
      - 578.1
 
+With portage_mux2_4 in its 7-site layout, the CI run on commit 20f347f gave a die of 60.77 um by 60.62 um (3683.9 um²) and a core of 2432.3 um², in which the 48 muxes take 840.8 um² and 264 taps fill the gaps. The wire is 1462 um of met1, 1383 um of met2 and 651 um of met3, and the farthest cell edge from a tap is 13.11 um (mux_cd_0). The worst paths arrive at 2.491 ns at tt and 2.840 ns at ss, against 2.483 ns and 2.833 ns with the 9-site cell.
+
 OpenSTA times the routed block with parasitics extracted by OpenRCX from the sky130hd platform's rules, at each corner from the project's own Liberty. The worst path at both corners runs from sel[0] through mux_cd_0 (S to X), mux_0 (A1 to X) and drive_0 onto y[0].
 
 .. list-table::

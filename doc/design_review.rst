@@ -126,8 +126,8 @@ The plan for the work after the central block was reviewed in the same way. T1 a
    * - T4
      - The kit's largest loads, 0.537 pF for mux2_4 and 0.563 pF for inv_4, lie past the ends of the project's tables at 0.2 and 0.3 pF, and the energy report's interpolation extrapolated without a word.
      - moderate
-     - The interpolation refuses a point outside its table, with the cell, table, arc, point and range named. Every point that ``energy_report verify`` reads today lies inside both the project's and the kit's tables. The comparison of drive at the kit's largest loads, simulated on the extracted netlist, is not built yet.
-     - ``tests/test_energy_report.py``: a load one step past the last index of each table, and the kit's largest loads on portage_mux2_4 and portage_inv_4.
+     - The interpolation refuses a point outside its table, with the cell, table, arc, point and range named. Every point that ``energy_report verify`` reads today lies inside both the project's and the kit's tables. ``python -m cells.sizing.drive`` simulates each cell at the kit's largest load and middle slew on its extracted netlist and holds it to the kit's Liberty at that table point, never past a table's last index. Every current cell holds its drive name, the slowest being portage_mux2_4's rising A0 to X at 0.941 of the kit's delay at tt (Sizing, Drive at the kit's largest load).
+     - ``tests/test_energy_report.py``: a load one step past the last index of each table, and the kit's largest loads on portage_mux2_4 and portage_inv_4; ``tests/test_sizing.py``: the kit's table point read exactly, and 1.1 times holding while 1.1 times 1.001 does not.
    * - T5
      - A pending row cannot hold an antenna violation, because a violation stops the block flow, the ODB is removed and ``make check`` stops before both stages, and the sign-off's routed check does not judge antennas. The cell LEFs carried no antenna areas, so ``check_antennas`` on the routed central block skipped every net and found nothing.
      - serious

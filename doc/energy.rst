@@ -65,7 +65,7 @@ A log in which a measurement is missing, printed twice, failed or not a finite n
 Results
 -------
 
-From the library stage of ``bash .ci/run`` on a clean clone of commit 6498c44, held to two cores. The same run on commit c866511 gave the same value of every row in ``spec/values.csv``. Areas are from the typical Liberty files, the project's and the kit's.
+From the library stage of ``bash .ci/run`` on a clean clone of commit 20f347f, held to two cores, with portage_mux2_4 in its 7-site layout. The rows of inv_4 and ebufn_8 equal those of the run on commit 6498c44. Areas are from the typical Liberty files, the project's and the kit's. The sections below on the select and enable edges, the energy check and the contention bench name their own runs, which were made on the 9-site portage_mux2_4.
 
 .. list-table::
    :header-rows: 1
@@ -104,33 +104,33 @@ From the library stage of ``bash .ci/run`` on a clean clone of commit 6498c44, h
      -
      -
    * - mux2_4 own energy (fJ)
-     - 27.85
+     - 28.29
      - 35.43
-     - 0.786
-     - 22.30
+     - 0.798
+     - 22.64
      - 28.14
-     - 0.792
+     - 0.804
      - 0.6
    * - mux2_4 delay (ps)
-     - 188.5
+     - 193.8
      - 227.6
-     - 0.829
-     - 289.1
+     - 0.852
+     - 296.9
      - 356.4
-     - 0.811
+     - 0.833
      - 1.0
    * - mux2_4 select energy (fJ)
-     - 9.13
+     - 8.60
      - 15.14
-     - 0.603
-     - 7.25
+     - 0.568
+     - 6.84
      - 12.01
-     - 0.604
+     - 0.569
      - 0.6
    * - mux2_4 area (um\ :sup:`2`)
-     - 22.52
+     - 17.52
      - 15.01
-     - 1.500
+     - 1.167
      -
      -
      -
@@ -183,9 +183,9 @@ Where the energy goes
 
 portage_inv_4 has the kit cell's device widths, so its input draws nearly the same charge. Of its 23.9 fJ at tt, 14.9 fJ is the charge of its input (the kit cell's 15.5 of 25.9 fJ), and 9.0 fJ is the output node and short-circuit current. The hand calculation below gives the output node 5.0 fF, which is 8.2 fJ per transition, so short-circuit current takes under 1 fJ. The own energy can't fall to 0.6 of the kit cell's without a smaller input, and that means less drive.
 
-portage_mux2_4 spends 6.7 of its 27.8 fJ at tt in its data pin, against the kit cell's 4.0 fJ, because the pin charges the output stage's gates through the transmission gate. The rest is 21.2 fJ against 31.5 fJ, a ratio of 0.67. In the half cycle in which X falls, its supply gives 28.0 fJ against the kit cell's 35.6 fJ, for the output stage's inner node.
+portage_mux2_4 spends 6.5 of its 28.3 fJ at tt in its data pin, against the kit cell's 4.0 fJ, because the pin charges the output stage's gates through the transmission gate. The rest is 21.8 fJ against 31.5 fJ, a ratio of 0.69. In the half cycle in which X falls, its supply gives 28.1 fJ against the kit cell's 35.6 fJ, for the output stage's inner node. The 7-site layout costs 0.4 fJ of own energy and 5 ps of delay against the 9-site one (27.85 fJ and 188.5 ps on commit 6498c44), mostly in the longer MUXB wiring through the output gates' poly, and its select toggle costs 0.5 fJ less, because the select inverter's output wiring is shorter.
 
-The select and enable energies are within 1 % of their limit at both corners, on the wrong side at three of the four points.
+The select energy of portage_mux2_4 now meets its stretch limit of 0.6 at both corners. The enable energy of portage_ebufn_8 is within 1 % of its limit at both corners, on the wrong side at ss.
 
 The off-state leakage of portage_ebufn_8 is 17 times the kit cell's at tt and 58 times at ss, as design review finding C3 expected. Its output devices are single standard-Vt transistors, while the kit cell stacks high-Vt pfets with its enable devices.
 
