@@ -10,7 +10,7 @@ from portage.char.deck import Bench, Corner, DeckError, Edge, Run, statics, tran
 from portage.char.liberty import LibertyError, check_index, library_text, parse, timing_tables
 from portage.char.logic import Function, FunctionError, states, when
 from portage.char.results import RunError, read_log
-from portage.char.run import CharError, choose, combinational_run, disable_run, edge_figures, tristate_run
+from portage.char.run import CharError, combinational_run, disable_run, edge_figures, slowest, tristate_run
 from portage.char.specify import specify_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -288,36 +288,61 @@ def test_edge_figures():
         edge_figures({**figures, "th0": 1.1e-9 + 1e-15}, 0, 1.8, 1e-15, edge, "here")
 
 
-# side-state choice
+# side states, point by point
 
-@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
-def test_choose_slower_state(order):
-    delays = {"fast": [1.0e-10, 2.0e-10, 4.0e-10], "slow": [1.1e-10, 2.2e-10, 4.4e-10]}
-    best, scores = choose({key: delays[key] for key in order})
-    assert best == "slow"
-    assert scores["slow"] > scores["fast"]
+def sweep(delays, slews=None, energies=None):
+    """One state's tables of one row; slews and energies default to a tenth and a hundredth of the delays."""
+    return {"delay": [list(delays)], "slew": [list(slews or [d / 10 for d in delays])],
+            "energy": [list(energies or [d / 100 for d in delays])]}
 
 
-def test_choose_does_not_go_by_name():
-    assert choose({"a": [2.0, 2.0], "z": [1.0, 1.0]})[0] == "a"
-    assert choose({"z": [2.0, 2.0], "a": [1.0, 1.0]})[0] == "z"
+@pytest.mark.parametrize("order", [("A0&!A1", "!A0&A1"), ("!A0&A1", "A0&!A1")])
+def test_states_that_cross_between_points(order):
+    # the figures of portage_mux2_4's rising X at ss, 0.001 pF: A0 low is slower at short slews, A0 high at long ones
+    states = {"!A0&A1": sweep([0.0507, 0.3947, 0.5067], [0.0150, 0.0200, 0.0289], [0.010, 0.020, 0.030]),
+              "A0&!A1": sweep([0.0476, 0.4135, 0.5580], [0.0140, 0.0210, 0.0335], [0.011, 0.021, 0.033])}
+    kept, taken = slowest({key: states[key] for key in order}, "here")
+    assert kept["delay"] == [[0.0507, 0.4135, 0.5580]]
+    assert kept["slew"] == [[0.0150, 0.0210, 0.0335]]
+    assert kept["energy"] == [[0.010, 0.021, 0.033]]
+    assert taken == {"delay": [["!A0&A1", "A0&!A1", "A0&!A1"]], "slew": [["!A0&A1", "A0&!A1", "A0&!A1"]]}
 
 
-def test_choose_weighs_margin_not_only_count():
-    # slower at two points by 2 %, twice as fast at the third
-    best, _ = choose({"steady": [1.02e-10, 2.04e-10, 4.0e-10], "spiky": [1.0e-10, 2.0e-10, 8.0e-10]})
-    assert best == "spiky"
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_delay_and_slew_taken_each_on_its_own(order):
+    # state a is slower, state b has the longer output edge; the energy goes with the delay
+    states = {"a": sweep([2.0], [0.3], [5.0]), "b": sweep([1.0], [0.4], [9.0])}
+    kept, taken = slowest({key: states[key] for key in order}, "here")
+    assert (kept["delay"], kept["slew"], kept["energy"]) == ([[2.0]], [[0.4]], [[5.0]])
+    assert taken == {"delay": [["a"]], "slew": [["b"]]}
 
 
-@pytest.mark.parametrize("candidates, message", [
-    ({"a": [1.0, math.nan, 1.0], "b": [1.0, 1.0, 1.0]}, "delay nan at search point 1"),
-    ({"a": [1.0, 1.0], "b": [1.0, math.inf]}, "delay inf"),
-    ({}, "no side state"),
-    ({"a": [1.0, 1.0, 1.0], "b": [1.0, 1.0]}, "different numbers of points"),
+@pytest.mark.parametrize("order", [("a", "z"), ("z", "a")])
+def test_equal_states_give_one_answer_in_either_order(order):
+    states = {"a": sweep([1.0], [0.1], [3.0]), "z": sweep([1.0], [0.1], [4.0])}
+    kept, taken = slowest({key: states[key] for key in order}, "here")
+    assert kept["energy"] == [[4.0]] and taken == {"delay": [["z"]], "slew": [["z"]]}
+
+
+def test_one_state_is_its_own_table():
+    kept, taken = slowest({"-": sweep([1.0, 2.0])}, "here")
+    assert kept["delay"] == [[1.0, 2.0]] and taken["delay"] == [["-", "-"]]
+
+
+@pytest.mark.parametrize("states, message", [
+    ({}, "here: no side state"),
+    ({"a": sweep([1.0, math.nan]), "b": sweep([1.0, 1.0])}, "here: state a delay at point 0,1 is nan"),
+    ({"a": sweep([1.0, 1.0]), "b": sweep([1.0, 1.0], [0.1, math.inf])}, "state b slew at point 0,1 is inf"),
+    ({"a": sweep([1.0, 1.0]), "b": sweep([1.0, 1.0], energies=[1.0, None])}, "state b energy at point 0,1 is None"),
+    ({"a": sweep([1.0, 1.0]), "b": sweep([1.0, 1.0], energies=[1.0, "1.0"])}, "state b energy at point 0,1 is '1.0'"),
+    ({"a": sweep([1.0, 1.0]), "b": {"delay": [[1.0, 1.0]], "slew": [[0.1, 0.1]]}}, "state b has no energy table"),
+    ({"a": sweep([1.0, 1.0]), "b": sweep([1.0])}, r"state b: its delay table has rows \[1\], not \[2\]"),
+    ({"a": {"delay": [[1.0], [1.0]], "slew": [[0.1], [0.1]], "energy": [[1.0]]}}, "state a: its energy table has rows"),
+    ({"a": {"delay": [], "slew": [], "energy": []}}, "tables with no points"),
 ])
-def test_choose_refuses(candidates, message):
+def test_slowest_refuses(states, message):
     with pytest.raises(CharError, match=message):
-        choose(candidates)
+        slowest(states, "here")
 
 
 # index checks

@@ -8,9 +8,9 @@ from portage import spice, template as template_module, workfolder
 from portage.char import cellspec
 from portage.char.deck import SUPPLIES, Edge, Run, LEAD_NS, transient, statics
 from portage.char.logic import Function, FunctionError, states, when
-from portage.char.run import (CENTRE, EDGE_FIGURES, HELD_FIGURES, OFF_FIGURES, QUIET_FIGURES, SEARCH_POINTS, CharError,
-                              Job, bench, choose, combinational_run, disable_run, edge_figures, hidden_run, owned,
-                              ramp_seconds, run_all, subckt_ports, tristate_run)
+from portage.char.run import (CENTRE, EDGE_FIGURES, HELD_FIGURES, OFF_FIGURES, QUIET_FIGURES, SLOWEST_TABLES, CharError,
+                              Job, bench, combinational_run, disable_run, edge_figures, hidden_run, owned,
+                              ramp_seconds, run_all, slowest, subckt_ports, tristate_run)
 
 ROOT = template_module.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
@@ -76,8 +76,7 @@ class Plan:
         if self.work.exists() or self.work.is_symlink():
             workfolder.remove_inside(self.work, work, CharError)
         self.arcs = cellspec.arcs(cell)
-        self.chosen = {}            # (arc label, "rise"/"fall") -> state
-        self.scores = {}
+        self.taken = {}             # (arc label, "rise"/"fall") -> {"delay", "slew"}: rows of state keys
         self.sweeps = {}            # job name -> (arc, state, runs)
         self.tristate = {}          # job name -> (arc, runs)
         self.disable = {}           # tristate job name -> (disable job name, (row, from 1) keys, runs)
@@ -92,7 +91,7 @@ class Plan:
         return bench(self.cell, self.corner, self.netlist, self.models, f"portage.char {self.where(what)}", output)
 
     def first_jobs(self):
-        """Leakage, the off-state capacitance of three-state outputs, and the side-state search."""
+        """Leakage, the off-state capacitance of three-state outputs and the hidden power of inputs."""
         cell, corner = self.cell, self.corner
         jobs = []
         inputs = list(cell.inputs)
@@ -104,17 +103,6 @@ class Plan:
             if output.three_state:
                 jobs.append(self._zcap_job(output))
         jobs += self._hidden_jobs()
-        for arc in self.arcs:
-            if arc.kind != "combinational":
-                continue
-            if len(arc.side_states) == 1:
-                for edge in ("rise", "fall"):
-                    self.chosen[(arc.label, edge)] = arc.side_states[0]
-                continue
-            runs = [combinational_run(cell, arc, state, corner, i, j)
-                    for state in arc.side_states for i, j in SEARCH_POINTS]
-            jobs.append(_job(self.where(f"{arc.label} search"), cell, corner, self.bench(arc.label, arc.output), runs,
-                             self.work / f"{arc.label}_search"))
         return jobs
 
     def _zcap_job(self, output):
@@ -167,45 +155,15 @@ class Plan:
             found.setdefault(pin, []).append(group)
         return found
 
-    def take_search(self, results):
-        """Keep the slowest side state for each output edge of each searched arc, and record the choice."""
-        for arc in self.arcs:
-            name = self.where(f"{arc.label} search")
-            if name not in results:
-                continue
-            figures = results[name]
-            candidates = {"rise": {}, "fall": {}}
-            index = 0
-            for state in arc.side_states:
-                for _ in SEARCH_POINTS:
-                    run_figures = figures[index]
-                    index += 1
-                    high = Function(self.cell.output(arc.output).function).evaluate({**state, arc.pin: True})
-                    # edge 0: the pin rises; edge 1: it falls
-                    rise_edge = 0 if high else 1
-                    key = _state_key(state)
-                    candidates["rise"].setdefault(key, []).append(run_figures[f"d{rise_edge}"])
-                    candidates["fall"].setdefault(key, []).append(run_figures[f"d{1 - rise_edge}"])
-            by_key = {_state_key(s): s for s in arc.side_states}
-            for edge in ("rise", "fall"):
-                best, scores = choose(candidates[edge])
-                self.chosen[(arc.label, edge)] = by_key[best]
-                self.scores[(arc.label, edge)] = {"delays_s": candidates[edge], "scores": scores, "chosen": best}
-
     def sweep_jobs(self):
         cell, corner = self.cell, self.corner
         points = [(i, j) for i in range(len(cellspec.SLEWS_NS)) for j in range(len(cell.loads_pf))]
         jobs = []
         for arc in self.arcs:
             if arc.kind == "combinational":
-                wanted = []
-                for edge in ("rise", "fall"):
-                    state = self.chosen[(arc.label, edge)]
-                    if state not in wanted:
-                        wanted.append(state)
-                for state in wanted:
+                for state in arc.side_states:
                     runs = [combinational_run(cell, arc, state, corner, i, j) for i, j in points]
-                    suffix = "" if len(wanted) == 1 else f"_{_suffix(state)}"
+                    suffix = "" if len(arc.side_states) == 1 else f"_{_suffix(state)}"
                     name = self.where(f"{arc.label}{suffix} sweep")
                     self.sweeps[name] = (arc, state, runs)
                     jobs.append(_job(name, cell, corner, self.bench(arc.label, arc.output), runs,
@@ -216,7 +174,7 @@ class Plan:
                 fall = [s for s in arc.side_states if not function.evaluate(s)]
                 if len(rise) != 1 or len(fall) != 1:
                     raise CharError(f"{self.where(arc.label)}: an enable arc with {len(rise)} rising and {len(fall)} "
-                                    f"falling side states needs a search, which is not written")
+                                    f"falling side states, where the sweep takes one of each")
                 runs = [tristate_run(cell, arc.pin, arc.output, state, rises, corner, i, j)
                         for i, j in points for state, rises in ((rise[0], True), (fall[0], False))]
                 name = self.where(f"{arc.pin}_{arc.output} tristate sweep")
@@ -234,10 +192,38 @@ class Plan:
         return jobs
 
     def record(self):
+        """The side state that each point of each table took, so that a mismatch in the arcs check can be traced."""
         self.work.mkdir(parents=True, exist_ok=True)
-        chosen = {f"{label} {edge}": _state_key(state) for (label, edge), state in self.chosen.items()}
-        scores = {f"{label} {edge}": value for (label, edge), value in self.scores.items()}
-        (self.work / "side_states.json").write_text(json.dumps({"chosen": chosen, "search": scores}, indent=1) + "\n")
+        taken = {f"{label} {edge}": keys for (label, edge), keys in self.taken.items()}
+        (self.work / "side_states.json").write_text(json.dumps(taken, indent=1) + "\n")
+
+    def combinational_tables(self, arc, results):
+        """The delay, transition and power tables of an arc, each point from the slowest of the side states swept."""
+        n_i, n_j = len(cellspec.SLEWS_NS), len(self.cell.loads_pf)
+        swept = {"rise": {}, "fall": {}}
+        for name, (sweep_arc, state, runs) in self.sweeps.items():
+            if sweep_arc != arc:
+                continue
+            if len(results[name]) != len(runs):
+                raise CharError(f"{name}: {len(results[name])} results for {len(runs)} runs")
+            key = _state_key(state)
+            for edge in swept:
+                swept[edge][key] = {table: [[math.nan] * n_j for _ in range(n_i)] for table in SLOWEST_TABLES}
+            for index, (run, figures) in enumerate(zip(runs, results[name])):
+                i, j = divmod(index, n_j)
+                for k, e in enumerate(run.edges):
+                    got = edge_figures(figures, k, self.corner.vdd, run.load_f, e, run.label)
+                    tables = swept["rise" if e.output_rises else "fall"][key]
+                    tables["delay"][i][j] = got["delay"] * 1e9
+                    tables["slew"][i][j] = got["slew"] * 1e9
+                    tables["energy"][i][j] = got["energy"] * 1e12
+        found = {}
+        for edge, states in swept.items():
+            kept, self.taken[(arc.label, edge)] = slowest(states, self.where(f"{arc.label} {edge}"))
+            found[f"cell_{edge}"] = kept["delay"]
+            found[f"{edge}_transition"] = kept["slew"]
+            found[f"{edge}_power"] = kept["energy"]
+        return found
 
     def tables(self, results):
         """The cell's Liberty data at this corner."""
@@ -264,25 +250,12 @@ class Plan:
         for arc in self.arcs:
             if arc.kind != "combinational":
                 continue
-            tables = {name: grid() for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                                "rise_power", "fall_power")}
-            for edge in ("rise", "fall"):
-                state = self.chosen[(arc.label, edge)]
-                name = next(n for n, (a, s, _) in self.sweeps.items() if a == arc and s == state)
-                _, _, runs = self.sweeps[name]
-                for index, (run, figures) in enumerate(zip(runs, results[name])):
-                    i, j = divmod(index, n_j)
-                    for k, e in enumerate(run.edges):
-                        got = edge_figures(figures, k, vdd, run.load_f, e, run.label)
-                        if e.output_rises == (edge == "rise"):
-                            tables[f"cell_{edge}"][i][j] = got["delay"] * 1e9
-                            tables[f"{edge}_transition"][i][j] = got["slew"] * 1e9
-                            tables[f"{edge}_power"][i][j] = got["energy"] * 1e12
+            tables = self.combinational_tables(arc, results)
             timings.append({"pin": arc.output, "related": arc.pin, "type": "combinational", "sense": arc.sense,
                             "tables": tables})
             # the pin's charge over swing at the table's centre, both edges of each sweep of this arc
-            for name, (swept, _, runs) in self.sweeps.items():
-                if swept != arc:
+            for name, (sweep_arc, _, runs) in self.sweeps.items():
+                if sweep_arc != arc:
                     continue
                 run, figures = runs[centre], results[name][centre]
                 for k, e in enumerate(run.edges):
@@ -430,21 +403,20 @@ def _characterise(names, corner_list, count, work, extracted, models, log):
                                                "cell_leakage": 0.0, "loads": []})
                 continue
             plans.append(Plan(cell, corner, extracted / f"{name}.spice", models, work))
-    first = [job for plan in plans for job in plan.first_jobs()]
-    log(f"char: {len(first)} leakage, capacitance and side-state runs on {count} workers")
-    results = run_all(first, count)
-    for plan in plans:
-        plan.take_search(results)
-        plan.record()
-    sweeps = [job for plan in plans for job in plan.sweep_jobs()]
-    log(f"char: {len(sweeps)} table sweeps on {count} workers")
-    results.update(run_all(sweeps, count))
-    times = {job.name: round(job.seconds, 1) for job in first + sweeps}
+    # the longest jobs, the table sweeps, go first so that the pool does not end on one of them
+    jobs = [job for plan in plans for job in plan.sweep_jobs()]
+    sweeps = len(jobs)
+    jobs += [job for plan in plans for job in plan.first_jobs()]
+    log(f"char: {sweeps} table sweeps and {len(jobs) - sweeps} leakage, capacitance and hidden-power runs on {count} "
+        f"workers")
+    results = run_all(jobs, count)
+    times = {job.name: round(job.seconds, 1) for job in jobs}
     (work / "jobs.json").write_text(json.dumps({"workers": count, "seconds": times}, indent=1) + "\n")
     errors = []
     for plan in plans:
         try:
             libraries[plan.corner.name].append(plan.tables(results))
+            plan.record()
         except CharError as error:
             errors.append(str(error))
     if errors:

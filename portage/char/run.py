@@ -1,4 +1,4 @@
-"""Characterise cells: side-state search, table sweeps, capacitance and leakage, in a pool of ngspice processes.
+"""Characterise cells: table sweeps of every side state, capacitance and leakage, in a pool of ngspice processes.
 
 Each job is one ngspice process with one thread, in its own folder under build/char; the pool runs no more jobs at
 once than the cores this process may use.
@@ -24,7 +24,6 @@ PULL_SIEMENS = 1e-3         # holds a disabled output at a rail before it is ena
 PULL_RAMP_S = 20e-12        # the hold is released over this time
 PULL_GAP_S = 80e-12         # and the driver turns on this long after
 ON_FLOOR_AMPS = 10e-6       # a driver that is on sources at least this into VDD/2, a thousand times the off limit
-SEARCH_POINTS = ((0, 0), (3, 3), (6, 6))   # table corners and centre, as (slew index, load index)
 CENTRE = (3, 3)
 EDGE_FIGURES = ("d", "s", "tl", "th", "qp", "qb", "qi", "v", "ip", "ib")
 OFF_FIGURES = ("ion", "d", "qp", "qb", "qi", "v", "ip", "ib")
@@ -35,6 +34,7 @@ FLOAT_SHARE = 0.05          # an output that is off may move this share of VDD o
 # A toggle that leaves the output held is run at the table's centre load, where the input capacitance is taken.
 # The load hardly enters for a driven output, but it is what keeps a disabled portage_ebufn_8's bus level.
 HIDDEN_LOAD = CENTRE[1]
+SLOWEST_TABLES = ("delay", "slew", "energy")
 
 
 class CharError(RuntimeError):
@@ -323,27 +323,44 @@ def _check_held(figures, k, vdd, edge, where):
         raise CharError(f"{where}: edge {k}: the output held at 0 V rises to {high:.4g} V, past {lower:.0%} of VDD")
 
 
-def choose(candidates):
-    """The slowest of several side states for one output edge.
+def slowest(states, where):
+    """One output edge's tables from the sweeps of its side states, point by point.
 
-    candidates: {key: [delay at each search point]}; each point's delays are scaled by that point's largest, so a
-    state that is slowest at more points, or by more, wins, and the largest point does not outweigh the rest.
-    Returns (key, scores).
+    states: {key: {"delay": rows, "slew": rows, "energy": rows}}, every table of one shape. Each point takes the
+    largest delay and the largest slew, each on its own, and the energy of the state whose delay it takes. Returns
+    ({"delay", "slew", "energy"}: rows, {"delay", "slew"}: rows of the state keys that were taken).
     """
-    if not candidates:
-        raise CharError("no side state to choose from")
-    counts = {len(v) for v in candidates.values()}
-    if len(counts) != 1:
-        raise CharError("side states were searched at different numbers of points")
-    points = counts.pop()
-    scores = {key: 0.0 for key in candidates}
-    for p in range(points):
-        values = {key: delays[p] for key, delays in candidates.items()}
-        for key, value in values.items():
-            if not math.isfinite(value):
-                raise CharError(f"side state {key}: delay {value} at search point {p}")
-        largest = max(abs(v) for v in values.values()) or 1.0
-        for key, value in values.items():
-            scores[key] += value / largest
-    best = max(scores, key=lambda key: (scores[key], key))
-    return best, scores
+    if not states:
+        raise CharError(f"{where}: no side state")
+    shape = None
+    for key, tables in states.items():
+        for name in SLOWEST_TABLES:
+            rows = tables.get(name)
+            if rows is None:
+                raise CharError(f"{where}: state {key} has no {name} table")
+            lengths = [len(row) for row in rows]
+            if shape is None:
+                shape = lengths
+            elif lengths != shape:
+                raise CharError(f"{where}: state {key}: its {name} table has rows {lengths}, not {shape}")
+            for i, row in enumerate(rows):
+                for j, value in enumerate(row):
+                    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                                raise CharError(f"{where}: state {key} {name} at point {i},{j} is {value!r}")
+    if not shape or not all(shape):
+        raise CharError(f"{where}: tables with no points")
+    kept = {name: [] for name in SLOWEST_TABLES}
+    taken = {"delay": [], "slew": []}
+    for i, length in enumerate(shape):
+        for rows in (*kept.values(), *taken.values()):
+            rows.append([])
+        for j in range(length):
+            # the key breaks a tie, so the order of the states never matters
+            by_delay = max(states, key=lambda key: (states[key]["delay"][i][j], key))
+            by_slew = max(states, key=lambda key: (states[key]["slew"][i][j], key))
+            kept["delay"][i].append(states[by_delay]["delay"][i][j])
+            kept["energy"][i].append(states[by_delay]["energy"][i][j])
+            kept["slew"][i].append(states[by_slew]["slew"][i][j])
+            taken["delay"][i].append(by_delay)
+            taken["slew"][i].append(by_slew)
+    return kept, taken
