@@ -135,7 +135,7 @@ The figures below are from ``bash .ci/run`` on a clean clone of commit 637ba71, 
      - 231
      - 578.1
 
-With portage_mux2_4 in its 7-site layout, the CI run on commit 20f347f gave a die of 60.77 um by 60.62 um (3683.9 um²) and a core of 2432.3 um², in which the 48 muxes take 840.8 um² and 264 taps fill the gaps. The wire is 1462 um of met1, 1383 um of met2 and 651 um of met3, and the farthest cell edge from a tap is 13.11 um (mux_cd_0). The worst paths arrive at 2.491 ns at tt and 2.840 ns at ss, against 2.483 ns and 2.833 ns with the 9-site cell.
+With portage_mux2_4 in its 7-site layout, the CI run on commit 20f347f gave a die of 60.77 um by 60.62 um (3683.9 um²) and a core of 2432.3 um², in which the 48 muxes take 840.8 um² and 264 taps fill the gaps. The wire is 1462 um of met1, 1383 um of met2 and 651 um of met3, and the farthest cell edge from a tap is 13.11 um (mux_cd_0). In the CI run on commit cae5654 the routed ODB has the sha256 of a local build of 6904d72, and the worst paths arrive at 2.491 ns at tt and 2.868 ns at ss, against 2.483 ns and 2.833 ns with the 9-site cell. The Liberty of that commit holds the slower side state of the select arc at every table point, and the capacitance of S is the mean over both states.
 
 OpenSTA times the routed block with parasitics extracted by OpenRCX from the sky130hd platform's rules, at each corner from the project's own Liberty. The worst path at both corners runs from sel[0] through mux_cd_0 (S to X), mux_0 (A1 to X) and drive_0 onto y[0].
 
@@ -156,7 +156,7 @@ OpenSTA times the routed block with parasitics extracted by OpenRCX from the sky
      - 0.667
      - 0.694 at 0.231 pF
 
-Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). ``build/block/electrical.rpt`` holds the least margin of each slew and capacitance limit of the Liberty at both corners, then every pin past a limit. ``block/electrical_check.py`` reads it, and ``make block`` fails when any pin is listed, naming the pin, its value and the limit. In the CI run on commit c866511, held to two cores, no pin is past a limit, and the least margins are 0.670 ns of slew on park_0/Z against the limit of 1.5 ns and 0.196 pF on mux_cd_0/X against its output's limit of 0.2 pF. The report.txt of that run holds the same areas, wire lengths, tap distance and worst paths as the tables above.
+Arrival includes the 1.5 ns input delay. ``tests/test_block_timing.py`` works the last stage out by hand from the Liberty table at the reported slew and load (within 2 %), and the arrival and slack from the stage delays and the SDC (within 2 ps). ``build/block/electrical.rpt`` holds the least margin of each slew and capacitance limit of the Liberty at both corners, then every pin past a limit. ``block/electrical_check.py`` reads it, and ``make block`` fails when any pin is listed, naming the pin, its value and the limit. In the CI runs on commits c866511 and cae5654, held to two cores, no pin is past a limit, and the least margins are 0.670 ns of slew on park_0/Z against the limit of 1.5 ns and 0.196 pF on mux_cd_0/X against its output's limit of 0.2 pF in both. The report.txt of c866511 holds the same areas, wire lengths, tap distance and worst paths as the tables above.
 
 In the same CI run the central stage ended in SIGNOFF PASS with its routed check passing. That check, run again alone in the same clone, reports that the block uses every central cell as drawn, that Magic and KLayout find no DRC violation in its GDS, and that LVS matches 1056 devices. Timing, antennas and density of the block are outside that check. Antennas are checked in the flow's own antennas step, which runs OpenROAD's ``check_antennas`` after detailed routing with the ratios of the technology LEF unchanged. For a net without diffusion these are a partial area ratio of 3 on mcon and 6 on each via above it, and a side area ratio of 400 on each metal layer. The flow stops on any violation and lists the violating nets in ``flow.log``. In the CI run on commit ab0a6e8, held to two cores, the step found 0 net and 0 pin violations. Because ``check_antennas`` skips a net that reaches no gate area, the flow also stops when a signal pin of a placed cell has neither a gate nor a diffusion area in its LEF (checked when the design is linked and again after routing), and when a net with two or more terminals has no wires. The library has no antenna diode.
 

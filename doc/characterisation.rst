@@ -77,7 +77,7 @@ Figures
    * - internal power
      - The energy that VPWR and VPB deliver over the edge's window, less the static current at the window's end times the window, and on a rising output less the load's C V^2. On a falling output of portage_inv_4 the figure is slightly negative, because the input's ramp returns charge through the pfet's gate to VPWR. Rise plus fall is the cell's own energy per cycle.
    * - input capacitance
-     - Charge over swing drawn from the input's source over each edge's window, at the table's centre, in the state that the arc sweeps (a data pin of portage_mux2_4 is selected).
+     - Charge over swing drawn from the input's source over each edge's window, at the table's centre, averaged over the side states that the arc sweeps (a data pin of portage_mux2_4 is selected in each).
    * - three-state enable
      - From rest, with the driver off, the data input at its level and the output held at the other rail by a pull of 1 mS. The pull is released over 20 ps, and the driver turns on 80 ps later.
    * - three-state disable
@@ -159,9 +159,9 @@ The falling edge of S charges the select inverter's output and the two pass devi
 Side states
 -----------
 
-An arc's delay must be that of the slowest side state that it allows. For each combinational arc with more than one side state, every state is simulated at three table points: the two corners of the grid and its centre. At each point the delays are scaled by that point's largest, and the state with the largest sum is kept for each output edge. Only the kept states are swept over the full table, and the choice and the searched delays are written to ``build/char/CORNER/CELL/side_states.json``.
+An arc without a ``when`` must give, at every point of its tables, the slowest side state that it allows. Every side state of a combinational arc is therefore swept over the full table. At each point the delay table takes the largest delay of the states and the transition table the largest transition, each on its own, and the power table takes the energy of the state whose delay is kept. The state taken at each point is written to ``build/char/CORNER/CELL/side_states.json``. At both corners together the central cells take 42 ngspice processes, 12 of them the sweeps of portage_mux2_4.
 
-In the run of ``make lib`` that wrote the Liberty files of commit 6995e55, the data pins of portage_mux2_4 differ by less than 0.01 % between the levels of the other data pin. For the select pin, at tt the slowest rising output comes from A0 high and A1 low, and the slowest falling output from A0 low and A1 high. At ss both edges are slowest with A0 low and A1 high.
+The two states of the select arc of portage_mux2_4 cross inside the table. In the run of ``make lib`` that wrote the Liberty files of commit cae5654, the rising output is slowest with A0 low and A1 high up to a slew of 0.282 ns at ss (0.053 ns at tt), and with A0 high and A1 low at longer slews. At ss, 1.5 ns and the smallest load, the second state is 10 % slower in delay and 16 % in transition. The falling output is slowest with A0 low and A1 high at every point of both corners. ``tests/test_char_side_states.py`` simulates both states with its own deck at four points of the select arc's tables, among them 0.65 and 1.5 ns at the smallest load, and holds each table point within 5 % or 2 ps of the slower state.
 
 Verilog
 -------
@@ -199,7 +199,7 @@ The second method of the disable arcs takes the threshold of an output device fr
 Results
 -------
 
-Delays at the centre of each table (slew 0.122 ns, and the fourth load point of the cell), from the Liberty files of commit 6995e55:
+Delays at the centre of each table (slew 0.122 ns, and the fourth load point of the cell), from the Liberty files of commit cae5654, which the CI run on that commit rebuilt within the rebuilt check's 1 %:
 
 .. list-table::
    :header-rows: 1
@@ -219,16 +219,16 @@ Delays at the centre of each table (slew 0.122 ns, and the fourth load point of 
      - 71.8
    * - portage_mux2_4 A0 to X
      - 0.015
-     - 179.5
-     - 243.9
-     - 251.5
-     - 350.2
+     - 182.9
+     - 251.1
+     - 256.5
+     - 361.0
    * - portage_mux2_4 S to X
      - 0.015
-     - 206.8
-     - 304.7
-     - 302.7
-     - 438.1
+     - 211.0
+     - 306.3
+     - 302.9
+     - 440.6
    * - portage_ebufn_8 A to Z
      - 0.033
      - 178.9
@@ -255,9 +255,9 @@ Delays at the centre of each table (slew 0.122 ns, and the fourth load point of 
      - 9.05
      -
    * - portage_mux2_4 A0, A1, S
-     - 4.13, 4.16, 3.05
-     - 4.19, 4.22, 2.60
-     - data pins selected
+     - 4.03, 4.10, 2.99
+     - 4.09, 4.16, 2.93
+     - data pins selected, S the mean of its two side states
    * - portage_ebufn_8 A, TE_B
      - 3.92, 3.90
      - 3.85, 3.83
@@ -267,4 +267,4 @@ Delays at the centre of each table (slew 0.122 ns, and the fourth load point of 
      - 3.33
      -
 
-In ``make check`` on 6995e55, the arcs check of the central stage passed all 92 of its items, each within 5 % or 2 ps of these tables or within its factor for capacitance, leakage and energy.
+In the CI run on cae5654, the arcs check of the central stage passed all 96 of its items, each within 5 % or 2 ps of these tables or within its factor for capacitance, leakage and energy.

@@ -63,8 +63,8 @@ First review
    * - R10
      - Searching every side state makes characterisation about 21 minutes, not 12.
      - serious
-     - Every side state is searched at three table points and only the slowest is swept.
-     - The arcs check of the central stage; ``tests/test_char_units.py`` (unequal delays in both orders); the characterisation time in ``doc/budget.rst``.
+     - Every side state is swept over the full table (K6), which the central cells' budget holds. The sweeps of the core tier's portage_mux4_2 are not budgeted yet.
+     - The arcs check of the central stage; ``tests/test_char_units.py`` (states that cross, in both orders); the characterisation time in ``doc/budget.rst``.
    * - R11
      - The staged sign-off adds a second block and a second ``signoff run`` that the first budget left out.
      - serious
@@ -171,7 +171,7 @@ These cases came up while portage_mux2_4 and portage_ebufn_8 were drawn and the 
    * - C5
      - The data pin of portage_mux2_4 charges the MUX node through the transmission gate only while it is selected, so its capacitance and the energy it draws from its driver depend on S.
      - moderate
-     - Characterisation takes the slowest side state for each arc, and each data pin's capacitance in the sweep of its own arc, where it is selected.
+     - Characterisation takes the slowest side state at each point of each arc, and each data pin's capacitance in the sweeps of its own arc, where it is selected.
      - The arcs check of the central stage (capacitance of A0 and A1 at both corners).
    * - C6
      - With A0 and A1 swapped in the mux2 generator, the .mag and the GDS carry the same swap, so the round trip stays equal and cannot catch the fault.
@@ -218,6 +218,11 @@ These cases came up while the characteriser was written and its Liberty files we
      - moderate
      - The parser follows Liberty's order: inversion, then XOR, then AND, then OR.
      - ``tests/test_char_units.py``.
+   * - K6
+     - At ss the three-point search kept A0 low for the select arc's rising output, whose table was up to 10 % fast at slews from 0.65 ns.
+     - serious
+     - Every side state is swept, each point keeping the slowest.
+     - ``tests/test_char_side_states.py``.
 
 Bad input
 ---------
