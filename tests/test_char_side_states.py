@@ -154,27 +154,17 @@ def test_judge_takes_the_slower_state_in_either_order(order):
         judge(0.5067, simulated, "here")
 
 
-@pytest.mark.parametrize("table, passes", [(0.95 * 0.558 + 1e-6, True), (0.95 * 0.558 - 1e-6, False),
-                                           (1.05 * 0.558 - 1e-6, True), (1.05 * 0.558 + 1e-6, False)])
-def test_judge_share_just_inside_and_past(table, passes):
-    simulated = {"a": 0.558, "b": 0.40}
+# 5 % of 558 ps sets the limit, and for 30 ps the 2 ps floor, which is looser than its 1.5 ps
+@pytest.mark.parametrize("slower, faster, allowed", [(0.558, 0.40, 0.05 * 0.558), (0.0300, 0.0289, 0.002)])
+@pytest.mark.parametrize("offset, passes", [(-1, True), (1, False)], ids=["inside", "past"])
+@pytest.mark.parametrize("sign", [-1, 1], ids=["below", "above"])
+def test_judge_limit_just_inside_and_past(slower, faster, allowed, offset, passes, sign):
+    table = slower + sign * (allowed + offset * 1e-6)
     if passes:
-        judge(table, simulated, "here")
+        judge(table, {"a": slower, "b": faster}, "here")
     else:
-        with pytest.raises(Shortfall):
-            judge(table, simulated, "here")
-
-
-@pytest.mark.parametrize("table, passes", [(0.0300 - 0.002 + 1e-6, True), (0.0300 - 0.002 - 1e-6, False),
-                                           (0.0300 + 0.002 - 1e-6, True), (0.0300 + 0.002 + 1e-6, False)])
-def test_judge_floor_of_2_ps_on_short_figures(table, passes):
-    # 5 % of 30 ps is 1.5 ps, so the 2 ps floor sets the limit
-    simulated = {"a": 0.0300, "b": 0.0289}
-    if passes:
-        judge(table, simulated, "here")
-    else:
-        with pytest.raises(Shortfall):
-            judge(table, simulated, "here")
+        with pytest.raises(Shortfall, match="below" if sign < 0 else "above"):
+            judge(table, {"a": slower, "b": faster}, "here")
 
 
 @pytest.mark.parametrize("table, simulated, message", [
