@@ -55,13 +55,13 @@ def library(corner):
     path = ROOT / "lib" / f"portage_central_{corner.name}.lib"
     text = path.read_text()
     attrs = parse(text)["attrs"]
-    thresholds = {key: float(attrs[key]) for key in (
-        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-        "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")}
     # the deck below measures at 50 %, and slews from 20 % to 80 % as they are
-    assert thresholds == {**{key: 50.0 for key in list(thresholds)[:4]}, **{key: 20.0 for key in list(thresholds)[4:6]},
-                          **{key: 80.0 for key in list(thresholds)[6:8]}, "slew_derate_from_library": 1.0}, thresholds
+    wanted = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+              "output_threshold_pct_fall": 50.0, "slew_lower_threshold_pct_rise": 20.0,
+              "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+              "slew_upper_threshold_pct_fall": 80.0, "slew_derate_from_library": 1.0}
+    stated = {key: float(attrs[key]) if key in attrs else None for key in wanted}
+    assert stated == wanted, f"{path}: thresholds {stated}"
     found = [arc for arc in timing_tables(text, str(path))["portage_mux2_4"]
              if arc["related"] == "S" and arc["pin"] == "X" and arc["type"] == "combinational"]
     if len(found) != 1:

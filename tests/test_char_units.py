@@ -298,7 +298,8 @@ def sweep(delays, slews=None, energies=None):
 
 @pytest.mark.parametrize("order", [("A0&!A1", "!A0&A1"), ("!A0&A1", "A0&!A1")])
 def test_states_that_cross_between_points(order):
-    # the figures of portage_mux2_4's rising X at ss, 0.001 pF: A0 low is slower at short slews, A0 high at long ones
+    # made-up figures that cross as portage_mux2_4's rising X does at ss: A0 low slower at the short slew, A0 high
+    # at the long ones
     states = {"!A0&A1": sweep([0.0507, 0.3947, 0.5067], [0.0150, 0.0200, 0.0289], [0.010, 0.020, 0.030]),
               "A0&!A1": sweep([0.0476, 0.4135, 0.5580], [0.0140, 0.0210, 0.0335], [0.011, 0.021, 0.033])}
     kept, taken = slowest({key: states[key] for key in order}, "here")

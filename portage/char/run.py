@@ -346,7 +346,7 @@ def slowest(states, where):
             for i, row in enumerate(rows):
                 for j, value in enumerate(row):
                     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                                raise CharError(f"{where}: state {key} {name} at point {i},{j} is {value!r}")
+                        raise CharError(f"{where}: state {key} {name} at point {i},{j} is {value!r}")
     if not shape or not all(shape):
         raise CharError(f"{where}: tables with no points")
     kept = {name: [] for name in SLOWEST_TABLES}
